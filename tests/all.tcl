@@ -1,0 +1,5 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+runAllTests
