@@ -14,6 +14,8 @@ rt0 trim0 vdd 10k
 
 .control
 set num_threads=1
+* the trapezoidal rule rings on the IOUT node, so gear integration is used
+option method=gear
 tran 5u 10m
 meas tran iout avg i(vload) from=9m to=10m
 meas tran vref avg v(vref) from=9m to=10m

@@ -2,7 +2,8 @@
 
 namespace eval measure {}
 
-# rows of numbers from an ngspice wrdata file; a short, empty or garbled file is an error
+# rows of numbers from an ngspice wrdata file
+# a short, empty or garbled file is an error, and so is nan or inf, which tcl reads as a double
 proc measure::read_table {path {columns 0}} {
     if {![file readable $path]} {
         error "no such table: $path"
@@ -13,7 +14,7 @@ proc measure::read_table {path {columns 0}} {
         set line [string trim $line]
         if {$line eq ""} continue
         foreach value $line {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 close $channel
                 error "unparsed line in $path: $line"
             }
@@ -73,4 +74,182 @@ proc measure::interpolate {t0 v0 t1 v1 t} {
 # print a figure the way the benches do
 proc measure::figure {name value} {
     puts [format "%s = %.6g" $name $value]
+}
+
+# final window of the last stretch where the supply sits at a level
+proc measure::plateau_window {times supply level width {tolerance 1e-3}} {
+    set last -1
+    for {set i [expr {[llength $supply] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $supply $i] - $level) <= $tolerance} {
+            set last $i
+            break
+        }
+    }
+    if {$last < 0} {
+        error "supply never sits at $level V"
+    }
+    set first $last
+    while {$first > 0 && abs([lindex $supply [expr {$first - 1}]] - $level) <= $tolerance} {
+        incr first -1
+    }
+    set to [lindex $times $last]
+    if {$to - [lindex $times $first] < $width} {
+        error "supply sits at $level V for less than $width s"
+    }
+    return [list [expr {$to - $width}] $to]
+}
+
+proc measure::plateau_mean {times supply values level width} {
+    lassign [plateau_window $times $supply $level $width] from to
+    return [window_mean $times $values $from $to]
+}
+
+# endpoint slope over the mean current, in percent per volt, signed
+proc measure::line_slope_pct_per_v {v_low i_low v_high i_high} {
+    set mean [expr {0.5 * ($i_low + $i_high)}]
+    if {$mean <= 0} {
+        error "no current to take a slope of: $i_low, $i_high"
+    }
+    if {$v_high <= $v_low} {
+        error "supply ends in the wrong order: $v_low V, $v_high V"
+    }
+    return [expr {100.0 * ($i_high - $i_low) / $mean / ($v_high - $v_low)}]
+}
+
+# vref against phi_t ln(ratio), in percent, signed
+proc measure::vref_error_pct {vref temp_c ratio} {
+    set kelvin [expr {$temp_c + 273.15}]
+    if {$kelvin <= 0 || $ratio <= 1} {
+        error "no ptat voltage at $temp_c C with ratio $ratio"
+    }
+    set ideal [expr {8.617333262e-5 * $kelvin * log($ratio)}]
+    return [expr {100.0 * ($vref / $ideal - 1.0)}]
+}
+
+# time at which the supply leaves its starting value
+proc measure::ramp_start {times supply {tolerance 1e-3}} {
+    set start [lindex $supply 0]
+    set count [llength $supply]
+    for {set i 1} {$i < $count} {incr i} {
+        if {abs([lindex $supply $i] - $start) > $tolerance} {
+            return [lindex $times [expr {$i - 1}]]
+        }
+    }
+    error "supply never ramps"
+}
+
+# time after start at which the signal last crosses up through level and stays above it
+proc measure::settle_time {times values level start} {
+    set below -1
+    for {set i [expr {[llength $values] - 1}]} {$i >= 0} {incr i -1} {
+        if {[lindex $values $i] < $level} {
+            set below $i
+            break
+        }
+    }
+    if {$below < 0} {
+        error "signal never lies below $level, so no start was seen"
+    }
+    if {$below == [llength $values] - 1} {
+        error "signal ends below $level"
+    }
+    set after [expr {$below + 1}]
+    set t0 [lindex $times $below]
+    set t1 [lindex $times $after]
+    set v0 [lindex $values $below]
+    set v1 [lindex $values $after]
+    set crossing [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    return [expr {$crossing - $start}]
+}
+
+proc measure::peak_to_peak {times values from to} {
+    set window {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend window $v
+        }
+    }
+    if {[llength $window] < 2} {
+        error "window $from to $to holds [llength $window] samples"
+    }
+    return [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
+}
+
+# peak-to-peak over the last width of the run as a share of its mean, in percent
+proc measure::ripple_pct {times values width} {
+    set to [lindex $times end]
+    set from [expr {$to - $width}]
+    if {$from < [lindex $times 0]} {
+        error "run is shorter than $width s"
+    }
+    set mean [window_mean $times $values $from $to]
+    if {$mean <= 0} {
+        error "no current to take a ripple of: mean $mean"
+    }
+    return [expr {100.0 * [peak_to_peak $times $values $from $to] / $mean}]
+}
+
+# trim code from the four pin voltages, msb first, high above half the supply
+proc measure::trim_codes {supply pin3 pin2 pin1 pin0} {
+    set codes {}
+    foreach s $supply b3 $pin3 b2 $pin2 b1 $pin1 b0 $pin0 {
+        set code 0
+        foreach bit [list $b3 $b2 $b1 $b0] {
+            set code [expr {2 * $code + ($bit > 0.5 * $s)}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+# mean of the signal over width, ending guard before each stretch of constant
+# code ends, which leaves the next edge out. Stretches shorter than that (edges)
+# are skipped, and a later stretch of the same code wins.
+proc measure::code_means {times codes values width guard} {
+    set means [dict create]
+    set count [llength $codes]
+    set first 0
+    for {set i 1} {$i <= $count} {incr i} {
+        if {$i < $count && [lindex $codes $i] == [lindex $codes $first]} continue
+        set from [lindex $times $first]
+        set to [expr {[lindex $times [expr {$i - 1}]] - $guard}]
+        if {$to - $from >= $width} {
+            dict set means [lindex $codes $first] \
+                [window_mean $times $values [expr {$to - $width}] $to]
+        }
+        set first $i
+    }
+    if {[dict size $means] == 0} {
+        error "no code is held for $width s"
+    }
+    return $means
+}
+
+# code whose value lies nearest the target, the lower code on a tie
+proc measure::best_code {means target} {
+    set best {}
+    foreach code [lsort -integer [dict keys $means]] {
+        set distance [expr {abs([dict get $means $code] - $target)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    if {$best eq ""} {
+        error "no codes to choose from"
+    }
+    return $best
+}
+
+# box-method temperature coefficient in ppm per degree over span degrees
+proc measure::box_tempco_ppm {values span} {
+    if {[llength $values] < 2 || $span <= 0} {
+        error "need two currents or more over a positive span"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    if {$mean <= 0} {
+        error "no current to take a tempco of: mean $mean"
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    return [expr {1e6 * $spread / ($mean * $span)}]
 }

@@ -1,0 +1,54 @@
+osaline line bench
+.include $ROOT/spice/osaline.spice
+
+xdut vdd 0 iout vref trim3 trim2 trim1 trim0 osaline
+
+vdd vdd 0 pwl(0 0 10u 1.2 6m 1.2 6.1m 1.8 12m 1.8)
+vload load 0 0.9
+rload load iout 10k
+xvref 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=10
+rt3 trim3 0 10k
+rt3high trim3 vdd 1T
+rt2 trim2 vdd 10k
+rt1 trim1 vdd 10k
+rt0 trim0 vdd 10k
+btemp temp 0 v = temper
+
+.control
+set num_threads=1
+set wr_singlescale
+* gear integration, because the trapezoidal rule rings on the IOUT node and
+* i(vload) then alternates by tens of percent from one step to the next
+option method=gear
+
+save v(vdd) i(vload) i(vdd) v(vref) v(temp) v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3)
+save @m.xdut.xcore.xmpmc.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xmp4c.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xmpoc.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id]
+
+* code 0111
+tran 5u 12m
+let iout = -i(vload)
+let supply = -i(vdd)
+let master = @m.xdut.xcore.xmpmc.msky130_fd_pr__pfet_01v8_lvt[id]
+let scm = @m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8_lvt[id]
+let m4 = @m.xdut.xcore.xmp4c.msky130_fd_pr__pfet_01v8_lvt[id]
+let copy = @m.xdut.xcore.xmpoc.msky130_fd_pr__pfet_01v8_lvt[id]
+let pullup = @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8[id]
+let injector = @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id]
+* the two bias branches are instance arrays, and ngspice cannot probe a
+* bracketed device name, so their sum is taken from the supply current
+let bias = supply - master - scm - m4 - copy - pullup
+wrdata line_0111.dat v(vdd) iout v(vref) v(temp) master scm m4 copy bias injector v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3)
+
+* code 1111, TRIM3 high from the swept supply
+alter rt3 1T
+alter rt3high 10k
+tran 5u 12m
+let iout = -i(vload)
+wrdata line_1111.dat v(vdd) iout v(vref) v(temp)
+.endc
+.end

@@ -1,0 +1,27 @@
+osaline settle bench
+.include $ROOT/spice/osaline.spice
+
+xdut vdd 0 iout vref trim3 trim2 trim1 trim0 osaline
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+vload load 0 0.9
+rload load iout 10k
+xvref 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=10
+rt3 trim3 0 10k
+rt2 trim2 vdd 10k
+rt1 trim1 vdd 10k
+rt0 trim0 vdd 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+* gear integration, because the trapezoidal rule rings on the IOUT node and
+* i(vload) then alternates by tens of percent from one step to the next
+option method=gear
+
+save v(vdd) i(vload)
+tran 2u 8m
+let iout = -i(vload)
+wrdata settle.dat v(vdd) iout
+.endc
+.end

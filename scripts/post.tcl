@@ -1,0 +1,124 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {
+    variable target 5e-9
+    variable ratio 20
+}
+
+proc post::data {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [file join $env(SIGNOFF_DIR) $name]
+}
+
+# codes 0111 and 1111, each held at 1.2 V and then at 1.8 V
+proc post::line {} {
+    variable ratio
+    set rows [measure::read_table [data line_0111.dat] 14]
+    set time [measure::column $rows 0]
+    set supply [measure::column $rows 1]
+    set temp [measure::column $rows 4]
+
+    foreach level {1.2 1.8} end {1v2 1v8} {
+        set vdd($end) [measure::plateau_mean $time $supply $supply $level 1e-3]
+        foreach {index name scale unit} {
+            2 iout 1e9 na
+            3 vref 1e3 mv
+            5 master 1e9 na
+            6 scm 1e9 na
+            7 m4 1e9 na
+            8 copy 1e9 na
+            9 bias 1e9 na
+            10 injector 1e12 pa
+            11 master_am 1e3 mv
+            12 master_pg 1e3 mv
+            13 master_d3 1e3 mv
+        } {
+            set value [measure::plateau_mean $time $supply [measure::column $rows $index] $level 1e-3]
+            set mean($name,$end) $value
+            measure::figure ${name}_${end}_$unit [expr {$value * $scale}]
+        }
+        set celsius [measure::plateau_mean $time $supply $temp $level 1e-3]
+        measure::figure vref_error_pct [measure::vref_error_pct $mean(vref,$end) $celsius $ratio]
+    }
+    measure::figure injector_change_pa \
+        [expr {1e12 * abs($mean(injector,1v8) - $mean(injector,1v2))}]
+
+    set slope [measure::line_slope_pct_per_v \
+        $vdd(1v2) $mean(iout,1v2) $vdd(1v8) $mean(iout,1v8)]
+    measure::figure slope_pct_per_v $slope
+    measure::figure sensitivity_pct_per_v [expr {abs($slope)}]
+
+    set rows [measure::read_table [data line_1111.dat] 5]
+    set time [measure::column $rows 0]
+    set supply [measure::column $rows 1]
+    set iout [measure::column $rows 2]
+    foreach level {1.2 1.8} end {1v2 1v8} {
+        set vdd($end) [measure::plateau_mean $time $supply $supply $level 1e-3]
+        set high($end) [measure::plateau_mean $time $supply $iout $level 1e-3]
+        measure::figure iout_1111_${end}_na [expr {1e9 * $high($end)}]
+    }
+    set slope [measure::line_slope_pct_per_v $vdd(1v2) $high(1v2) $vdd(1v8) $high(1v8)]
+    measure::figure slope_1111_pct_per_v $slope
+    measure::figure sensitivity_1111_pct_per_v [expr {abs($slope)}]
+}
+
+# one ramp from 0 V, with the final value taken over the last millisecond
+proc post::settle {} {
+    set rows [measure::read_table [data settle.dat] 3]
+    set time [measure::column $rows 0]
+    set supply [measure::column $rows 1]
+    set iout [measure::column $rows 2]
+
+    set end [lindex $time end]
+    set final [measure::window_mean $time $iout [expr {$end - 1e-3}] $end]
+    if {$final <= 0} {
+        error "IOUT ends at $final A"
+    }
+    set start [measure::ramp_start $time $supply]
+    measure::figure t90_ms [expr {1e3 * [measure::settle_time $time $iout [expr {0.9 * $final}] $start]}]
+    measure::figure ripple_pct [measure::ripple_pct $time $iout 1e-3]
+    measure::figure iout_na [expr {1e9 * $final}]
+}
+
+# every code stepped at 27 C, 0 C and 70 C, and the code chosen at 27 C
+proc post::tempco {} {
+    variable target
+    foreach celsius {27 0 70} {
+        set rows [measure::read_table [data tempco_$celsius.dat] 8]
+        set time [measure::column $rows 0]
+        set ran [measure::window_mean $time [measure::column $rows 3] [lindex $time 0] [lindex $time end]]
+        if {abs($ran - $celsius) > 0.01} {
+            error "tempco_$celsius.dat was simulated at $ran C"
+        }
+        set codes [measure::trim_codes [measure::column $rows 1] \
+            [measure::column $rows 4] [measure::column $rows 5] \
+            [measure::column $rows 6] [measure::column $rows 7]]
+        set means($celsius) [measure::code_means $time $codes [measure::column $rows 2] 1e-4 1e-5]
+    }
+
+    set code [measure::best_code $means(27) $target]
+    measure::figure code $code
+    set currents {}
+    foreach celsius {0 27 70} {
+        if {![dict exists $means($celsius) $code]} {
+            error "code $code is not held at $celsius C"
+        }
+        set value [dict get $means($celsius) $code]
+        lappend currents $value
+        measure::figure iout_${celsius}c_na [expr {1e9 * $value}]
+    }
+    measure::figure tc_ppm_per_c [measure::box_tempco_ppm $currents 70.0]
+}
+
+set bench [lindex $argv 0]
+if {$argc != 1 || $bench ni {line settle tempco}} {
+    puts stderr "usage: tclsh scripts/post.tcl line|settle|tempco"
+    exit 2
+}
+if {[catch {post::$bench} message]} {
+    puts stderr "post $bench: $message"
+    exit 1
+}

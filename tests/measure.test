@@ -1,0 +1,241 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-test-[pid]]
+file mkdir $scratch
+
+proc write_table {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc near {a b {tolerance 1e-6}} {
+    expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-30)}
+}
+
+# tables
+
+test read_table-good {rows of numbers} -body {
+    measure::read_table [write_table good.dat " 0.0 1.0e-9\n 1.0e-6 2.5e-9 \n\n 2.0e-6 -3e-9\n"] 2
+} -result {{0.0 1.0e-9} {1.0e-6 2.5e-9} {2.0e-6 -3e-9}}
+
+test read_table-missing {a missing table fails} -body {
+    measure::read_table [file join $scratch nothing.dat]
+} -returnCodes error -match glob -result {no such table*}
+
+test read_table-garbled {a word among the numbers fails} -body {
+    measure::read_table [write_table garbled.dat "0 1\n1 nan(x)\n2 3\n"]
+} -returnCodes error -match glob -result {unparsed line*}
+
+test read_table-nan {nan and inf fail although tcl reads them as doubles} -body {
+    list [catch {measure::read_table [write_table nan.dat "0 1\n1 nan\n2 3\n"]}] \
+        [catch {measure::read_table [write_table inf.dat "0 1\n1 -inf\n2 3\n"]}]
+} -result {1 1}
+
+test read_table-columns {a short row fails} -body {
+    measure::read_table [write_table short_row.dat "0 1 2\n1 2\n"] 3
+} -returnCodes error -match glob -result {expected 3 columns*}
+
+test read_table-empty {a table of one row fails} -body {
+    measure::read_table [write_table one_row.dat "0 1\n"]
+} -returnCodes error -match glob -result {*holds 1 rows}
+
+# window mean
+
+test window_mean-ramp {mean of a ramp between samples} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    list [measure::window_mean $times $times 2 4] [measure::window_mean $times $times 2.5 3.5]
+} -result {3.0 3.0}
+
+test window_mean-step {a step is weighted by time} -body {
+    measure::window_mean {0 1 1.000001 4} {1 1 3 3} 0 4
+} -match glob -result {2.49999*}
+
+test window_mean-outside {a window past the run fails} -body {
+    measure::window_mean {0 1 2} {1 1 1} 3 4
+} -returnCodes error -match glob -result {window 3 to 4 holds no samples}
+
+# supply plateaus and line slope
+
+set plateau_times {0 1 2 3 4 5 6 7 8 9 10}
+set plateau_supply {0 1.2 1.2 1.2 1.2 1.5 1.8 1.8 1.8 1.8 1.8}
+
+test plateau_window-ends {the last stretch at each level} -body {
+    list [measure::plateau_window $plateau_times $plateau_supply 1.2 2] \
+        [measure::plateau_window $plateau_times $plateau_supply 1.8 3]
+} -result {{2 4} {7 10}}
+
+test plateau_window-short {a stretch shorter than the window fails} -body {
+    measure::plateau_window $plateau_times $plateau_supply 1.2 3.5
+} -returnCodes error -match glob -result {*for less than 3.5 s}
+
+test plateau_window-absent {a level never reached fails} -body {
+    measure::plateau_window $plateau_times $plateau_supply 1.6 1
+} -returnCodes error -match glob -result {supply never sits at 1.6 V}
+
+test plateau_mean-levels {each level takes its own values} -body {
+    set values {0 9 4 4 4 7 8 6 6 6 6}
+    list [measure::plateau_mean $plateau_times $plateau_supply $values 1.2 2] \
+        [measure::plateau_mean $plateau_times $plateau_supply $values 1.8 3]
+} -result {4.0 6.0}
+
+test line_slope-rising {endpoint slope over the mean} -body {
+    near [measure::line_slope_pct_per_v 1.2 4.0e-9 1.8 4.06e-9] 2.4813895781637716
+} -result 1
+
+test line_slope-falling {a falling current gives the same slope negative} -body {
+    near [measure::line_slope_pct_per_v 1.2 4.06e-9 1.8 4.0e-9] -2.4813895781637716
+} -result 1
+
+test line_slope-dead {no current fails} -body {
+    measure::line_slope_pct_per_v 1.2 0 1.8 0
+} -returnCodes error -match glob -result {no current*}
+
+test line_slope-order {supply ends given the wrong way round fail} -body {
+    measure::line_slope_pct_per_v 1.8 4e-9 1.2 4.1e-9
+} -returnCodes error -match glob -result {supply ends in the wrong order*}
+
+# vref against phi_t ln(JK)
+
+test vref_error-high {two percent above at 27 C} -body {
+    set ideal [expr {8.617333262e-5 * 300.15 * log(20)}]
+    near [measure::vref_error_pct [expr {1.02 * $ideal}] 27 20] 2.0 1e-9
+} -result 1
+
+test vref_error-low {three percent below at 70 C} -body {
+    set ideal [expr {8.617333262e-5 * 343.15 * log(20)}]
+    near [measure::vref_error_pct [expr {0.97 * $ideal}] 70 20] -3.0 1e-9
+} -result 1
+
+test vref_error-value {77.48 mV is phi_t ln 20 at 27 C} -body {
+    format %.2f [measure::vref_error_pct 0.07748 27 20]
+} -result -0.01
+
+test vref_error-temperature {70.51 mV is phi_t ln 20 at 0 C and 20 percent low at 70 C} -body {
+    list [expr {abs([measure::vref_error_pct 0.070514 0 20]) < 0.005}] \
+        [format %.2f [measure::vref_error_pct 0.070514 70 20]]
+} -result {1 -20.40}
+
+test vref_error-ratio {a ratio of one has no ptat voltage} -body {
+    measure::vref_error_pct 0.08 27 1
+} -returnCodes error -match glob -result {no ptat voltage*}
+
+# start-up time and ripple
+
+test ramp_start-delayed {the supply leaves zero at 2} -body {
+    measure::ramp_start {0 1 2 3 4} {0 0 0 0.6 1.2}
+} -result 2
+
+test ramp_start-flat {a supply that never moves fails} -body {
+    measure::ramp_start {0 1 2} {0 0 0}
+} -returnCodes error -result {supply never ramps}
+
+set settle_times {0 1 2 3 4 5 6}
+set settle_values {0 1.0 5.0 0.5 1.0 1.0 1.0}
+
+test settle_time-last {the spike does not count, the last crossing does} -body {
+    near [measure::settle_time $settle_times $settle_values 0.9 0.5] 3.3
+} -result 1
+
+test settle_time-start {the time runs from the start of the ramp} -body {
+    near [measure::settle_time $settle_times $settle_values 0.9 0] 3.8
+} -result 1
+
+test settle_time-falling {a signal that ends below the level fails} -body {
+    measure::settle_time $settle_times {1 1 1 1 1 0.5 0.2} 0.9 0
+} -returnCodes error -match glob -result {signal ends below*}
+
+test settle_time-never {a signal never below the level shows no start} -body {
+    measure::settle_time $settle_times {1 1 1 1 1 1 1} 0.9 0
+} -returnCodes error -match glob -result {signal never lies below*}
+
+test peak_to_peak-window {only samples inside the window count} -body {
+    measure::peak_to_peak {0 1 2 3 4} {9 2 3 1 -5} 1 3
+} -result 2
+
+test ripple_pct-square {a square of 0.02 on 2 is one percent} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend times [expr {$i * 1e-4}]
+        lappend values [expr {$i % 2 ? 2.01 : 1.99}]
+    }
+    format %.4f [measure::ripple_pct $times $values 5e-3]
+} -result 1.0000
+
+test ripple_pct-dead {a current that ends at zero fails} -body {
+    measure::ripple_pct {0 1 2} {0 0 0} 1
+} -returnCodes error -match glob -result {no current*}
+
+test ripple_pct-short {a run shorter than the window fails} -body {
+    measure::ripple_pct {0 1 2} {1 1 1} 3
+} -returnCodes error -match glob -result {run is shorter*}
+
+# trim codes
+
+test trim_codes-order {msb first, high above half the supply} -body {
+    measure::trim_codes {1.5 1.5 1.5 1.2} {1.5 0 0 0.7} {0 1.5 0 0} {0 1.5 0 0} {0 1.5 1.5 0.5}
+} -result {8 7 1 8}
+
+set code_times {}
+set code_codes {}
+set code_values {}
+for {set i 0} {$i < 60} {incr i} {
+    lappend code_times [expr {$i * 1e-5}]
+    set code [expr {$i < 20 ? 3 : $i == 20 ? 9 : $i < 40 ? 4 : 3}]
+    lappend code_codes $code
+    # a coupling spike on the last sample before every edge
+    lappend code_values [expr {$i == 19 || $i == 39 ? 100.0 : 10.0 * $code + ($i < 20 ? 0 : 1)}]
+}
+
+test code_means-guard {spikes before each edge are left out, a later stretch wins} -body {
+    set means [measure::code_means $code_times $code_codes $code_values 1e-4 1e-5]
+    list [lsort -integer [dict keys $means]] [format %.6f [dict get $means 3]] [format %.6f [dict get $means 4]]
+} -result {{3 4} 31.000000 41.000000}
+
+test code_means-short {no stretch as long as the window fails} -body {
+    measure::code_means $code_times $code_codes $code_values 1e-3 1e-5
+} -returnCodes error -match glob -result {no code is held*}
+
+test best_code-nearest {the nearest code, whichever lies first} -body {
+    list [measure::best_code {7 4.9e-9 8 5.2e-9} 5e-9] \
+        [measure::best_code {8 5.2e-9 7 4.9e-9} 5e-9] \
+        [measure::best_code {7 4.7e-9 8 5.1e-9} 5e-9] \
+        [measure::best_code {8 5.1e-9 7 4.7e-9} 5e-9]
+} -result {7 7 8 8}
+
+test best_code-tie {a tie goes to the lower code} -body {
+    list [measure::best_code {9 5.25 6 4.75} 5] [measure::best_code {6 4.75 9 5.25} 5]
+} -result {6 6}
+
+test best_code-empty {no codes fail} -body {
+    measure::best_code {} 5e-9
+} -returnCodes error -result {no codes to choose from}
+
+# box tempco
+
+test box_tempco-order {spread over mean and span, in any order} -body {
+    list [format %.3f [measure::box_tempco_ppm {4.5e-9 5.0e-9 5.5e-9} 70]] \
+        [format %.3f [measure::box_tempco_ppm {5.5e-9 4.5e-9 5.0e-9} 70]] \
+        [format %.3f [measure::box_tempco_ppm {5.0e-9 5.5e-9 4.5e-9} 70]]
+} -result {2857.143 2857.143 2857.143}
+
+test box_tempco-flat {a flat current has no tempco} -body {
+    measure::box_tempco_ppm {5e-9 5e-9 5e-9} 70
+} -result 0.0
+
+test box_tempco-one {one current fails} -body {
+    measure::box_tempco_ppm {5e-9} 70
+} -returnCodes error -match glob -result {need two currents*}
+
+test box_tempco-dead {no current fails} -body {
+    measure::box_tempco_ppm {0 0 0} 70
+} -returnCodes error -match glob -result {no current*}
+
+file delete -force $scratch
+cleanupTests

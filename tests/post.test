@@ -1,0 +1,174 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set post [file join [file dirname [file dirname [file normalize [info script]]]] scripts post.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] post-test-[pid]]
+
+# run the post script on a folder; returns its exit status and output
+proc run_post {bench folder} {
+    set saved [info exists ::env(SIGNOFF_DIR)]
+    if {$saved} {
+        set previous $::env(SIGNOFF_DIR)
+    }
+    if {$folder eq ""} {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+    } else {
+        set ::env(SIGNOFF_DIR) $folder
+    }
+    set failed [catch {exec [info nameofexecutable] $::post {*}$bench 2>@1} output options]
+    if {$saved} {
+        set ::env(SIGNOFF_DIR) $previous
+    } else {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+    }
+    set status 0
+    if {$failed} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $status $output]
+}
+
+proc folder {name} {
+    set path [file join $::scratch $name]
+    file mkdir $path
+    return $path
+}
+
+proc write_rows {path rows} {
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+}
+
+proc figures {output} {
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend result $name $value
+        }
+    }
+    return $result
+}
+
+# settle: zero until 0.1 ms, with a charging spike before, then 5 nA (1 - exp(-t / 0.2 ms))
+
+set settle_rows {}
+for {set i 0} {$i <= 800} {incr i} {
+    set t [expr {$i * 1e-5}]
+    set vdd [expr {min(1.2, 1.2 * $t / 1e-5)}]
+    if {$i == 3} {
+        set iout 2e-8
+    } elseif {$t < 1e-4} {
+        set iout 0.0
+    } else {
+        set iout [expr {5e-9 * (1 - exp(-($t - 1e-4) / 2e-4))}]
+    }
+    lappend settle_rows [list $t $vdd $iout]
+}
+write_rows [file join [folder settle] settle.dat] $settle_rows
+
+test post-settle {t90 from the last crossing, ripple and final current} -body {
+    lassign [run_post settle [file join $scratch settle]] status output
+    set values [figures $output]
+    list $status [format %.3f [dict get $values t90_ms]] \
+        [format %.4f [dict get $values ripple_pct]] [format %.3f [dict get $values iout_na]]
+} -result {0 0.561 0.0000 5.000}
+
+# line: 4.00 nA at 1.2 V and 4.06 nA at 1.8 V for 0111, 5.14 nA falling to 5.00 nA for 1111
+
+set ideal [expr {8.617333262e-5 * 300.15 * log(20)}]
+set line_rows {}
+set high_rows {}
+for {set i 0} {$i <= 240} {incr i} {
+    set t [expr {$i * 5e-5}]
+    if {$i == 0} {
+        set vdd 0.0
+    } elseif {$t <= 6e-3} {
+        set vdd 1.2
+    } elseif {$t < 6.1e-3} {
+        set vdd 1.5
+    } else {
+        set vdd 1.8
+    }
+    set upper [expr {$vdd > 1.5}]
+    set iout [expr {$upper ? 4.06e-9 : 4.0e-9}]
+    set injector [expr {$upper ? 3.5e-12 : 1e-12}]
+    lappend line_rows [list $t $vdd $iout [expr {1.01 * $ideal}] 27 \
+        5e-9 5e-9 1e-8 5e-9 6e-9 $injector 1.0 0.6 0.17]
+    lappend high_rows [list $t $vdd [expr {$upper ? 5.0e-9 : 5.14e-9}] [expr {1.01 * $ideal}] 27]
+}
+write_rows [file join [folder line] line_0111.dat] $line_rows
+write_rows [file join [folder line] line_1111.dat] $high_rows
+
+test post-line {slopes of both codes, vref error at both ends, injector change} -body {
+    lassign [run_post line [file join $scratch line]] status output
+    set values [figures $output]
+    list $status [dict get $values iout_1v2_na] [dict get $values iout_1v8_na] \
+        [dict get $values sensitivity_pct_per_v] [format %.4f [dict get $values slope_1111_pct_per_v]] \
+        [format %.4f [dict get $values sensitivity_1111_pct_per_v]] [dict get $values injector_change_pa] \
+        [regexp -all {vref_error_pct = 1\n} $output]
+} -result {0 4 4.06 2.48139 -4.6022 4.6022 2.5 2}
+
+# tempco: 4.8, 5.2 and 5.6 nA at code 7 at 0, 27 and 70 C, scaled by (21 + code) / 28
+
+proc tempco_rows {full celsius} {
+    set rows {}
+    for {set i 0} {$i < 480} {incr i} {
+        set code [expr {$i / 30}]
+        set pins {}
+        foreach bit {3 2 1 0} {
+            lappend pins [expr {($code >> $bit) & 1 ? 1.5 : 0.0}]
+        }
+        lappend rows [list [expr {$i * 1e-5}] 1.5 [expr {$full * (21 + $code) / 28.0}] $celsius {*}$pins]
+    }
+    return $rows
+}
+
+foreach {celsius full} {0 4.8e-9 27 5.2e-9 70 5.6e-9} {
+    write_rows [file join [folder tempco] tempco_$celsius.dat] [tempco_rows $full $celsius]
+}
+
+test post-tempco {code chosen at 27 C, box tempco at that code} -body {
+    lassign [run_post tempco [file join $scratch tempco]] status output
+    set values [figures $output]
+    list $status [dict get $values code] [dict get $values iout_0c_na] \
+        [dict get $values iout_70c_na] [dict get $values tc_ppm_per_c]
+} -result {0 6 4.62857 5.4 2197.8}
+
+test post-tempco-temperature {a run at the wrong temperature fails} -body {
+    set path [folder tempco_wrong]
+    foreach celsius {0 27 70} {
+        write_rows [file join $path tempco_$celsius.dat] [tempco_rows 5e-9 [expr {$celsius == 70 ? 27 : $celsius}]]
+    }
+    lassign [run_post tempco $path] status output
+    list $status [string match {*simulated at 27*} $output]
+} -result {1 1}
+
+# missing and garbled input
+
+test post-missing {a folder without the data fails} -body {
+    lassign [run_post settle [folder empty]] status output
+    list $status [string match {*no such table*} $output]
+} -result {1 1}
+
+test post-garbled {a garbled table fails} -body {
+    set path [folder garbled]
+    set channel [open [file join $path settle.dat] w]
+    puts $channel " 0 0 0\n 1e-5 1.2 nan\n 2e-5 1.2 5e-9"
+    close $channel
+    lassign [run_post settle $path] status output
+    list $status [string match {*unparsed line*} $output]
+} -result {1 1}
+
+test post-no-folder {no run folder fails} -body {
+    lindex [run_post settle ""] 0
+} -result 1
+
+test post-unknown {an unknown bench fails} -body {
+    lindex [run_post power [file join $scratch settle]] 0
+} -result 2
+
+file delete -force $scratch
+cleanupTests
