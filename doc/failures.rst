@@ -63,3 +63,40 @@ Code windows biased by the next edge
 In the tempco bench's code-stepping run each code's averaging window picked
 up the coupling spike of the following TRIM edge, which moved the per-code
 means by about 1 %. The window now ends 10 us before each edge.
+
+Start-up by coupling only
+-------------------------
+
+The first start-up pulled its injector gate up with an off pfet_01v8 from VDD.
+During a 100 ms ramp at ss, 0 C the gate followed about 0.6 VDD through the
+pull-up's drain junction and overlap capacitance, so the loop started by
+coupling. From rest at full supply the gate was still at 12 mV after 50 ms and
+IOUT at 0.3 pA. A leakage pull-up from VDD can't be sized either, because the
+off current of pfet_01v8_lvt runs from 9.4 pA per um at ss, 0 C to 244 nA per
+um at ff, 70 C (L = 0.35 um). The pull-up MU now leaks from PG, with its gate
+on VDD. While the loop is off PG sits at VDD and MU leaks 1.8 pA at ss, 0 C.
+Once the loop runs PG falls 0.34 V to 0.6 V below VDD, which cuts MU by three
+to four decades.
+
+Start-up pull-up too weak
+-------------------------
+
+With MU at 10/1 the injector gate stalled at 0.25 V at ss, 0 C, because the
+injector's own pull on PG cut MU first, and the start from rest took over
+50 ms. MU became 10/0.5, which gives seven times the current for the same
+junction capacitance, and the start from rest takes 10 ms.
+
+Low-VT injector leakage
+-----------------------
+
+An nfet_01v8_lvt injector drew 7.1 pA from PG at ff, 70 C once off, with
+1.6 pA of change between 1.2 V and 1.8 V. The injector is a standard-VT
+nfet_01v8, and the start-up now takes 3.6 pA to 5.1 pA from PG at ff, 70 C.
+
+Slow ramp stalled by abstol
+---------------------------
+
+With the default abstol the 100 ms ramp of the startup bench spent 41,358
+time points around VDD = 2 mV, about five minutes of CPU. The bench sets
+`abstol=1e-15`, which takes 1,231 points. Options set with `option` inside
+`.control` were lost at `reset`, so the bench sets them on a `.option` card.
