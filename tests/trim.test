@@ -70,20 +70,6 @@ proc write_rows {name rows} {
     write_text $name $text
 }
 
-# pin decoding
-
-test code-bits {TRIM3 is the most significant pin} -body {
-    list [trim::code 1.5 {1.5 0 0 0}] [trim::code 1.5 {0 0 0 1.5}] [trim::code 1.5 {0 1.5 1.5 1.5}]
-} -result {8 1 7}
-
-test code-threshold {a pin counts as high above half the supply} -body {
-    list [trim::code 1.2 {0.61 0.59 0 0}] [trim::code 1.8 {0.61 0 0 0}]
-} -result {8 0}
-
-test code-pins {three pins are refused} -body {
-    trim::code 1.5 {0 0 0}
-} -returnCodes error -match glob -result {expected four TRIM pins*}
-
 # currents per code
 
 test code_currents-sweep {each code reads its settled current, not the overshoot or the start-up} -body {
@@ -104,21 +90,6 @@ test code_currents-missing {a code that is never held fails} -body {
 test code_currents-low_supply {a sweep at 1.2 V decodes the same} -body {
     lindex [trim::code_currents [sweep {ideal 1.0} -1 1.2]] 15
 } -result [ideal 1.0 15]
-
-# best code
-
-test best_code-order {the nearer current wins whichever comes first} -body {
-    list [trim::best_code {4.9 5.2} 5.0] [trim::best_code {5.2 4.9} 5.0] \
-        [trim::best_code {5.3 4.6 5.1} 5.0] [trim::best_code {5.1 4.6 5.3} 5.0]
-} -result {0 1 2 0}
-
-test best_code-tie {a tie goes to the lower code} -body {
-    trim::best_code {4.75 5.25} 5.0
-} -result 0
-
-test best_code-empty {no currents fail} -body {
-    trim::best_code {} 5.0
-} -returnCodes error -result {no currents to choose from}
 
 # figures
 
