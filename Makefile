@@ -1,14 +1,17 @@
 XSCHEM ?= xschem
 NGSPICE ?= ngspice
 TCLSH ?= tclsh
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := core startup trim_mirror
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist test unit signoff pending clean
+.PHONY: all netlist layout plots branches sweep test unit signoff pending clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlist
+all: netlist layout
 	signoff sim signoff/osaline.toml dc --corner tt
 
 netlist: $(NETLISTS)
@@ -20,11 +23,43 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
+layout: build/layout/core.gds
+
+# magic reports its own drc count in build/layout/core.log
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
+	  || { cat build/layout/core.log; exit 1; }
+	@grep "drc errors" build/layout/core.log
+	@test -s $@
+
+# branch currents inside the core, from the schematic at each locked corner
+branches: netlist
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/osaline.toml branches --schematic --corner $$corner --out build/branches/$$corner || exit 1; \
+	done
+
+# committed pictures, remade from the built layout
+plots: doc/plots/core_layout.png
+
+doc/plots/core_layout.png: build/layout/core.gds scripts/flat_cif.tcl scripts/layout_png.tcl
+	@mkdir -p doc/plots
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/flat_cif.tcl > build/layout/flat.log 2>&1 \
+	  || { cat build/layout/flat.log; exit 1; }
+	$(TCLSH) scripts/layout_png.tcl build/layout/core_flat.cif \
+	  $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ "osaline core as drawn in Magic"
+
+# 300 mismatch samples, recorded in doc/sweep.rst; not part of CI
+sweep: netlist layout
+	$(TCLSH) scripts/sweep.tcl doc/sweep.rst
+
 unit:
 	@mkdir -p build/tests
 	$(TCLSH) tests/all.tcl 2>&1 | tee build/tests/tcltest.log
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
@@ -34,7 +69,7 @@ pending:
 	@cat signoff/pending
 
 # the project's own test count is the last line, whatever signoff says
-test: netlist unit
+test: netlist layout unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	$(TCLSH) scripts/test_count.tcl build/tests/tcltest.log || status=1; \

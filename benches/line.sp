@@ -21,28 +21,17 @@ set wr_singlescale
 * i(vload) then alternates by tens of percent from one step to the next
 option method=gear
 
-save v(vdd) i(vload) i(vdd) v(vref) v(temp) v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3)
-save @m.xdut.xcore.xmpmc.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xmp4c.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xmpoc.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) i(vload) v(vref) v(temp) v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3) v(xdut.pcas)
 save @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub]
 save @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
 
 * code 0111
 tran 5u 12m
 let iout = -i(vload)
-let supply = -i(vdd)
-let master = @m.xdut.xcore.xmpmc.msky130_fd_pr__pfet_01v8_lvt[id]
-let scm = @m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8_lvt[id]
-let m4 = @m.xdut.xcore.xmp4c.msky130_fd_pr__pfet_01v8_lvt[id]
-let copy = @m.xdut.xcore.xmpoc.msky130_fd_pr__pfet_01v8_lvt[id]
-* everything the start-up takes from PG, injector and pull-up together
-let injector = @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub] + @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
-* the two bias branches are instance arrays, and ngspice cannot probe a
-* bracketed device name, so their sum is taken from the supply current
-let bias = supply - master - scm - m4 - copy
-wrdata line_0111.dat v(vdd) iout v(vref) v(temp) master scm m4 copy bias injector v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3)
+* what the start-up takes from PG (the injector) and from PCAS (the pull-up)
+let injector = @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub]
+let pullup = @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
+wrdata line_0111.dat v(vdd) iout v(vref) v(temp) injector pullup v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3) v(xdut.pcas)
 
 * code 1111, TRIM3 high from the swept supply
 alter rt3 1T

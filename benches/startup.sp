@@ -15,7 +15,7 @@ rt1 trim1 vdd 10k
 rt0 trim0 vdd 10k
 
 * these hold every run, and are harmless while the supply starts from 0 V
-.ic v(xdut.pg)={vdd*pg_high} v(xdut.xcore.pcas)={vdd*held} v(xdut.ncas)=0 v(xdut.g4)=0 v(xdut.xstart.x)=0
+.ic v(xdut.pg)={vdd*pg_high} v(xdut.pcas)={vdd*held} v(xdut.ncas)=0 v(xdut.g4)=0 v(xdut.xstart.x)=0
 
 * the trapezoidal rule rings on IOUT (10k, 30 fF) and makes i(vload) alternate from
 * step to step, so gear is used. With the default abstol the 100 ms ramp crawls
@@ -31,15 +31,18 @@ save @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xmi.msky130_
 save @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs] @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibd]
 tran 10u 20m
 let iout = -i(vload)
-let from_pg = @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub] + @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
+let from_pg = @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub]
+let from_pcas = @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
 let from_vdd = -@m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibd] - @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
-let drawn = from_pg + from_vdd
+let drawn = from_pg + from_pcas + from_vdd
 meas tran steady avg iout from=19m to=20m
 set steady = $&steady
 meas tran injector avg from_pg from=19m to=20m
 set injector = $&injector
 meas tran injector_peak max from_pg from=10m to=20m
 set injector_peak = $&injector_peak
+meas tran pullup avg from_pcas from=19m to=20m
+set pullup = $&pullup
 meas tran supply avg drawn from=19m to=20m
 set supply = $&supply
 
@@ -66,22 +69,21 @@ set collapse = $&collapse
 alterparam tdrop=1
 alterparam held=1
 reset
-save i(vload) v(xdut.xcore.pcas) v(xdut.ncas) @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(vload) v(xdut.pcas) v(xdut.ncas) v(xdut.g4)
 tran 10u 20m
 let iout = -i(vload)
-let m4 = @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran rail avg iout from=19m to=20m
 set rail = $&rail
-meas tran rail_pcas_start find v(xdut.xcore.pcas) at=0
+meas tran rail_pcas_start find v(xdut.pcas) at=0
 set rail_pcas_start = $&rail_pcas_start
 meas tran rail_ncas_start find v(xdut.ncas) at=0
 set rail_ncas_start = $&rail_ncas_start
-meas tran rail_pcas avg v(xdut.xcore.pcas) from=19m to=20m
+meas tran rail_pcas avg v(xdut.pcas) from=19m to=20m
 set rail_pcas = $&rail_pcas
 meas tran rail_ncas avg v(xdut.ncas) from=19m to=20m
 set rail_ncas = $&rail_ncas
-meas tran rail_m4 avg m4 from=19m to=20m
-set rail_m4 = $&rail_m4
+meas tran rail_g4 avg v(xdut.g4) from=19m to=20m
+set rail_g4 = $&rail_g4
 
 * at rest: full supply, loop off and x at VSS, so only DC currents can start it
 alterparam pg_high=1
@@ -104,12 +106,13 @@ let started_rail = $rail ge 0.5*$steady and $rail le 1.5*$steady and $steady gt 
 let started_rest = $rest ge 0.5*$steady and $rest le 1.5*$steady and $steady gt 1n
 let injector_pa = $injector*1e12
 let injector_peak_pa = $injector_peak*1e12
+let pullup_pa = $pullup*1e12
 let supply_na = $supply*1e9
 let rail_pcas_start_v = $rail_pcas_start
 let rail_ncas_start_v = $rail_ncas_start
 let rail_pcas_v = $rail_pcas
 let rail_ncas_v = $rail_ncas
-let rail_m4_na = $rail_m4*1e9
+let rail_g4_v = $rail_g4
 print iout_na
 print started_ramp
 print started_collapse
@@ -121,11 +124,12 @@ print iout_rail_na
 print iout_rest_na
 print injector_pa
 print injector_peak_pa
+print pullup_pa
 print supply_na
 print rail_pcas_start_v
 print rail_ncas_start_v
 print rail_pcas_v
 print rail_ncas_v
-print rail_m4_na
+print rail_g4_v
 .endc
 .end

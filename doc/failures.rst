@@ -73,10 +73,11 @@ pull-up's drain junction and overlap capacitance, so the loop started by
 coupling. From rest at full supply the gate was still at 12 mV after 50 ms and
 IOUT at 0.3 pA. A leakage pull-up from VDD can't be sized either, because the
 off current of pfet_01v8_lvt runs from 9.4 pA per um at ss, 0 C to 244 nA per
-um at ff, 70 C (L = 0.35 um). The pull-up MU now leaks from PG, with its gate
-on VDD. While the loop is off PG sits at VDD and MU leaks 1.8 pA at ss, 0 C.
-Once the loop runs PG falls 0.34 V to 0.6 V below VDD, which cuts MU by three
-to four decades.
+um at ff, 70 C (L = 0.35 um). The pull-up MU was made to leak from PG, with
+its gate on VDD. While the loop is off PG sits at VDD and MU leaks 1.8 pA at
+ss, 0 C. Once the loop runs PG falls 0.34 V to 0.6 V below VDD, which cuts MU
+by three to four decades at the locked corners (see the next entries for the
+crossings).
 
 Start-up pull-up too weak
 -------------------------
@@ -100,3 +101,46 @@ With the default abstol the 100 ms ramp of the startup bench spent 41,358
 time points around VDD = 2 mV, about five minutes of CPU. The bench sets
 `abstol=1e-15`, which takes 1,231 points. Options set with `option` inside
 `.control` were lost at `reset`, so the bench sets them on a `.option` card.
+
+Start-up pull-up on PG at fs, 70 C
+----------------------------------
+
+At fs, 70 C the pfet_01v8_lvt is the fastest of the kit's corners (a 10/0.5
+device passes 177 nA at VGS = 0) and PG sits only 0.27 V below VDD. MU, with
+its source on PG, then leaked 62 pA out of PG at 1.2 V and 87 pA at 1.8 V.
+That current joined the master's, so the loop ran 2 % high and the change
+with supply read 1.92 %/V of line sensitivity (schematic, line bench).
+Shrinking MU was no fix, because its leakage with PG at VDD is also what
+starts the loop from rest, and at sf, 0 C the 10/0.5 device gives only
+0.34 pA. The source of MU moved from PG to PCAS, which sits a PMOS diode drop
+(0.31 V at fs, 70 C to 0.70 V at sf, 0 C) below VDD once the loop runs and at
+VDD while it is off. MU's leakage no longer reaches the loop. It takes 19 pA
+to 23 pA from PCAS at fs, 70 C, which the 3 nA PCAS branch absorbs with under
+1 mV of change, and the line sensitivity at fs, 70 C fell to 0.59 %/V. The
+start from rest still works at sf, 0 C and fs, 0 C with gmin set to 1e-15.
+
+Longer cascodes for the master's headroom
+-----------------------------------------
+
+At fs, 70 C, 1.2 V the master's cascode MPMC has 49 mV of VSD, under the
+4 phi_t (118 mV) of weak-inversion saturation, because the master's VSG is
+only 0.27 V there and the master itself takes 0.22 V. Two ways of moving
+that split were tried on the schematic and dropped:
+
+- All four PMOS cascodes lengthened from 1 um to 4, 5 and 6 um. MPMC reached
+  116 mV to 139 mV at fs, 70 C, but the master and every copy fell to 109 mV
+  to 132 mV of VSD at ss, 0 C, where the copies' current follows their drain
+  voltage more. Line sensitivity at ss, 0 C rose from 0.97 %/V to 1.29 %/V
+  (4 um) and 1.71 %/V (6 um), and to 1.5 %/V to 1.7 %/V at the cold
+  crossings.
+- MPMC alone lengthened to 5 um. That lifts the master's drain above the
+  copies' cascode sources, so the master ran at 120 mV of VSD and the copies
+  at 200 mV. Through the output conductance of the pfet_01v8_lvt stacks the
+  copies then carried 3.5 % more than the master at tt, and IOUT rose to
+  5.31 nA.
+
+The cascodes stay at 1.5/1 (3/1 for MP4C). In triode MPMC needs a few mV more
+of VSG than the saturated copy cascodes, which moves the copies by +0.28 % at
+fs, 70 C, 1.2 V against +0.07 % at tt (schematic, branch currents), and the
+line sensitivity at fs, 70 C is 0.59 %/V.
+

@@ -2,8 +2,24 @@
 
 namespace eval measure {}
 
+# a whole text file
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "no such file: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a plain decimal number; tcl's own test takes nan and inf as doubles
+proc measure::is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # rows of numbers from an ngspice wrdata file
-# a short, empty or garbled file is an error, and so is nan or inf, which tcl reads as a double
+# a short, empty or garbled file is an error, and so is nan or inf
 proc measure::read_table {path {columns 0}} {
     if {![file readable $path]} {
         error "no such table: $path"
@@ -14,7 +30,7 @@ proc measure::read_table {path {columns 0}} {
         set line [string trim $line]
         if {$line eq ""} continue
         foreach value $line {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![is_number $value]} {
                 close $channel
                 error "unparsed line in $path: $line"
             }

@@ -16,7 +16,7 @@ proc post::data {name} {
 # codes 0111 and 1111, each held at 1.2 V and then at 1.8 V
 proc post::line {} {
     variable ratio
-    set rows [measure::read_table [data line_0111.dat] 14]
+    set rows [measure::read_table [data line_0111.dat] 11]
     set time [measure::column $rows 0]
     set supply [measure::column $rows 1]
     set temp [measure::column $rows 4]
@@ -26,20 +26,19 @@ proc post::line {} {
         foreach {index name scale unit} {
             2 iout 1e9 na
             3 vref 1e3 mv
-            5 master 1e9 na
-            6 scm 1e9 na
-            7 m4 1e9 na
-            8 copy 1e9 na
-            9 bias 1e9 na
-            10 injector 1e12 pa
-            11 master_am 1e3 mv
-            12 master_pg 1e3 mv
-            13 master_d3 1e3 mv
+            5 injector 1e12 pa
+            6 pullup 1e12 pa
+            7 master_am 1e3 mv
+            8 master_pg 1e3 mv
+            9 master_d3 1e3 mv
+            10 pcas 1e3 mv
         } {
             set value [measure::plateau_mean $time $supply [measure::column $rows $index] $level 1e-3]
             set mean($name,$end) $value
             measure::figure ${name}_${end}_$unit [expr {$value * $scale}]
         }
+        measure::figure master_vsd_${end}_mv [expr {1e3 * ($vdd($end) - $mean(master_am,$end))}]
+        measure::figure cascode_vsd_${end}_mv [expr {1e3 * ($mean(master_am,$end) - $mean(master_pg,$end))}]
         set celsius [measure::plateau_mean $time $supply $temp $level 1e-3]
         measure::figure vref_error_pct [measure::vref_error_pct $mean(vref,$end) $celsius $ratio]
     }
@@ -113,9 +112,27 @@ proc post::tempco {} {
     measure::figure tc_ppm_per_c [measure::box_tempco_ppm $currents 70.0]
 }
 
+# VREF over the last millisecond of one ramp to the corner's supply
+proc post::vref {} {
+    variable ratio
+    set rows [measure::read_table [data core_vref.dat] 5]
+    set time [measure::column $rows 0]
+    set end [lindex $time end]
+    set from [expr {$end - 1e-3}]
+    set vref [measure::window_mean $time [measure::column $rows 2] $from $end]
+    set celsius [measure::window_mean $time [measure::column $rows 3] $from $end]
+    set iout [measure::window_mean $time [measure::column $rows 4] $from $end]
+    if {$iout < 1e-9} {
+        error "IOUT ends at $iout A, so the loop is not running"
+    }
+    measure::figure vref_mv [expr {1e3 * $vref}]
+    measure::figure iout_na [expr {1e9 * $iout}]
+    measure::figure vref_error_pct [measure::vref_error_pct $vref $celsius $ratio]
+}
+
 set bench [lindex $argv 0]
-if {$argc != 1 || $bench ni {line settle tempco}} {
-    puts stderr "usage: tclsh scripts/post.tcl line|settle|tempco"
+if {$argc != 1 || $bench ni {line settle tempco vref}} {
+    puts stderr "usage: tclsh scripts/post.tcl line|settle|tempco|vref"
     exit 2
 }
 if {[catch {post::$bench} message]} {

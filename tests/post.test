@@ -95,21 +95,24 @@ for {set i 0} {$i <= 240} {incr i} {
     set upper [expr {$vdd > 1.5}]
     set iout [expr {$upper ? 4.06e-9 : 4.0e-9}]
     set injector [expr {$upper ? 3.5e-12 : 1e-12}]
+    set am [expr {$vdd - 0.12}]
     lappend line_rows [list $t $vdd $iout [expr {1.01 * $ideal}] 27 \
-        5e-9 5e-9 1e-8 5e-9 6e-9 $injector 1.0 0.6 0.17]
+        $injector 2e-11 $am [expr {$am - 0.15}] 0.17 [expr {$vdd - 0.5}]]
     lappend high_rows [list $t $vdd [expr {$upper ? 5.0e-9 : 5.14e-9}] [expr {1.01 * $ideal}] 27]
 }
 write_rows [file join [folder line] line_0111.dat] $line_rows
 write_rows [file join [folder line] line_1111.dat] $high_rows
 
-test post-line {slopes of both codes, vref error at both ends, injector change} -body {
+test post-line {slopes of both codes, vref error at both ends, injector change, master and cascode vsd} -body {
     lassign [run_post line [file join $scratch line]] status output
     set values [figures $output]
     list $status [dict get $values iout_1v2_na] [dict get $values iout_1v8_na] \
         [dict get $values sensitivity_pct_per_v] [format %.4f [dict get $values slope_1111_pct_per_v]] \
         [format %.4f [dict get $values sensitivity_1111_pct_per_v]] [dict get $values injector_change_pa] \
-        [regexp -all {vref_error_pct = 1\n} $output]
-} -result {0 4 4.06 2.48139 -4.6022 4.6022 2.5 2}
+        [regexp -all {vref_error_pct = 1\n} $output] \
+        [format %.1f [dict get $values master_vsd_1v8_mv]] [format %.1f [dict get $values cascode_vsd_1v2_mv]] \
+        [dict get $values pullup_1v2_pa] [format %.1f [dict get $values pcas_1v8_mv]]
+} -result {0 4 4.06 2.48139 -4.6022 4.6022 2.5 2 120.0 150.0 20 1300.0}
 
 # tempco: 4.8, 5.2 and 5.6 nA at code 7 at 0, 27 and 70 C, scaled by (21 + code) / 28
 
@@ -144,6 +147,47 @@ test post-tempco-temperature {a run at the wrong temperature fails} -body {
     }
     lassign [run_post tempco $path] status output
     list $status [string match {*simulated at 27*} $output]
+} -result {1 1}
+
+# vref: 2 % above phi_t ln 20 at 70 C, after a start that settles to 5 nA
+
+proc vref_rows {scale iout} {
+    set ideal [expr {8.617333262e-5 * 343.15 * log(20)}]
+    set rows {}
+    for {set i 0} {$i <= 160} {incr i} {
+        set t [expr {$i * 5e-5}]
+        set settled [expr {$t > 2e-3}]
+        lappend rows [list $t 1.8 [expr {$settled ? $scale * $ideal : 0.0}] 70 [expr {$settled ? $iout : 0.0}]]
+    }
+    return $rows
+}
+
+test post-vref {vref error at the run temperature over the last millisecond} -body {
+    set path [folder vref]
+    write_rows [file join $path core_vref.dat] [vref_rows 1.02 5e-9]
+    lassign [run_post vref $path] status output
+    set values [figures $output]
+    list $status [format %.3f [dict get $values vref_error_pct]] [format %.3f [dict get $values iout_na]] \
+        [format %.2f [dict get $values vref_mv]]
+} -result {0 2.000 5.000 90.36}
+
+test post-vref-low {a vref 3 % low reads negative} -body {
+    set path [folder vref_low]
+    write_rows [file join $path core_vref.dat] [vref_rows 0.97 5e-9]
+    lassign [run_post vref $path] status output
+    list $status [format %.3f [dict get [figures $output] vref_error_pct]]
+} -result {0 -3.000}
+
+test post-vref-stopped {a loop that never started fails} -body {
+    set path [folder vref_stopped]
+    write_rows [file join $path core_vref.dat] [vref_rows 1.0 2e-12]
+    lassign [run_post vref $path] status output
+    list $status [string match {*not running*} $output]
+} -result {1 1}
+
+test post-vref-missing {a folder without the vref data fails} -body {
+    lassign [run_post vref [folder vref_empty]] status output
+    list $status [string match {*no such table*} $output]
 } -result {1 1}
 
 # missing and garbled input

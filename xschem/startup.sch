@@ -5,41 +5,52 @@ V {}
 S {}
 E {}
 T {osaline start-up} -200 -440 0 0 0.6 0.6 {}
-T {MU leaks from PG into x while the loop is off, and MI then pulls PG down.
-Once the cascoded M4 branch conducts, MS holds x at VSS. PG then sits 0.34 V
-(ff, 70 C) to 0.6 V (ss, 0 C) below VDD, which turns MU off, so the cell
-draws a few pA once the loop runs.} -200 -390 0 0 0.25 0.25 {}
+T {MU leaks from PCAS into x while the loop is off, and MI then pulls PG down.
+Once the cascoded M4 branch conducts, MS holds x at VSS. PCAS then sits
+0.31 V (fs, 70 C) to 0.70 V (sf, 0 C) below VDD, which turns MU off.
+MU hangs on PCAS rather than PG, so its leakage never adds to the loop current.} -200 -390 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -200 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -160 -170 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -160 -140 0 1 {name=p3 lab=G4}
 C {iopin.sym} -160 -110 0 1 {name=p4 lab=PG}
+C {iopin.sym} -160 -80 0 1 {name=p5 lab=PCAS}
 T {pull-up} 120 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -160 0 0 {name=MU L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 -190 0 1 {name=l1 lab=PG}
-C {lab_pin.sym} 120 -130 0 1 {name=l2 lab=x}
-C {lab_pin.sym} 80 -160 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 120 -160 0 1 {name=l4 lab=VDD}
-T {gate at VDD, source on PG
-1.8 pA at ss, 0 C with PG at VDD
-2.3 pA at ff, 70 C once PG drops} 140 -180 0 0 0.2 0.2 {}
-T {sense} 120 -50 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 40 0 0 {name=MS[1:0] L=5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 10 0 1 {name=l5 lab=x,ms}
-C {lab_pin.sym} 120 70 0 1 {name=l6 lab=ms,VSS}
-C {lab_pin.sym} 80 40 0 0 {name=l7 lab=G4}
-C {lab_pin.sym} 120 40 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 120 -190 0 1 {name=l1 lab=PCAS}
+C {lab_pin.sym} 80 -160 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 120 -160 0 1 {name=l3 lab=VDD}
+T {gate at VDD, source on PCAS
+0.3 pA at sf, 0 C with PCAS at VDD
+23 pA at fs, 70 C once PCAS drops} 140 -180 0 0 0.2 0.2 {}
+T {sense} 120 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 60 0 0 {name=MS[1] L=5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 140 0 0 {name=MS[0] L=5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 60 0 0 {name=l4 lab=G4}
+C {lab_pin.sym} 80 140 0 0 {name=l5 lab=G4}
+C {lab_pin.sym} 120 60 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} 120 140 0 1 {name=l7 lab=VSS}
+N 120 90 120 100 {}
+N 120 100 120 110 {}
+C {lab_pin.sym} 120 100 0 1 {name=l8 lab=ms}
+C {lab_pin.sym} 120 170 0 1 {name=l9 lab=VSS}
 T {2 x 0.42/5 stack, 1/38 of M4
 can sink 0.2 nA at ss once the loop runs
-a few fA with G4 at VSS} 140 20 0 0 0.2 0.2 {}
-T {injector} 420 -50 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=MI L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 10 0 1 {name=l9 lab=PG}
-C {lab_pin.sym} 420 70 0 1 {name=l10 lab=VSS}
-C {lab_pin.sym} 380 40 0 0 {name=l11 lab=x}
-C {lab_pin.sym} 420 40 0 1 {name=l12 lab=VSS}
+a few fA with G4 at VSS} 140 90 0 0 0.2 0.2 {}
+N 120 -130 120 -60 {}
+N 120 -60 120 30 {}
+N 120 -60 280 -60 {}
+N 280 -60 400 -60 {}
+N 400 -60 400 60 {}
+N 400 60 420 60 {}
+C {lab_pin.sym} 280 -60 0 1 {name=l10 lab=x}
+T {injector} 500 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 60 0 0 {name=MI L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 30 0 1 {name=l11 lab=PG}
+C {lab_pin.sym} 460 90 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 460 60 0 1 {name=l13 lab=VSS}
 T {standard VT, 1.7 pA off at ff, 70 C
-an lvt device leaks 5.8 pA} 440 20 0 0 0.2 0.2 {}
-C {capa.sym} 700 40 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 700 10 0 0 {name=l13 lab=x}
-C {lab_pin.sym} 700 70 0 0 {name=l14 lab=VSS}
-T {wire estimate} 720 30 0 0 0.2 0.2 {}
+an lvt device leaks 5.8 pA} 480 100 0 0 0.2 0.2 {}
+C {capa.sym} 280 0 0 0 {name=CW1 m=1 value=5f}
+N 280 -60 280 -30 {}
+C {lab_pin.sym} 280 30 0 0 {name=l14 lab=VSS}
+T {wire estimate} 300 -10 0 0 0.2 0.2 {}

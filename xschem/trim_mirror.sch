@@ -17,119 +17,134 @@ C {iopin.sym} -160 -120 0 1 {name=p5 lab=TRIM3}
 C {iopin.sym} -160 -90 0 1 {name=p6 lab=TRIM2}
 C {iopin.sym} -160 -60 0 1 {name=p7 lab=TRIM1}
 C {iopin.sym} -160 -30 0 1 {name=p8 lab=TRIM0}
+N 520 -160 2120 -160 {}
+C {lab_pin.sym} 2120 -160 0 1 {name=l1 lab=IOUT}
+N 120 220 2120 220 {}
+C {lab_pin.sym} 120 220 0 0 {name=l2 lab=VSS}
 T {diode, 28 units} 120 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 20 0 0 {name=MCD L=8 W=14 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 -10 0 1 {name=l1 lab=ICOPY}
-C {lab_pin.sym} 120 50 0 1 {name=l2 lab=ud}
-C {lab_pin.sym} 80 20 0 0 {name=l3 lab=NCAS}
-C {lab_pin.sym} 120 20 0 1 {name=l4 lab=VSS}
+N 120 -10 120 -40 {}
+C {lab_pin.sym} 120 -40 0 1 {name=l3 lab=ICOPY}
+C {lab_pin.sym} 80 20 0 0 {name=l4 lab=NCAS}
+C {lab_pin.sym} 120 20 0 1 {name=l5 lab=VSS}
 T {input cascode, 28 x 0.5/8
 puts ud at the output drains,
 72 mV of VDS left at ff, 70 C} 210 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 140 0 0 {name=MD[27:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 110 0 1 {name=l5 lab=ud}
-C {lab_pin.sym} 120 170 0 1 {name=l6 lab=VSS}
+N 120 50 120 80 {}
+N 120 80 120 110 {}
+C {lab_pin.sym} 120 80 0 1 {name=l6 lab=ud}
 C {lab_pin.sym} 80 140 0 0 {name=l7 lab=ICOPY}
 C {lab_pin.sym} 120 140 0 1 {name=l8 lab=VSS}
+N 120 170 120 220 {}
 T {unit 0.5/20, 10 um2 for matching
 W/L 0.025 lifts VGS to 0.25 V at
 ff, 70 C for the input cascode} 210 180 0 0 0.2 0.2 {}
 T {fixed, 21 units} 520 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 20 0 0 {name=MCF L=8 W=10.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 -10 0 1 {name=l9 lab=IOUT}
-C {lab_pin.sym} 520 50 0 1 {name=l10 lab=uf}
-C {lab_pin.sym} 480 20 0 0 {name=l11 lab=NCAS}
-C {lab_pin.sym} 520 20 0 1 {name=l12 lab=VSS}
+N 520 -10 520 -160 {}
+C {lab_pin.sym} 480 20 0 0 {name=l9 lab=NCAS}
+C {lab_pin.sym} 520 20 0 1 {name=l10 lab=VSS}
 T {21 x 0.5/8, the density of MCD} 610 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 140 0 0 {name=MF[20:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 110 0 1 {name=l13 lab=uf}
-C {lab_pin.sym} 520 170 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 480 140 0 0 {name=l15 lab=ICOPY}
-C {lab_pin.sym} 520 140 0 1 {name=l16 lab=VSS}
+N 520 50 520 80 {}
+N 520 80 520 110 {}
+C {lab_pin.sym} 520 80 0 1 {name=l11 lab=uf}
+C {lab_pin.sym} 480 140 0 0 {name=l12 lab=ICOPY}
+C {lab_pin.sym} 520 140 0 1 {name=l13 lab=VSS}
+N 520 170 520 220 {}
 T {bit 3, 8 units} 920 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=MS3 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 1 {name=l17 lab=IOUT}
-C {lab_pin.sym} 920 -70 0 1 {name=l18 lab=c3}
-C {lab_pin.sym} 880 -100 0 0 {name=l19 lab=TRIM3}
-C {lab_pin.sym} 920 -100 0 1 {name=l20 lab=VSS}
+N 920 -130 920 -160 {}
+C {lab_pin.sym} 880 -100 0 0 {name=l14 lab=TRIM3}
+C {lab_pin.sym} 920 -100 0 1 {name=l15 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 20 0 0 {name=MC3 L=8 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 -10 0 1 {name=l21 lab=c3}
-C {lab_pin.sym} 920 50 0 1 {name=l22 lab=u3}
-C {lab_pin.sym} 880 20 0 0 {name=l23 lab=NCAS}
-C {lab_pin.sym} 920 20 0 1 {name=l24 lab=VSS}
+N 920 -70 920 -40 {}
+N 920 -40 920 -10 {}
+C {lab_pin.sym} 920 -40 0 1 {name=l16 lab=c3}
+C {lab_pin.sym} 880 20 0 0 {name=l17 lab=NCAS}
+C {lab_pin.sym} 920 20 0 1 {name=l18 lab=VSS}
 T {8 x 0.5/8} 1010 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 140 0 0 {name=MB3[7:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 110 0 1 {name=l25 lab=u3}
-C {lab_pin.sym} 920 170 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} 880 140 0 0 {name=l27 lab=ICOPY}
-C {lab_pin.sym} 920 140 0 1 {name=l28 lab=VSS}
+N 920 50 920 80 {}
+N 920 80 920 110 {}
+C {lab_pin.sym} 920 80 0 1 {name=l19 lab=u3}
+C {lab_pin.sym} 880 140 0 0 {name=l20 lab=ICOPY}
+C {lab_pin.sym} 920 140 0 1 {name=l21 lab=VSS}
+N 920 170 920 220 {}
 T {bit 2, 4 units} 1320 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=MS2 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 1 {name=l29 lab=IOUT}
-C {lab_pin.sym} 1320 -70 0 1 {name=l30 lab=c2}
-C {lab_pin.sym} 1280 -100 0 0 {name=l31 lab=TRIM2}
-C {lab_pin.sym} 1320 -100 0 1 {name=l32 lab=VSS}
+N 1320 -130 1320 -160 {}
+C {lab_pin.sym} 1280 -100 0 0 {name=l22 lab=TRIM2}
+C {lab_pin.sym} 1320 -100 0 1 {name=l23 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 20 0 0 {name=MC2 L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 -10 0 1 {name=l33 lab=c2}
-C {lab_pin.sym} 1320 50 0 1 {name=l34 lab=u2}
-C {lab_pin.sym} 1280 20 0 0 {name=l35 lab=NCAS}
-C {lab_pin.sym} 1320 20 0 1 {name=l36 lab=VSS}
+N 1320 -70 1320 -40 {}
+N 1320 -40 1320 -10 {}
+C {lab_pin.sym} 1320 -40 0 1 {name=l24 lab=c2}
+C {lab_pin.sym} 1280 20 0 0 {name=l25 lab=NCAS}
+C {lab_pin.sym} 1320 20 0 1 {name=l26 lab=VSS}
 T {4 x 0.5/8} 1410 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 140 0 0 {name=MB2[3:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 110 0 1 {name=l37 lab=u2}
-C {lab_pin.sym} 1320 170 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 1280 140 0 0 {name=l39 lab=ICOPY}
-C {lab_pin.sym} 1320 140 0 1 {name=l40 lab=VSS}
+N 1320 50 1320 80 {}
+N 1320 80 1320 110 {}
+C {lab_pin.sym} 1320 80 0 1 {name=l27 lab=u2}
+C {lab_pin.sym} 1280 140 0 0 {name=l28 lab=ICOPY}
+C {lab_pin.sym} 1320 140 0 1 {name=l29 lab=VSS}
+N 1320 170 1320 220 {}
 T {bit 1, 2 units} 1720 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=MS1 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 -130 0 1 {name=l41 lab=IOUT}
-C {lab_pin.sym} 1720 -70 0 1 {name=l42 lab=c1}
-C {lab_pin.sym} 1680 -100 0 0 {name=l43 lab=TRIM1}
-C {lab_pin.sym} 1720 -100 0 1 {name=l44 lab=VSS}
+N 1720 -130 1720 -160 {}
+C {lab_pin.sym} 1680 -100 0 0 {name=l30 lab=TRIM1}
+C {lab_pin.sym} 1720 -100 0 1 {name=l31 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 20 0 0 {name=MC1 L=8 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 -10 0 1 {name=l45 lab=c1}
-C {lab_pin.sym} 1720 50 0 1 {name=l46 lab=u1}
-C {lab_pin.sym} 1680 20 0 0 {name=l47 lab=NCAS}
-C {lab_pin.sym} 1720 20 0 1 {name=l48 lab=VSS}
+N 1720 -70 1720 -40 {}
+N 1720 -40 1720 -10 {}
+C {lab_pin.sym} 1720 -40 0 1 {name=l32 lab=c1}
+C {lab_pin.sym} 1680 20 0 0 {name=l33 lab=NCAS}
+C {lab_pin.sym} 1720 20 0 1 {name=l34 lab=VSS}
 T {2 x 0.5/8} 1810 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 140 0 0 {name=MB1[1:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 110 0 1 {name=l49 lab=u1}
-C {lab_pin.sym} 1720 170 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 1680 140 0 0 {name=l51 lab=ICOPY}
-C {lab_pin.sym} 1720 140 0 1 {name=l52 lab=VSS}
+N 1720 50 1720 80 {}
+N 1720 80 1720 110 {}
+C {lab_pin.sym} 1720 80 0 1 {name=l35 lab=u1}
+C {lab_pin.sym} 1680 140 0 0 {name=l36 lab=ICOPY}
+C {lab_pin.sym} 1720 140 0 1 {name=l37 lab=VSS}
+N 1720 170 1720 220 {}
 T {bit 0, 1 unit} 2120 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -100 0 0 {name=MS0 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 -130 0 1 {name=l53 lab=IOUT}
-C {lab_pin.sym} 2120 -70 0 1 {name=l54 lab=c0}
-C {lab_pin.sym} 2080 -100 0 0 {name=l55 lab=TRIM0}
-C {lab_pin.sym} 2120 -100 0 1 {name=l56 lab=VSS}
+N 2120 -130 2120 -160 {}
+C {lab_pin.sym} 2080 -100 0 0 {name=l38 lab=TRIM0}
+C {lab_pin.sym} 2120 -100 0 1 {name=l39 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 20 0 0 {name=MC0 L=8 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 -10 0 1 {name=l57 lab=c0}
-C {lab_pin.sym} 2120 50 0 1 {name=l58 lab=u0}
-C {lab_pin.sym} 2080 20 0 0 {name=l59 lab=NCAS}
-C {lab_pin.sym} 2120 20 0 1 {name=l60 lab=VSS}
+N 2120 -70 2120 -40 {}
+N 2120 -40 2120 -10 {}
+C {lab_pin.sym} 2120 -40 0 1 {name=l40 lab=c0}
+C {lab_pin.sym} 2080 20 0 0 {name=l41 lab=NCAS}
+C {lab_pin.sym} 2120 20 0 1 {name=l42 lab=VSS}
 T {1 x 0.5/8} 2210 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 140 0 0 {name=MB0 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 110 0 1 {name=l61 lab=u0}
-C {lab_pin.sym} 2120 170 0 1 {name=l62 lab=VSS}
-C {lab_pin.sym} 2080 140 0 0 {name=l63 lab=ICOPY}
-C {lab_pin.sym} 2120 140 0 1 {name=l64 lab=VSS}
+N 2120 50 2120 80 {}
+N 2120 80 2120 110 {}
+C {lab_pin.sym} 2120 80 0 1 {name=l43 lab=u0}
+C {lab_pin.sym} 2080 140 0 0 {name=l44 lab=ICOPY}
+C {lab_pin.sym} 2120 140 0 1 {name=l45 lab=VSS}
+N 2120 170 2120 220 {}
 T {switches 0.42/4 for low leakage, 1.5 pA off at ff, 70 C
 at 1.2 V they run saturated with c3 near 0.69 V,
-so they add a second cascode} 1010 -200 0 0 0.2 0.2 {}
+so they add a second cascode} 1010 -220 0 0 0.2 0.2 {}
 T {wire estimates} 2520 -250 0 0 0.3 0.3 {}
 C {capa.sym} 2520 140 0 0 {name=CW1 m=1 value=60f}
-C {lab_pin.sym} 2520 110 0 0 {name=l65 lab=ICOPY}
-C {lab_pin.sym} 2520 170 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 2520 110 0 0 {name=l46 lab=ICOPY}
+C {lab_pin.sym} 2520 170 0 0 {name=l47 lab=VSS}
 C {capa.sym} 2620 140 0 0 {name=CW2 m=1 value=30f}
-C {lab_pin.sym} 2620 110 0 0 {name=l67 lab=IOUT}
-C {lab_pin.sym} 2620 170 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 2620 110 0 0 {name=l48 lab=IOUT}
+C {lab_pin.sym} 2620 170 0 0 {name=l49 lab=VSS}
 C {capa.sym} 2720 140 0 0 {name=CW3 m=1 value=30f}
-C {lab_pin.sym} 2720 110 0 0 {name=l69 lab=NCAS}
-C {lab_pin.sym} 2720 170 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 2720 110 0 0 {name=l50 lab=NCAS}
+C {lab_pin.sym} 2720 170 0 0 {name=l51 lab=VSS}
 C {capa.sym} 2820 140 0 0 {name=CW4 m=1 value=20f}
-C {lab_pin.sym} 2820 110 0 0 {name=l71 lab=ud}
-C {lab_pin.sym} 2820 170 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 2820 110 0 0 {name=l52 lab=ud}
+C {lab_pin.sym} 2820 170 0 0 {name=l53 lab=VSS}
 C {capa.sym} 2920 140 0 0 {name=CW5 m=1 value=20f}
-C {lab_pin.sym} 2920 110 0 0 {name=l73 lab=uf}
-C {lab_pin.sym} 2920 170 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 2920 110 0 0 {name=l54 lab=uf}
+C {lab_pin.sym} 2920 170 0 0 {name=l55 lab=VSS}
