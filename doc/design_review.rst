@@ -5,8 +5,9 @@ The plan of osaline was reviewed before design work began, against the
 specification and the plan alone. Each finding below is a failing case worked
 through the plan, with its severity, the fix made to the plan or the design,
 and the test or run that covers it. A second reading of the plan and the
-specification later added cases S1 to S3. Results name the bench, corner and
-netlist of the run that gave them.
+specification later added cases S1 to S3, and the review of the first whole
+circuit, with runs at crossed corners, added L1 to L5. Results name the bench,
+corner and netlist of the run that gave them.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ netlist of the run that gave them.
      - Shares are IOUT changes that add linearly to 0.55 %, a target of
        1 %/V.
      - line bench at every corner, which prints VREF and every branch
-       current at both supply ends. Met: 0.81, 0.97 and 0.68 %/V at tt, ss_cold and ff_hot, schematic, signoff run. The branch currents move 0.4 % to 0.6 % from 1.2 V to 1.8 V and VREF 0.1 mV.
+       current at both supply ends. Met: 0.81, 0.97 and 0.64 %/V at tt, ss_cold and ff_hot, extracted core, signoff run. The branch currents move 0.4 % to 0.6 % from 1.2 V to 1.8 V (schematic, make branches) and VREF 0.1 mV.
    * - R2
      - At 10 um2 a device the spread before trim is 11 % to 20 % (1 sigma),
        because the pfet_01v8_lvt constant is 10.89 mV um.
@@ -34,7 +35,7 @@ netlist of the run that gave them.
        more, VREF near 77 mV. The core schematic carries the mismatch
        table.
      - spread_mismatch and startup_mismatch (20 samples, ss_cold), and the
-       300-sample `make sweep`. Met: 20 of 20 samples start and lie within 25 %, sigma/mean 6.2 % at ss_cold and 5.4 % at tt, schematic, signoff run. The 300-sample sweep is not built and is listed in signoff/pending.
+       300-sample `make sweep`. Met: 20 of 20 samples start and lie within 25 %, sigma/mean 8.1 % at ss_cold and 7.0 % at tt, extracted core, signoff run. The 300-sample sweep at ss, 0 C starts every sample and gives a sigma/mean of 6.1 % with all 300 within 25 %, extracted core, make sweep.
    * - R3
      - Cascode biases fed by loop current sit at their rails in the
        zero-current state and hold every cascode off, so an injector on
@@ -44,7 +45,7 @@ netlist of the run that gave them.
        line. The start-up senses the M4 diode, which conducts only when
        the whole loop does.
      - startup bench from the rail initial state at every corner, printing
-       both biases and the M4 branch current. Met: the loop starts at every corner, PCAS and NCAS settle at 0.56 V and 0.49 V at ss_cold and M4 carries 8.0 nA, schematic, startup bench.
+       both biases and the M4 branch current. Met: the loop starts at every corner, PCAS and NCAS settle at 0.56 V and 0.49 V and G4 at 0.33 V at ss_cold, extracted core, startup bench; M4 then carries 8.0 nA (schematic, make branches).
    * - R4
      - A start-up that relies on coupling passes every 10 us ramp and
        fails on a 100 ms ramp or after a collapse.
@@ -53,7 +54,7 @@ netlist of the run that gave them.
        adds a 100 ms ramp and a collapse to 0.4 V. mc_start uses a 10 ms
        ramp.
      - startup bench at every corner, and the injector_open fault, which
-       must leave the loop off on the slow ramp. Met: every corner starts after the 100 ms ramp, the collapse and from rest, schematic, signoff run. The injector_open fault fails startup_slow_ramp. At 0.4 V the loop keeps running in weak inversion (83 pA at ss_cold), so the collapse case shows recovery and the rest case shows a DC start.
+       must leave the loop off on the slow ramp. Met: every corner and every crossing starts after the 100 ms ramp, the collapse and from rest, extracted core, signoff run. The injector_open fault fails startup_slow_ramp. At 0.4 V the loop keeps running in weak inversion (83 pA at ss_cold), so the collapse case shows recovery and the rest case shows a DC start.
    * - R5
      - An injector stuck at 1 nA at ff, 70 C, or one that fires again,
        passes every other row.
@@ -61,13 +62,13 @@ netlist of the run that gave them.
      - Own rows hold the injector current and its peak over the second
        half of a 20 ms run to 20 pA, and the start-up supply current to
        0.5 nA.
-     - startup bench at every corner. Met: 5.1 pA injector current, the same peak, and 7.5 pA of supply current at ff_hot, schematic, signoff run.
+     - startup bench at every corner. Met: 3.2 pA drawn from PG, the same peak, and 5.9 pA of supply current at ff_hot, extracted core, signoff run.
    * - R6
      - Restarting the loop for each of 16 codes makes about 540 runs and
        breaks the CPU budget.
      - serious
      - One start-up, then 16 codes stepped by PWL in the same transient.
-     - trim bench, and the CPU time of the whole signoff run. Met: one trim run takes about 4 s, and the whole signoff run took 5.1 CPU-minutes.
+     - trim bench, and the CPU time of the whole signoff run. Met: one trim run takes about 6 CPU seconds on the extracted core (300 runs in 1683 CPU seconds, make sweep).
    * - R7
      - With (20 + code)/28 a sample at -25 % can't be trimmed.
      - minor
@@ -78,17 +79,17 @@ netlist of the run that gave them.
      - The bias branches were under-counted in the current budget.
      - minor
      - Two branches, the output cascode sharing NCAS, each listed.
-     - power row. Met: 55.9 nW at tt, 1.8 V. The two bias branches draw 6.0 nA together at tt against 5 nA in the plan, schematic, line bench.
+     - power row. Met: 56.0 nW at tt, 1.8 V, extracted core, signoff run. The two bias branches draw 6.0 nA together at tt, 1.2 V against 5 nA in the plan, schematic, make branches.
    * - R9
      - A 20 pA injector leak is 0.4 % of 5 nA against a 0.1 % line share.
      - minor
      - Its change from 1.2 V to 1.8 V is bounded to 2.5 pA.
-     - line_injector_change row at every corner. Met: 1.49 pA at ff_hot, schematic, signoff run.
+     - line_injector_change row at every corner. Met: 0.78 pA at ff_hot, extracted core, signoff run, and 0.98 pA at the worst crossing (sf, 70 C).
    * - R10
      - A trim search passes at tt even if the TRIM sources never move.
      - minor
      - IOUT(1111)/IOUT(0000) must be 36/21 within 3 %.
-     - trim_span row, and the trim3_gate_grounded fault. Met: 1.712 to 1.713 at the three corners, and the fault reads 1.33 and fails the row, schematic, signoff run.
+     - trim_span row, and the trim3_gate_grounded fault. Met: 1.712 to 1.713 at the three corners, extracted core, signoff run, and the fault fails the row.
    * - R11
      - The same 20 samples depend on instance order.
      - minor
@@ -100,7 +101,7 @@ netlist of the run that gave them.
      - minor
      - TRIM high comes from the bench's own VDD node through 10 kOhm.
      - line bench at code 1111 as well as 0111, and the
-       line_sensitivity_1111 row. Met: 0.82, 0.99 and 0.69 %/V at code 1111, schematic, signoff run.
+       line_sensitivity_1111 row. Met: 0.82, 0.99 and 0.65 %/V at code 1111, extracted core, signoff run.
    * - R13
      - A cascode fault with the gate tied to the SCM gate may not move the
        line figure.
@@ -113,7 +114,7 @@ netlist of the run that gave them.
      - minor
      - The headroom table was rewritten, 0.93 V for the tallest stack.
      - line bench at ss_cold prints the master branch's node voltages.
-       Met: at ss_cold, 1.2 V the master branch leaves 200 mV across the PMOS stack, 430 mV across the NMOS cascode and 98 mV across M3, schematic, line bench.
+       Met: at ss_cold, 1.2 V the master branch leaves 200 mV across the PMOS stack, 429 mV across the NMOS cascode and 98 mV across M3, extracted core, line bench.
    * - S1
      - A loop that never starts after the 10 us ramp settles at pA and
        passes settle_time and stability, which are relative.
@@ -121,14 +122,14 @@ netlist of the run that gave them.
      - t90 is taken to the last entry into the 90 % band, and the own row
        settle_running holds the final IOUT to 3.69 nA or more, the least
        current the trim can bring to 5 nA.
-     - settle bench at every corner and both supplies. Met: the final IOUT is 4.02 nA to 6.28 nA, so the row holds with margin, schematic, signoff run.
+     - settle bench at every corner and both supplies. Met: the final IOUT is 4.03 nA to 6.28 nA at the locked corners and at least 4.59 nA at the crossings, extracted core, signoff run.
    * - S2
      - The VREF pin has no limit, so a top level that wires it to the
        M3/M4 gate net (near 0.3 V) passes every row.
      - serious
      - The own row vref_ptat holds the VREF pin to phi_t ln(JK) within
        3 % at both supply ends.
-     - line bench at every corner. Met: +0.8 % to +1.4 % at the three corners and both supplies, schematic, signoff run.
+     - line bench at every corner. Met: +0.8 % to +1.4 % at the three corners and both supplies and at most +2.4 % at the crossings (ff, 0 C), extracted core, signoff run. The core configuration holds the extracted core's VREF to +0.9 % to +1.2 %.
    * - S3
      - A model bench that fits at one temperature can't tell I0 from the
        exponent a, so (T0/T)^a passes model_agreement.
@@ -138,3 +139,57 @@ netlist of the run that gave them.
        transistors at a third temperature within 3 %.
      - not built yet: the model is not written, and the rule stands in
        signoff/pending.
+   * - L1
+     - At fs, 70 C the start-up takes 64 pA from PG at 1.2 V and 88 pA at
+       1.8 V, and line sensitivity reads 1.92 %/V.
+     - serious
+     - The pull-up MU, whose source sat on PG, leaked through its reverse
+       gate drive of only 0.27 V. Its source moved to PCAS, a PMOS diode drop
+       below VDD, so its leakage no longer joins the loop current.
+     - signoff/crossed.toml with the own injector and line rows at every
+       crossing. Met: at fs, 70 C the start-up takes 1.4 pA from PG at 1.2 V
+       and 2.0 pA at 1.8 V, MU takes 20 pA to 25 pA from PCAS, and line
+       sensitivity is 0.59 %/V, extracted core, signoff run. The worst
+       crossing reads 1.09 %/V (sf, 0 C).
+   * - L2
+     - The master's cascode MPMC has 50 mV of VSD at fs, 70 C, 1.2 V and
+       109 mV at ff, 70 C, under the 4 phi_t of weak-inversion saturation.
+     - minor
+     - No change of sizes. Longer cascodes raised line sensitivity at the
+       cold corners to 1.3 %/V to 1.7 %/V, and a longer MPMC alone shifted
+       the copies by 3.5 % (failures.rst). The triode MPMC moves the copies
+       by +0.28 % at fs, 70 C against +0.07 % at tt.
+     - line bench at every crossing, which prints master_vsd and
+       cascode_vsd, and make branches. Met: MPMC has 49 mV at fs, 70 C and
+       109 mV at ff, 70 C, 1.2 V, the master 217 mV and 226 mV, and line
+       sensitivity there is 0.59 %/V and 0.64 %/V, extracted core, signoff
+       run.
+   * - L3
+     - Device probes and inner net names of the core void every run once
+       the core is extracted.
+     - serious
+     - The benches read only ports, the labelled nets am and D3 of the
+       drawn core and devices of startup, which stays a schematic. The
+       branch currents moved to the branches bench, which make branches
+       runs with --schematic and no row reads.
+     - signoff run with the core's layout key. Met: every bench runs on the
+       extracted core in signoff/osaline.toml and signoff/crossed.toml.
+   * - L4
+     - Mismatch-free IOUT is 4.02 nA at ss_cold, so a low sample trims only
+       to about -10 % there.
+     - minor
+     - None in the circuit. The locked trim_mismatch row is at tt.
+     - make sweep, which trims 300 samples at tt and at ss, 0 C. Recorded:
+       300 of 300 trim to within 5 % at tt (worst +2.0 %), and 271 of 300
+       (90.3 %) at ss, 0 C, where the worst sample reaches -13.6 % at code
+       1111, extracted core, make sweep.
+   * - L5
+     - Every connection in the schematics is a net label.
+     - minor
+     - core, startup and trim_mirror were redrawn with each branch joined by
+       wires. Labels stay for ports, gate lines and the joints inside
+       series stacks.
+     - none; read. The netlists written from the redrawn sheets hold the
+       same devices and connections as before, apart from the start-up fix
+       of L1 and the core's wire capacitors, which extraction now gives.
+
