@@ -7,7 +7,7 @@ CELLS := core startup trim_mirror
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist layout plots branches sweep test unit signoff pending clean
+.PHONY: all netlist layout model plots characterise branches sweep test unit signoff pending clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -34,14 +34,21 @@ build/layout/core.gds: layout/core.tcl
 	@grep "drc errors" build/layout/core.log
 	@test -s $@
 
+model: build/model/osaline.osdi
+
+build/model/osaline.osdi: model/osaline.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # branch currents inside the core, from the schematic at each locked corner
 branches: netlist
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/osaline.toml branches --schematic --corner $$corner --out build/branches/$$corner || exit 1; \
 	done
 
-# committed pictures, remade from the built layout
-plots: doc/plots/core_layout.png
+# committed pictures, remade from the built layout and the benches
+PLOTS := iout_code startup iout_supply iout_temperature iout_output_voltage model iout_histogram
+plots: doc/plots/core_layout.png $(PLOTS:%=doc/plots/%.png)
 
 doc/plots/core_layout.png: build/layout/core.gds scripts/flat_cif.tcl scripts/layout_png.tcl
 	@mkdir -p doc/plots
@@ -50,6 +57,24 @@ doc/plots/core_layout.png: build/layout/core.gds scripts/flat_cif.tcl scripts/la
 	$(TCLSH) scripts/layout_png.tcl build/layout/core_flat.cif \
 	  $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ "osaline core as drawn in Magic"
+
+# Each curve runs its bench at the three corners at once, one core each, so the
+# pictures are made one at a time even under make -j. The histogram reads the
+# output of make sweep and fails without it.
+.NOTPARALLEL: plots
+$(PLOTS:%=doc/plots/%.png): doc/plots/%.png: $(NETLISTS) build/layout/core.gds spice/osaline.spice \
+  signoff/osaline.toml $(wildcard benches/* scripts/*.tcl)
+	$(TCLSH) scripts/plots.tcl $* $@
+
+doc/plots/iout_histogram.png: doc/sweep.rst
+
+# datasheet figures that no row holds, at each locked corner
+CHARACTERISE := supply compliance temperature vref_load noise
+characterise: netlist layout
+	@for bench in $(CHARACTERISE); do for corner in $(CORNERS); do \
+	  signoff sim signoff/osaline.toml $$bench --corner $$corner --samples 0 --out build/characterise/$${bench}_$$corner \
+	    | grep "^$$bench $$corner:" || exit 1; \
+	done; done
 
 # 300 mismatch samples, recorded in doc/sweep.rst; not part of CI
 sweep: netlist layout

@@ -14,26 +14,33 @@ rt0 trim0 vdd 10k
 set num_threads=1
 * the trapezoidal rule rings on the IOUT node, so gear integration is used
 option method=gear
-save i(vload)
+save i(vload) v(vref)
 
 * the sample as drawn
 tran 10u 14m
 meas tran sample avg i(vload) from=13m to=14m
-* held in a variable, because the next tran opens a new plot
+meas tran sample_vref avg v(vref) from=13m to=14m
+* held in variables, because the next tran opens a new plot
 let sample_na = -sample*1e9
 set sample_na = "$&sample_na"
+let sample_mv = sample_vref*1e3
+set sample_mv = "$&sample_mv"
 
 * the same circuit without mismatch
 alterparam mc_mm_switch=0
 reset
+* reset drops options set in this block, so gear is chosen again
+option method=gear
 tran 10u 14m
 meas tran nominal avg i(vload) from=13m to=14m
 
 let iout_na = $sample_na
+let vref_mv = $sample_mv
 let nominal_na = -nominal*1e9
 let started = (iout_na ge 1) and (iout_na ge 0.5*nominal_na)
 let within_25pct = abs(iout_na/nominal_na - 1) le 0.25
 print iout_na
+print vref_mv
 print nominal_na
 print started
 print within_25pct

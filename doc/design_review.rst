@@ -107,8 +107,16 @@ corner and netlist of the run that gave them.
        line figure.
      - minor
      - The planted fault ties the NMOS cascode gate to VDD.
-     - not built yet: the fault comes with the model, whose slope it must
-       move, and is listed in signoff/pending.
+     - the cascode_gate_on_vdd fault, which patches the schematic and the
+       drawing and is aimed at the own row model_slope (2 %/V at most).
+       Caught: the model bench fits 11.3 %/V to 16.8 %/V under it against
+       0.63 %/V to 0.96 %/V without it, extracted core, signoff run. The line
+       bench reads 16.8 %/V at ss_cold under it, with D3 moving from 0.59 V
+       to 1.18 V, extracted core, signoff sim. The other candidate, the output
+       copy's cascode MPOC shorted, reads 2.007 %/V at ss_cold, 1.70 %/V at
+       tt and 1.36 %/V at ff_hot (schematic core, line bench), so it misses
+       line_sensitivity only at one corner and by 0.007 %/V, and was not
+       planted.
    * - R14
      - The headroom figures were low.
      - minor
@@ -137,8 +145,12 @@ corner and netlist of the run that gave them.
      - The model bench must fit a from transistor runs at 0 C and 70 C in
        each process corner, and an own row must compare the model with the
        transistors at a third temperature within 3 %.
-     - not built yet: the model is not written, and the rule stands in
-       signoff/pending.
+     - the model bench at every corner, which fits the exponent from 0 C
+       and 70 C runs of the corner's process, and the own row
+       model_temperature_law at 35 C. Met: the model is within 0.03 %,
+       0.43 % and 0.50 % of the transistors at 35 C at tt, ss_cold and
+       ff_hot, with fitted exponents of 0.78 to 0.80, extracted core,
+       signoff run.
    * - L1
      - At fs, 70 C the start-up takes 64 pA from PG at 1.2 V and 88 pA at
        1.8 V, and line sensitivity reads 1.92 %/V.
@@ -157,7 +169,7 @@ corner and netlist of the run that gave them.
      - minor
      - No change of sizes. Longer cascodes raised line sensitivity at the
        cold corners to 1.3 %/V to 1.7 %/V, and a longer MPMC alone shifted
-       the copies by 3.5 % (failures.rst). The triode MPMC moves the copies
+       the copies by 3.5 % (Design failures, "Longer cascodes for the master's headroom"). The triode MPMC moves the copies
        by +0.28 % at fs, 70 C against +0.07 % at tt.
      - line bench at every crossing, which prints master_vsd and
        cascode_vsd, and make branches. Met: MPMC has 49 mV at fs, 70 C and

@@ -144,3 +144,18 @@ of VSG than the saturated copy cascodes, which moves the copies by +0.28 % at
 fs, 70 C, 1.2 V against +0.07 % at tt (schematic, branch currents), and the
 line sensitivity at fs, 70 C is 0.59 %/V.
 
+
+Gear integration lost at reset
+------------------------------
+
+A VREF load bench that ran three loads in one deck, each after `reset`, showed
+IOUT alternating between 3.77 nA and 4.28 nA from one time step to the next at
+ss_cold, a peak-to-peak ripple of 16 % (extracted core, signoff sim). The same
+deck with one load and no `reset` was flat to 1e-17 A. ngspice's `reset`
+returns the options set by `option` in the control block to their defaults,
+so the later runs used the trapezoidal rule, which rings on the IOUT node.
+The mismatch-free run of the mc_start bench had the same flaw. Its mean over
+the last millisecond was right to 0.01 %, because the ringing is symmetric,
+and its figures did not move once the bench chose gear again. Every deck that
+calls `reset` now sets `option method=gear` again after it, or sets it with
+`.option` in the netlist, as the startup bench does.

@@ -241,6 +241,20 @@ proc measure::code_means {times codes values width guard} {
     return $means
 }
 
+# mean IOUT of every code held in a stepped-code run at one temperature
+# (columns: time, supply, iout, temperature, then the four trim pins)
+proc measure::temperature_code_means {path celsius} {
+    set rows [read_table $path 8]
+    set time [column $rows 0]
+    set ran [window_mean $time [column $rows 3] [lindex $time 0] [lindex $time end]]
+    if {abs($ran - $celsius) > 0.01} {
+        error "[file tail $path] was simulated at $ran C"
+    }
+    set codes [trim_codes [column $rows 1] \
+        [column $rows 4] [column $rows 5] [column $rows 6] [column $rows 7]]
+    return [code_means $time $codes [column $rows 2] 1e-4 1e-5]
+}
+
 # code whose value lies nearest the target, the lower code on a tie
 proc measure::best_code {means target} {
     set best {}

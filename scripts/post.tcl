@@ -86,16 +86,7 @@ proc post::settle {} {
 proc post::tempco {} {
     variable target
     foreach celsius {27 0 70} {
-        set rows [measure::read_table [data tempco_$celsius.dat] 8]
-        set time [measure::column $rows 0]
-        set ran [measure::window_mean $time [measure::column $rows 3] [lindex $time 0] [lindex $time end]]
-        if {abs($ran - $celsius) > 0.01} {
-            error "tempco_$celsius.dat was simulated at $ran C"
-        }
-        set codes [measure::trim_codes [measure::column $rows 1] \
-            [measure::column $rows 4] [measure::column $rows 5] \
-            [measure::column $rows 6] [measure::column $rows 7]]
-        set means($celsius) [measure::code_means $time $codes [measure::column $rows 2] 1e-4 1e-5]
+        set means($celsius) [measure::temperature_code_means [data tempco_$celsius.dat] $celsius]
     }
 
     set code [measure::best_code $means(27) $target]

@@ -202,6 +202,32 @@ test code_means-short {no stretch as long as the window fails} -body {
     measure::code_means $code_times $code_codes $code_values 1e-3 1e-5
 } -returnCodes error -match glob -result {no code is held*}
 
+# a stepped-code run at 70 C: code 0011 then 1100, 0.3 ms each, supply 1.5 V
+proc stepped_code_run {celsius} {
+    set lines {}
+    for {set i 0} {$i < 60} {incr i} {
+        set time [expr {$i * 1e-5}]
+        set high [expr {$i >= 30}]
+        set pins [list [expr {1.5 * $high}] [expr {1.5 * $high}] [expr {1.5 * !$high}] [expr {1.5 * !$high}]]
+        set iout [expr {$high ? 6e-9 : 4e-9}]
+        lappend lines "$time 1.5 $iout $celsius [join $pins { }]"
+    }
+    return [join $lines \n]
+}
+
+test temperature_code_means-known {each code's mean IOUT from the pins} -body {
+    set means [measure::temperature_code_means [write_table stepped.dat [stepped_code_run 70]] 70]
+    list [lsort -integer [dict keys $means]] [format %.3g [dict get $means 3]] [format %.3g [dict get $means 12]]
+} -result {{3 12} 4e-09 6e-09}
+
+test temperature_code_means-wrong-temperature {a run at another temperature fails} -body {
+    measure::temperature_code_means [write_table stepped.dat [stepped_code_run 27]] 70
+} -returnCodes error -match glob -result {stepped.dat was simulated at 2* C}
+
+test temperature_code_means-missing {a missing run fails} -body {
+    measure::temperature_code_means [file join $::scratch absent.dat] 70
+} -returnCodes error -match glob -result {*absent.dat*}
+
 test best_code-nearest {the nearest code, whichever lies first} -body {
     list [measure::best_code {7 4.9e-9 8 5.2e-9} 5e-9] \
         [measure::best_code {8 5.2e-9 7 4.9e-9} 5e-9] \

@@ -1,0 +1,37 @@
+osaline model bench, transistors
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/osaline.spice
+.include $ROOT/benches/fixture.spi
+
+vdd vdd 0 pwl($SUPPLY)
+vload load 0 0.9
+rload load iout 10k
+rt3 trim3 0 10k
+rt2 trim2 vdd 10k
+rt1 trim1 vdd 10k
+rt0 trim0 vdd 10k
+btemp temp 0 v = temper
+
+.control
+set num_threads=1
+set wr_singlescale
+* gear integration, because the trapezoidal rule rings on the IOUT node
+option method=gear
+save v(vdd) i(vdd) i(vload) v(vref) v(temp)
+
+* supply staircase at the corner's temperature
+tran 5u $STOP
+let iout = -i(vload)
+let supply_current = -i(vdd)
+wrdata staircase.dat v(vdd) iout supply_current v(vref) v(temp)
+
+* the staircase opens with a hold at the corner's supply, so these runs stop there
+foreach celsius $TEMPERATURES
+  option temp=$celsius
+  tran 5u $HOLD
+  let iout = -i(vload)
+  wrdata temperature_{$celsius}.dat v(vdd) iout v(temp)
+end
+.endc
+.end

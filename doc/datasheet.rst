@@ -1,0 +1,496 @@
+osaline
+=======
+
+osaline is a resistorless 5 nA current reference for SKY130. It biases the
+clock and bias blocks of an energy-harvesting sensor node and runs directly
+from the node's storage capacitor, from 1.2 V to 1.8 V and from 0 C to 70 C.
+A weak-inversion pair of nfet_01v8_lvt devices sets a PTAT voltage
+VREF = phi_t ln(JK), and a self-cascode (SCM) pair converts it to a current.
+Cascoded pfet_01v8_lvt mirrors close the loop and copy the current into an
+NMOS output mirror with a 4-bit trim, which sinks IOUT. A leakage start-up
+takes the loop out of its zero-current state and then turns itself off. The
+cascodes hold the line sensitivity of IOUT under 1 %/V at every corner,
+about a fifth of what an SCM reference with simple mirrors gives.
+
+Only 1.8 V devices are used. The core is drawn in Magic and every figure
+below that is marked "extracted" comes from its capacitance extraction, with
+the schematic netlists of the start-up and the trim mirror.
+
+Block diagram
+-------------
+
+::
+
+   VDD ──┬───────────────────────────────────────────────────────────────┐
+         │ core: cascoded pfet_01v8_lvt bank, master diode on the M3 branch│
+         │   I (M3)      N.I (SCM)      J.I (M4)      I (copy)   bias A/B  │
+         │   NMOS cascode  M2            M4 diode         │                │
+         │   M3 ── VREF ── M1                             │                │
+         └───┬─────────┬───────┬──────────────────────────┼────────────────┘
+             │ PG, PCAS│ G4    └── VREF pin               │ ICOPY, NCAS
+      startup: MU leaks from PCAS, MS senses G4,   trim_mirror: 28-unit diode,
+      MI pulls PG low while the loop is off         21 fixed + 1, 2, 4, 8 units,
+                                                    cascodes, TRIM switches ── IOUT
+   VSS ──────────────────────────────────────────────────────────────────────
+
+N = 1, J = 2 and K = 10, so JK = 20 and VREF is near 78 mV at 27 C. IOUT is
+I (21 + code)/28, so code 0111 gives I itself.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - storage capacitor, 1.2 V to 1.8 V
+   * - VSS
+     - ground
+     - substrate and sources
+   * - IOUT
+     - output
+     - sinks I (21 + code)/28, 5 nA at code 0111 at typical
+   * - VREF
+     - output
+     - PTAT voltage of the SCM, for a gate load of up to 1 pF and no DC
+       current
+   * - TRIM3 to TRIM0
+     - input
+     - static trim code at VSS or VDD level, TRIM3 the most significant bit
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - supply VDD
+     - 1.2
+     - 1.8
+     - V
+   * - temperature
+     - 0
+     - 70
+     - C
+   * - IOUT node voltage, for IOUT within 1 % of its value at 0.9 V
+     - 0.20
+     - VDD
+     - V
+   * - capacitance on VREF
+     -
+     - 1
+     - pF
+   * - DC current drawn from VREF
+     -
+     - none
+     -
+   * - TRIM pin low level, high level
+     - VSS
+     - VDD
+     - V
+
+Runs
+----
+
+Every figure below names the run that produced it with one of these labels.
+The corners are tt (1.5 V, 27 C), ss_cold (1.2 V, 0 C, high R and C) and
+ff_hot (1.8 V, 70 C, low R and C). The crossed corners are sf and fs at 0 C
+and 70 C, ss at 70 C and ff at 0 C, each with the opposite R and C corner,
+and ff at 70 C started at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Label
+     - Command
+     - Netlist
+   * - S
+     - ``signoff run signoff/osaline.toml``, run by ``make test``
+     - extracted core, schematic start-up and trim mirror
+   * - X
+     - ``signoff run signoff/crossed.toml``, run by ``make test``
+     - extracted core, schematic start-up and trim mirror
+   * - C
+     - ``make characterise``, which runs ``signoff sim signoff/osaline.toml
+       BENCH --corner C`` for the supply, compliance, temperature, vref_load
+       and noise benches at tt, ss_cold and ff_hot
+     - extracted core, schematic start-up and trim mirror
+   * - M
+     - ``make sweep``, 300 fixed-seed mismatch samples, recorded in the
+       mismatch sweep page
+     - extracted core, schematic start-up and trim mirror
+   * - L
+     - ``signoff run signoff/core.toml``
+     - extracted core alone
+
+Electrical characteristics
+--------------------------
+
+Figures are taken at code 0111 and before trim unless the row says after
+trim. Min and max are the extremes over the three corners, and the crossed
+column gives the extreme over the crossed corners where run X measures it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 9 9 9 11 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Crossed
+     - Run
+   * - IOUT
+     - corner's own supply and temperature
+     - 4.03
+     - 4.98
+     - 6.28
+     - 4.59 min
+     - S, nA
+   * - IOUT after trim, distance from 5 nA
+     - best code, no mismatch
+     -
+     - 0.49
+     - 1.19
+     -
+     - S, %
+   * - line sensitivity
+     - endpoint slope, 1.2 V to 1.8 V, over the mean
+     - 0.64
+     - 0.81
+     - 0.97
+     - 1.09 max
+     - S, %/V
+   * - line sensitivity at code 1111
+     - TRIM3 high from the swept supply
+     - 0.65
+     - 0.82
+     - 0.99
+     -
+     - S, %/V
+   * - lowest supply for IOUT within 1 % of its 1.2 V value
+     - supply stepped down from a running loop, 50 mV steps
+     - 0.70
+     - 0.75
+     - 0.80
+     -
+     - C, V
+   * - output compliance, low end
+     - IOUT within 1 % of its value at 0.9 V, 50 mV steps
+     -
+     - 0.20
+     - 0.20
+     -
+     - C, V
+   * - output conductance
+     - IOUT node from 0.35 V to VDD
+     - 14
+     - 16
+     - 19
+     -
+     - C, pA/V
+   * - temperature coefficient, after trim
+     - box method, 0 C to 70 C, trimmed at 27 C
+     - 2534
+     - 2560
+     - 2620
+     -
+     - C, ppm/C
+   * - VREF
+     - corner's own supply and temperature
+     - 71.4
+     - 78.3
+     - 89.4
+     -
+     - C, mV
+   * - VREF against phi_t ln(20)
+     - both supply ends
+     - +0.8
+     -
+     - +1.4
+     - +2.4 max
+     - S, %
+   * - IOUT change per 10 pA drawn from VREF
+     - DC sink on VREF, 1 pF on VREF
+     - +0.17
+     - +0.22
+     - +0.28
+     -
+     - C, %
+   * - supply current
+     - IOUT sinking from 0.9 V, not included
+     - 24.7
+     - 31.0
+     - 39.5
+     -
+     - S, nA
+   * - supply power
+     - tt, 1.8 V
+     -
+     - 56.0
+     -
+     -
+     - S, nW
+   * - t90 after a 10 us ramp
+     - ramp to 1.2 V
+     -
+     -
+     - 0.123
+     - 0.033 max
+     - S, ms
+   * - ripple over the last millisecond
+     - start-up run, 1.2 V and 1.8 V
+     -
+     -
+     - 8e-7
+     -
+     - S, %
+   * - current drawn by the start-up, once off
+     - all current from VDD, PG and PCAS
+     -
+     -
+     - 0.0059
+     -
+     - S, nA
+   * - output noise density at 1 Hz
+     - IOUT at 0.9 V
+     - 622
+     - 686
+     - 756
+     -
+     - C, fA/rtHz
+   * - output noise density at 1 kHz
+     - IOUT at 0.9 V
+     - 113
+     - 124
+     - 138
+     -
+     - C, fA/rtHz
+   * - output noise, 0.1 Hz to 1 kHz
+     - integrated
+     - 3.97
+     - 4.36
+     - 4.80
+     -
+     - C, pA rms
+
+The output conductance is the slope of IOUT from 0.35 V to VDD, so IOUT rises
+by about 0.3 % for each volt on the IOUT node. The line sensitivity is taken
+with the IOUT node held at 0.9 V.
+
+The noise figures are estimates. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the noise bench first runs a
+transient to steady state, uses its node voltages as the operating point and
+then runs .noise. The operating point agrees with the transient's IOUT within
+1e-5 %. Flicker noise dominates below a corner of about 30 Hz, above which
+the density flattens near 125 fA/rtHz at tt (run C).
+
+The supply current comes from the transistor runs of the model bench at each
+corner's temperature and 1.5 V (run S).
+
+Trim
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Run
+   * - IOUT(0000)/IOUT(0111)
+     - 21/28 (-25 %)
+     - by design
+   * - IOUT(1111)/IOUT(0111)
+     - 36/28 (+28.6 %)
+     - by design
+   * - step
+     - 1/28 of IOUT(0111), 3.57 %
+     - by design
+   * - IOUT(1111)/IOUT(0000), against 36/21 = 1.714
+     - 1.712
+     - S, every corner
+   * - untrimmed IOUT that trims to within 5 % of 5 nA
+     - 3.69 nA to 7.0 nA
+     - by design
+   * - best code with no mismatch
+     - 0111 at tt, 1011 at ss_cold, 0100 at ff_hot
+     - C, each corner at 27 C
+
+Mismatch
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Figure
+     - Value
+     - Run
+   * - samples that start at ss, 1.2 V, 0 C
+     - 20 of 20, and 300 of 300
+     - S and M
+   * - sigma/mean of IOUT before trim at ss, 1.2 V, 0 C
+     - 8.1 % (20 samples), 6.1 % (300 samples)
+     - S and M
+   * - samples within 25 % of the mismatch-free IOUT, before trim
+     - 20 of 20, and 300 of 300 (worst -16.7 %)
+     - S and M
+   * - sigma of VREF at ss, 1.2 V, 0 C
+     - 0.53 mV (20 samples)
+     - S
+   * - samples within 5 % of 5 nA at tt after trim
+     - 20 of 20 (worst 1.9 %), and 300 of 300 (worst +2.0 %)
+     - S and M
+   * - samples within 5 % of 5 nA at ss, 0 C after trim
+     - 271 of 300 (worst -13.6 % at code 1111)
+     - M
+
+At ss, 0 C the mismatch-free current is 4.03 nA, so a sample more than about
+8 % below it can't reach 4.75 nA at code 1111. Parts tested at a slow, cold
+corner must be trimmed at 27 C, where the specification's trim limit holds.
+
+Typical performance curves
+--------------------------
+
+Every curve is drawn by ``make plots`` (scripts/plots.tcl) from the runs that
+its footer names, on the extracted core with the schematic start-up and trim
+mirror.
+
+.. figure:: plots/iout_supply.png
+
+   IOUT against supply at each corner, before trim (run C, supply bench).
+   The slow, cold corner holds IOUT within 1 % down to 0.8 V, where the PMOS
+   cascode of the SCM branch leaves saturation.
+
+.. figure:: plots/iout_temperature.png
+
+   IOUT against temperature at each corner, before trim and after trim at
+   27 C (run C, temperature bench). IOUT rises by about 20 % from 0 C to
+   70 C, close to T^0.78.
+
+.. figure:: plots/iout_code.png
+
+   IOUT against trim code at each corner, with no mismatch (trim bench).
+
+.. figure:: plots/iout_output_voltage.png
+
+   IOUT against the voltage of the IOUT node, before trim (run C, compliance
+   bench). The output cascode leaves saturation below about 0.2 V.
+
+.. figure:: plots/startup.png
+
+   Start-up after a 10 us supply ramp to 1.2 V, before trim (settle bench).
+   IOUT settles to within 10 % by 0.13 ms at the slow, cold corner.
+
+.. figure:: plots/iout_histogram.png
+
+   IOUT of 300 mismatch samples at ss, 1.2 V, 0 C, before trim (run M).
+
+.. figure:: plots/model.png
+
+   The Verilog-A model against the transistors, IOUT against supply, before
+   trim (model bench). The model agrees within 0.03 % from 1.2 V to 1.8 V.
+
+.. figure:: plots/core_layout.png
+
+   The core as drawn in Magic, 188 um by 54 um. PMOS bank at the bottom left,
+   PTAT pair at the bottom right, SCM pair at the top.
+
+Application
+-----------
+
+Trim at test
+~~~~~~~~~~~~
+
+Trim each part at 27 C and at a supply between 1.2 V and 1.8 V, with IOUT
+sinking from about 0.9 V:
+
+1. Set code 0111 and measure IOUT after the reference has run for at least
+   1 ms.
+2. Compute code = round(28 x 5 nA / IOUT(0111)) - 21 and clip it to 0 to 15.
+3. Program the code into TRIM3 to TRIM0 and check that IOUT lies within 5 %
+   of 5 nA.
+
+The code divides the error by the step, so a part within reach lands within
+half a step (1.8 %) plus the mirror's own error. Run S shows 20 of 20
+mismatch samples trimmed to within 1.9 % at tt.
+
+TRIM pins are static. They are driven at VSS or VDD level, for example from
+fuses or a register on the same supply. A pin that sits between the rails
+leaves its switch partly on, so IOUT takes an unknown share of that group.
+
+Loading VREF
+~~~~~~~~~~~~
+
+VREF is the source node of M3 inside the loop, not a buffered output. It may
+drive gates only, up to 1 pF. Every picoampere drawn from it adds to the SCM
+current and raises IOUT, by 0.17 % to 0.28 % for each 10 pA (run C,
+vref_load bench), so a leaky load or a diode-connected device on VREF is not
+allowed. With 1 pF on VREF the ripple of IOUT over the last millisecond of a
+10 ms run stays below 1e-6 % at every corner (run C, vref_load bench).
+
+Simulating with the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+model/osaline.va is a behavioural model of IOUT against supply, temperature
+and code, and of VREF. It reads::
+
+   IOUT = i0 (T/t0)^temp_exponent (1 + line_slope (VDD - 1.5)) (21 + code)/28 h(VDD) c(V(IOUT))
+
+with t0 = 300.15 K, h a logistic in VDD around headroom_knee and c a tanh
+of the IOUT node voltage over saturation_voltage. VREF is $vt ln(jk) +
+vref_offset, and VDD draws quiescent_current. The parameter defaults are the
+fit at tt. The model bench fits the same parameters at every corner from
+transistor runs and writes them to model.param in its run folder, for example
+build/signoff/osaline/spec/model/ss_cold/model.param after ``make test``.
+
+``make model`` compiles the model with OpenVAF into
+build/model/osaline.osdi. In ngspice the compiled model is loaded before the
+circuit and instantiated with an N element:
+
+::
+
+   .control
+   pre_osdi build/model/osaline.osdi
+   .endc
+
+   .model osaline_ss osaline i0=4.356e-9 temp_exponent=0.803 line_slope=0.00957
+   nref vdd 0 iout vref trim3 trim2 trim1 trim0 osaline_ss
+
+The model holds from 1.2 V to 1.8 V and 0 C to 70 C. Below 1.2 V it follows
+the fall of IOUT only roughly, with errors of up to 24 % at 0.5 V at the slow
+corner. It has no start-up and no noise, and its code is taken from the TRIM
+pins' voltages against VDD/2.
+
+xschem/osaline.sym places osaline in a user's schematic. It netlists an
+instance of the osaline subcircuit and includes spice/osaline.spice. The
+leaf cells' netlists (build/netlist/core.spice, startup.spice and
+trim_mirror.spice, from ``make netlist``) must be included as well for a
+transistor-level simulation.
+
+Verification
+------------
+
+``make test`` runs the project's tcltest suite and then ``signoff run`` on
+signoff/osaline.toml, signoff/crossed.toml and signoff/core.toml. The first
+holds every row of the specification at tt, ss_cold and ff_hot on the
+extracted core, the second adds the crossed corners and the third checks the
+drawing (DRC, LVS and extraction). Four planted faults must each fail their
+row: one unit of M3 lost, the bit 3 switch gate on VSS, the injector drain
+open and the NMOS cascode gate tied to VDD. The last moves the model's fitted
+line slope from under 1 %/V to 11 %/V or more. The temperature coefficient
+after trim, about 2600 ppm/C, misses the specification's stretch goal of
+500 ppm/C, which would need a compensated reference.

@@ -1,0 +1,450 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable t0 300.15
+    variable nominal_supply 1.5
+    variable ratio 20
+    variable thermal_voltage_per_kelvin 8.617333262e-5
+    variable line_levels {1.8 1.7 1.6 1.5 1.4 1.3 1.2}
+    variable low_levels {1.0 0.9 0.8 0.75 0.7 0.65 0.6 0.55 0.5}
+    variable temperatures {0 35 70}
+    variable check_celsius 35
+    variable ramp 10e-6
+    variable hold 2e-3
+    variable edge 10e-6
+    variable plateau 1e-3
+    variable window 0.4e-3
+    variable drift_window 0.2e-3
+    variable sweep {0.5 1.8 0.05}
+    variable headroom_range {0.02 0.98}
+}
+
+# supply of the transistor run: a ramp to the corner's supply and a hold there,
+# then every plateau in turn; returns the pwl points and the stop time. The
+# levels must fall throughout, because a plateau is found as the last stretch
+# at its level and a later edge through that level would be taken for it.
+proc model::staircase {supply levels} {
+    variable ramp
+    variable hold
+    variable edge
+    variable plateau
+    set points [list 0 0 $ramp $supply $hold $supply]
+    set time $hold
+    set previous inf
+    foreach level $levels {
+        if {$level >= $previous} {
+            error "plateau levels must fall: $level V follows $previous V"
+        }
+        set previous $level
+        set time [expr {$time + $edge}]
+        lappend points $time $level
+        set time [expr {$time + $plateau}]
+        lappend points $time $level
+    }
+    return [list $points $time]
+}
+
+proc model::pwl_text {points} {
+    set pairs {}
+    foreach {time value} $points {
+        lappend pairs [format "%.6g %.6g" $time $value]
+    }
+    return [join $pairs "\n+ "]
+}
+
+proc model::render {template path substitutions} {
+    set text [string map $substitutions [measure::read_text $template]]
+    if {[regexp {\$[A-Z][A-Z_]+} $text token]} {
+        error "$template leaves $token unset"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ngspice can exit 0 after an error in the control block, so the log is read too
+proc model::check_log {path} {
+    foreach line [split [measure::read_text $path] \n] {
+        if {[regexp -nocase {\m(error|fatal)\M|timestep too small|simulation interrupted} $line]} {
+            error "ngspice reports in $path: [string trim $line]"
+        }
+    }
+}
+
+proc model::simulate {folder deck} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck in $folder: $message"
+    }
+    check_log [file join $folder $log]
+}
+
+# mean of each column over the last window of every plateau, one row a level
+# (rows are time, then the columns named by the caller, the supply first)
+proc model::plateaus {rows levels width} {
+    set times [measure::column $rows 0]
+    set supply [measure::column $rows 1]
+    set count [llength [lindex $rows 0]]
+    set result {}
+    foreach level $levels {
+        set means {}
+        for {set index 1} {$index < $count} {incr index} {
+            lappend means [measure::plateau_mean $times $supply \
+                [measure::column $rows $index] $level $width]
+        }
+        lappend result $means
+    }
+    return $result
+}
+
+# change between the last window of a plateau and the window before it, in percent
+proc model::drift_pct {times supply values level width} {
+    lassign [measure::plateau_window $times $supply $level [expr {2 * $width}]] from to
+    set early [measure::window_mean $times $values $from [expr {$from + $width}]]
+    set late [measure::window_mean $times $values [expr {$to - $width}] $to]
+    if {$late <= 0} {
+        error "no current at $level V: $late"
+    }
+    return [expr {100.0 * abs($late - $early) / $late}]
+}
+
+# straight line through points, as {intercept slope}
+proc model::least_squares {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "need two points or more with one value each, got [llength $xs] and [llength $ys]"
+    }
+    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+    }
+    if {$sxx <= 0} {
+        error "points share one abscissa: $xs"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$y_mean - $slope * $x_mean}] $slope]
+}
+
+# current at the nominal supply and line slope per volt. The slope is a least-squares
+# fit over every plateau rather than the endpoint slope, because the model is
+# judged at every plateau and a bow in the curve is then shared by ends and middle.
+proc model::line_fit {supplies currents} {
+    variable nominal_supply
+    set offsets {}
+    foreach supply $supplies {
+        lappend offsets [expr {$supply - $nominal_supply}]
+    }
+    lassign [least_squares $offsets $currents] current slope
+    if {$current <= 0} {
+        error "no current at $nominal_supply V: $current"
+    }
+    return [list $current [expr {$slope / $current}]]
+}
+
+proc model::kelvin {celsius} {
+    set kelvin [expr {$celsius + 273.15}]
+    if {$kelvin <= 0} {
+        error "no temperature below absolute zero: $celsius C"
+    }
+    return $kelvin
+}
+
+# exponent of (T/t0) from two currents at two temperatures
+proc model::temp_exponent {cold_current cold_celsius hot_current hot_celsius} {
+    if {$cold_current <= 0 || $hot_current <= 0} {
+        error "no current to fit: $cold_current, $hot_current"
+    }
+    if {$cold_celsius == $hot_celsius} {
+        error "both runs at $cold_celsius C"
+    }
+    return [expr {log($hot_current / $cold_current)
+        / log([kelvin $hot_celsius] / [kelvin $cold_celsius])}]
+}
+
+# a current at celsius referred to t0
+proc model::refer {current celsius exponent} {
+    variable t0
+    return [expr {$current / ([kelvin $celsius] / $t0) ** $exponent}]
+}
+
+proc model::headroom {supply knee softness} {
+    return [expr {0.5 * (1.0 + tanh(($supply - $knee) / (2.0 * $softness)))}]
+}
+
+# knee and softness of the logistic, as a straight line through the logit of
+# the share of the fitted line that each low plateau reaches; shares near 0 or
+# 1 only carry noise in the logit and are left out
+proc model::headroom_fit {supplies currents nominal_current line_slope} {
+    variable nominal_supply
+    variable headroom_range
+    lassign $headroom_range lowest highest
+    set xs {}
+    set ys {}
+    foreach supply $supplies current $currents {
+        set line [expr {$nominal_current * (1.0 + $line_slope * ($supply - $nominal_supply))}]
+        if {$line <= 0} {
+            error "the fitted line gives no current at $supply V"
+        }
+        set share [expr {$current / $line}]
+        if {$share > $lowest && $share < $highest} {
+            lappend xs $supply
+            lappend ys [expr {log($share / (1.0 - $share))}]
+        }
+    }
+    if {[llength $xs] < 2} {
+        error "fewer than two plateaus on the headroom knee among $supplies V"
+    }
+    lassign [least_squares $xs $ys] intercept slope
+    if {$slope <= 0} {
+        error "the current does not fall with the supply below the knee"
+    }
+    return [list [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+}
+
+proc model::error_pct {transistor model} {
+    if {$transistor <= 0} {
+        error "no transistor current to compare with: $transistor"
+    }
+    return [expr {100.0 * abs($model - $transistor) / $transistor}]
+}
+
+# largest error over pairs of currents
+proc model::worst_error_pct {transistors models} {
+    if {[llength $transistors] == 0 || [llength $transistors] != [llength $models]} {
+        error "expected as many model currents as transistor currents, got [llength $models] and [llength $transistors]"
+    }
+    set worst 0.0
+    foreach transistor $transistors model $models {
+        set worst [expr {max($worst, [error_pct $transistor $model])}]
+    }
+    return $worst
+}
+
+# value in a column of the model sweep at a supply
+proc model::at_supply {rows level index} {
+    foreach row $rows {
+        if {abs([lindex $row 1] - $level) < 1e-6} {
+            return [lindex $row $index]
+        }
+    }
+    error "the model sweep never sits at $level V"
+}
+
+# the run's temperature, read back from the deck's temper source
+proc model::check_temperature {rows index celsius name} {
+    set values [measure::column $rows $index]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    if {abs($mean - $celsius) > 0.01} {
+        error "$name was simulated at $mean C, not $celsius C"
+    }
+}
+
+proc model::write_params {path corner params} {
+    set channel [open $path w]
+    puts $channel "* osaline model parameters fitted to the transistors at $corner by the model bench"
+    dict for {name value} $params {
+        puts $channel [format ".param osaline_%s = %.8g" $name $value]
+    }
+    close $channel
+}
+
+proc model::write_table {path rows} {
+    set channel [open $path w]
+    puts $channel "# vdd_v transistor_na model_na"
+    foreach row [lsort -real -index 0 $rows] {
+        puts $channel [format "%.4f %.6f %.6f" {*}$row]
+    }
+    close $channel
+}
+
+proc model::setting {name} {
+    global env
+    if {![info exists env($name)]} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+# the transistor runs in a folder: plateau means (rows of supply, IOUT, supply
+# current, VREF, temperature), the largest drift over the compared plateaus
+# and IOUT at the end of the hold at each temperature
+proc model::transistor_results {folder supply celsius} {
+    variable line_levels
+    variable low_levels
+    variable temperatures
+    variable window
+    variable drift_window
+    set rows [measure::read_table [file join $folder staircase.dat] 6]
+    check_temperature $rows 5 $celsius staircase.dat
+    set times [measure::column $rows 0]
+    set supplies [measure::column $rows 1]
+    set currents [measure::column $rows 2]
+    set drift 0.0
+    foreach level $line_levels {
+        set drift [expr {max($drift, [drift_pct $times $supplies $currents $level $drift_window])}]
+    }
+    set results [dict create \
+        line [plateaus $rows $line_levels $window] \
+        low [plateaus $rows $low_levels $window] \
+        held [lindex [plateaus $rows [list $supply] $window] 0] \
+        nominal [lindex [plateaus $rows 1.5 $window] 0] \
+        drift $drift]
+
+    foreach run $temperatures {
+        set name temperature_$run.dat
+        set rows [measure::read_table [file join $folder $name] 4]
+        check_temperature $rows 3 $run $name
+        set times [measure::column $rows 0]
+        set end [lindex $times end]
+        set from [expr {$end - $window}]
+        set held_supply [measure::window_mean $times [measure::column $rows 1] $from $end]
+        if {abs($held_supply - $supply) > 1e-3} {
+            error "$name ends at $held_supply V, not $supply V"
+        }
+        dict set results current $run [measure::window_mean $times [measure::column $rows 2] $from $end]
+    }
+    return $results
+}
+
+# model parameters from the transistor results at a corner's temperature
+proc model::fit {results celsius} {
+    variable ratio
+    variable thermal_voltage_per_kelvin
+    set line [dict get $results line]
+    set low [dict get $results low]
+    lassign [line_fit [measure::column $line 0] [measure::column $line 1]] nominal_current line_slope
+    set exponent [temp_exponent [dict get $results current 0] 0 [dict get $results current 70] 70]
+    lassign [headroom_fit [measure::column $low 0] [measure::column $low 1] \
+        $nominal_current $line_slope] knee softness
+    set ideal_vref [expr {$thermal_voltage_per_kelvin * [kelvin $celsius] * log($ratio)}]
+    return [dict create \
+        i0 [refer $nominal_current $celsius $exponent] \
+        temp_exponent $exponent \
+        line_slope $line_slope \
+        headroom_knee $knee \
+        headroom_softness $softness \
+        vref_offset [expr {[lindex [dict get $results held] 3] - $ideal_vref}] \
+        quiescent_current [lindex [dict get $results nominal] 2]]
+}
+
+# the model's sweeps in a folder, as celsius -> rows of sweep, supply, IOUT,
+# supply current, VREF and temperature
+proc model::model_results {folder runs} {
+    set results [dict create]
+    foreach run $runs {
+        set name model_$run.dat
+        set rows [measure::read_table [file join $folder $name] 6]
+        check_temperature $rows 5 $run $name
+        dict set results $run $rows
+    }
+    return $results
+}
+
+# rows of supply, transistor IOUT and model IOUT at every plateau, in amperes
+proc model::pairs {plateaus sweep} {
+    set pairs {}
+    foreach row $plateaus {
+        lassign $row supply current
+        lappend pairs [list $supply $current [at_supply $sweep $supply 2]]
+    }
+    return $pairs
+}
+
+proc model::main {} {
+    variable root
+    variable line_levels
+    variable low_levels
+    variable temperatures
+    variable check_celsius
+    variable hold
+    variable sweep
+    set folder [setting SIGNOFF_DIR]
+    set corner [setting SIGNOFF_CORNER]
+    set supply [setting SIGNOFF_VDD]
+    set celsius [setting SIGNOFF_TEMP]
+    foreach value [list $supply $celsius] {
+        if {![measure::is_number $value]} {
+            error "corner $corner has a garbled supply or temperature: $value"
+        }
+    }
+
+    # ngspice settings for the kit's models
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $channel
+
+    # transistors
+    lassign [staircase $supply [concat $line_levels $low_levels]] points stop
+    render [file join $root benches model transistors.sp] [file join $folder transistors.sp] [list \
+        {$SIGNOFF_HEADER} [setting SIGNOFF_HEADER] \
+        {$SIGNOFF_NETLIST} [setting SIGNOFF_NETLIST] \
+        {$ROOT} $root \
+        {$SUPPLY} [pwl_text $points] \
+        {$STOP} $stop \
+        {$HOLD} $hold \
+        {$TEMPERATURES} $temperatures]
+    simulate $folder transistors.sp
+    set results [transistor_results $folder $supply $celsius]
+
+    # fit
+    set params [fit $results $celsius]
+    write_params [file join $folder model.param] "$corner ($supply V, $celsius C)" $params
+
+    # model, compiled here so that the bench always judges the source as it stands
+    exec openvaf [file join $root model osaline.va] -o [file join $folder osaline.osdi] 2>@1
+    set runs [lsort -unique -real [list $celsius $check_celsius]]
+    render [file join $root benches model model.sp] [file join $folder model.sp] [list \
+        {$TEMPERATURES} $runs \
+        {$SWEEP} $sweep]
+    simulate $folder model.sp
+    set sweeps [model_results $folder $runs]
+
+    # comparison
+    set line [pairs [dict get $results line] [dict get $sweeps $celsius]]
+    set low [pairs [dict get $results low] [dict get $sweeps $celsius]]
+    set table {}
+    foreach row [concat $line $low] {
+        lassign $row level transistor modelled
+        lappend table [list $level [expr {1e9 * $transistor}] [expr {1e9 * $modelled}]]
+    }
+    write_table [file join $folder model.dat] $table
+    set check_current [dict get $results current $check_celsius]
+    set check_model [at_supply [dict get $sweeps $check_celsius] $supply 2]
+
+    measure::figure error_pct [worst_error_pct [measure::column $line 1] [measure::column $line 2]]
+    measure::figure slope_pct_per_v [expr {100.0 * abs([dict get $params line_slope])}]
+    measure::figure temperature_error_pct [error_pct $check_current $check_model]
+    measure::figure i0_na [expr {1e9 * [dict get $params i0]}]
+    measure::figure temp_exponent [dict get $params temp_exponent]
+    measure::figure line_slope_pct_per_v [expr {100.0 * [dict get $params line_slope]}]
+    measure::figure knee_v [dict get $params headroom_knee]
+    measure::figure softness_mv [expr {1e3 * [dict get $params headroom_softness]}]
+    measure::figure headroom_loss_1v2_pct [expr {100.0 * (1.0 - [headroom 1.2 \
+        [dict get $params headroom_knee] [dict get $params headroom_softness]])}]
+    measure::figure vref_offset_mv [expr {1e3 * [dict get $params vref_offset]}]
+    measure::figure quiescent_na [expr {1e9 * [dict get $params quiescent_current]}]
+    set cold [dict get $results current 0]
+    set hot [dict get $results current 70]
+    measure::figure rise_0c_to_70c_pct [expr {100.0 * ($hot / $cold - 1.0)}]
+    foreach run $temperatures {
+        measure::figure iout_${run}c_na [expr {1e9 * [dict get $results current $run]}]
+    }
+    measure::figure settle_drift_pct [dict get $results drift]
+    measure::figure low_supply_error_pct [worst_error_pct [measure::column $low 1] [measure::column $low 2]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,48 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0);
+    inout VDD, VSS, IOUT, VREF;
+    input TRIM3, TRIM2, TRIM1, TRIM0;
+    electrical VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0;
+
+    // defaults from the model bench at tt on the extracted core, before trim
+    parameter real i0 = 4.975e-9 from (0:inf);
+    parameter real temp_exponent = 0.784;
+    parameter real line_slope = 0.0080;
+    parameter real headroom_knee = 0.544 from (0:inf);
+    parameter real headroom_softness = 0.044 from (0:inf);
+    parameter real saturation_voltage = 0.1 from (0:inf);
+    parameter real trim_softness = 0.02 from (0:inf);
+    parameter real jk = 20 from (1:inf);
+    parameter real vref_offset = 0.85e-3;
+    parameter real quiescent_current = 31e-9 from [0:inf);
+
+    localparam real t0 = 300.15;
+    localparam real nominal_supply = 1.5;
+
+    real supply, half, code, thermal, line, headroom, compliance;
+
+    analog begin
+        supply = V(VDD, VSS);
+        half = 0.5 * supply;
+
+        // trim code, TRIM3 the most significant bit
+        code = 8 * 0.5 * (1 + tanh((V(TRIM3, VSS) - half) / trim_softness))
+            + 4 * 0.5 * (1 + tanh((V(TRIM2, VSS) - half) / trim_softness))
+            + 2 * 0.5 * (1 + tanh((V(TRIM1, VSS) - half) / trim_softness))
+            + 0.5 * (1 + tanh((V(TRIM0, VSS) - half) / trim_softness));
+
+        // output current
+        thermal = pow($temperature / t0, temp_exponent);
+        line = 1 + line_slope * (supply - nominal_supply);
+        // logistic in the supply, written as tanh so that it cannot overflow
+        headroom = 0.5 * (1 + tanh((supply - headroom_knee) / (2 * headroom_softness)));
+        compliance = tanh(V(IOUT, VSS) / saturation_voltage);
+        I(IOUT, VSS) <+ i0 * thermal * line * (21 + code) / 28 * headroom * compliance;
+
+        V(VREF, VSS) <+ $vt * ln(jk) + vref_offset;
+
+        I(VDD, VSS) <+ quiescent_current * headroom;
+    end
+endmodule

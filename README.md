@@ -56,7 +56,9 @@ trim at code 0111 unless the row says after trim.
 | t90 after a 10 us ramp | 5 ms at most | 0.123 ms | ss_cold, 1.2 V |
 | ripple over the last millisecond | 1 % at most | 8e-7 % | tt, 1.2 V |
 | supply power at 1.8 V | 90 nW at most | 56.0 nW | tt |
-| model against transistors | 3 % at most | no model yet | pending |
+| model against transistors, 1.2 V to 1.8 V | 3 % at most | 0.026 % | ss_cold |
+| model against transistors at 35 C, exponent fitted at 0 C and 70 C | 3 % at most | 0.50 % | ff_hot |
+| line slope fitted by the model bench | 2 %/V at most | 0.96 %/V | ss_cold |
 | temperature coefficient, after trim (stretch) | 500 ppm/C at most | 2629 ppm/C, unmet | ss_cold |
 | VREF against phi_t ln(JK) | within 3 % | +1.36 % | ss_cold |
 | IOUT(1111)/IOUT(0000) | 36/21 within 3 % | 1.712 | ff_hot |
@@ -65,10 +67,15 @@ trim at code 0111 unless the row says after trim.
 | start-up supply current | 0.5 nA at most | 0.0059 nA | ff_hot |
 | start-up after a 100 ms ramp, a collapse to 0.4 V, from the rail state and from rest | all start | all start | every corner |
 
-The three planted faults (one unit of M3 lost in the schematic and the
-drawing, the bit 3 switch gate on VSS, the injector drain open) each fail
-their row. What is not met or not built stands in `signoff/pending`, which
-`make test` prints.
+The four planted faults each fail their row: one unit of M3 lost in the
+schematic and the drawing, the bit 3 switch gate on VSS, the injector drain
+open, and the gate of the NMOS cascode MNC3 tied to VDD in the schematic and
+the drawing, which raises the model's fitted line slope to 11 %/V or more.
+Only the stretch row on the temperature coefficient is unmet, and it stands
+in `signoff/pending`, which `make test` prints.
+
+The datasheet, doc/datasheet.rst, gives the electrical characteristics over
+the corners, the curves, the trim procedure and the use of the model.
 
 ### Crossed corners
 
@@ -119,13 +126,15 @@ make            # netlists, layout, then the dc bench at tt: IOUT, VREF and supp
 make test       # tcltest suite, then signoff run on every configuration in signoff/
 make layout     # build/layout/core.gds from layout/core.tcl
 make branches   # branch currents inside the core, from the schematic at each locked corner
+make model      # build/model/osaline.osdi, the Verilog-A model compiled with OpenVAF
+make characterise  # supply, compliance, temperature, VREF load and noise benches at each corner
 make sweep      # 300 mismatch samples, written to doc/sweep.rst (about 25 minutes on 8 cores)
-make plots      # doc/plots/core_layout.png from the built layout
+make plots      # doc/plots/*.png, the datasheet's curves and the layout picture (needs make sweep first)
 ```
 
 The project needs the `signoff` command of this machine, ngspice, xschem,
-Magic, Netgen, tclsh and the sky130A kit under `PDK_ROOT`, and gnuplot (Debian's
-gnuplot-nox) for `make plots`. `signoff run` ends with its verdict, and only
+Magic, Netgen, OpenVAF, tclsh and the sky130A kit under `PDK_ROOT`, and gnuplot
+(Debian's gnuplot-nox) for `make plots`. `signoff run` ends with its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
@@ -136,11 +145,12 @@ line counts the project's own tests as `N passed, N failed`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: core, startup, trim_mirror |
+| xschem/ | leaf schematics (core, startup, trim_mirror) and osaline.sym, the top level's symbol |
 | spice/ | osaline.spice, the top level |
 | layout/ | core.tcl, the Magic script that draws the core |
-| benches/ | ngspice decks, one bench a file |
-| scripts/ | Tcl measurements that turn simulator output into figures, the sweep and the layout picture |
+| model/ | osaline.va, the Verilog-A model, and fit.tcl, the model bench that fits and compares it |
+| benches/ | ngspice decks, one bench a file, and benches/model/ with the model bench's deck templates |
+| scripts/ | Tcl measurements that turn simulator output into figures, the sweep, the plots and the layout picture |
 | signoff/ | osaline.toml, the locked osaline.limits.toml, core.toml, crossed.toml, pending |
-| tests/ | tcltest files, tests/faults/ with the planted faults |
-| doc/ | design_review.rst, failures.rst, sweep.rst, plots/ |
+| tests/ | tcltest files, tests/cases/ with their tables, tests/faults/ with the planted faults |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, sweep.rst, plots/ |
