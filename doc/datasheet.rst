@@ -9,12 +9,13 @@ VREF = phi_t ln(JK), and a self-cascode (SCM) pair converts it to a current.
 Cascoded pfet_01v8_lvt mirrors close the loop and copy the current into an
 NMOS output mirror with a 4-bit trim, which sinks IOUT. A leakage start-up
 takes the loop out of its zero-current state and then turns itself off. The
-cascodes hold the line sensitivity of IOUT under 1 %/V at every corner,
-about a fifth of what an SCM reference with simple mirrors gives.
+cascodes hold the line sensitivity of IOUT under 1 %/V at tt, ss_cold and
+ff_hot and under 1.1 %/V at every crossed corner, where an SCM reference with
+simple mirrors moves several percent per volt.
 
-Only 1.8 V devices are used. The core is drawn in Magic and every figure
-below that is marked "extracted" comes from its capacitance extraction, with
-the schematic netlists of the start-up and the trim mirror.
+Only 1.8 V devices are used. The core is drawn in Magic. Every figure below
+comes from the capacitance extraction of the core with the schematic netlists
+of the start-up and the trim mirror, unless it says otherwise.
 
 Block diagram
 -------------
@@ -116,22 +117,24 @@ and ff at 70 C started at 1.2 V.
      - Command
      - Netlist
    * - S
-     - ``signoff run signoff/osaline.toml``, run by ``make test``
+     - ``signoff run signoff/osaline.toml``, run by ``make test`` in
+       ``.ci/run`` on a clean clone of commit 17c98af
      - extracted core, schematic start-up and trim mirror
    * - X
-     - ``signoff run signoff/crossed.toml``, run by ``make test``
+     - ``signoff run signoff/crossed.toml`` in the same ``.ci/run``
      - extracted core, schematic start-up and trim mirror
    * - C
      - ``make characterise``, which runs ``signoff sim signoff/osaline.toml
        BENCH --corner C`` for the supply, compliance, temperature, vref_load
-       and noise benches at tt, ss_cold and ff_hot
+       and noise benches at tt, ss_cold and ff_hot, on the circuit of
+       commit 17c98af
      - extracted core, schematic start-up and trim mirror
    * - M
-     - ``make sweep``, 300 fixed-seed mismatch samples, recorded in the
-       mismatch sweep page
+     - ``make sweep`` at commit 6b85dc5, whose circuit is the same,
+       300 fixed-seed mismatch samples recorded in the mismatch sweep page
      - extracted core, schematic start-up and trim mirror
    * - L
-     - ``signoff run signoff/core.toml``
+     - ``signoff run signoff/core.toml`` in the same ``.ci/run``
      - extracted core alone
 
 Electrical characteristics
@@ -157,11 +160,11 @@ column gives the extreme over the crossed corners where run X measures it.
      - 4.03
      - 4.98
      - 6.28
-     - 4.59 min
-     - S, nA
+     - 4.59 to 6.28
+     - S and X, nA
    * - IOUT after trim, distance from 5 nA
      - best code, no mismatch
-     -
+     - 0.49
      - 0.49
      - 1.19
      -
@@ -172,14 +175,14 @@ column gives the extreme over the crossed corners where run X measures it.
      - 0.81
      - 0.97
      - 1.09 max
-     - S, %/V
+     - S and X, %/V
    * - line sensitivity at code 1111
      - TRIM3 high from the swept supply
      - 0.65
      - 0.82
      - 0.99
-     -
-     - S, %/V
+     - 1.10 max
+     - S and X, %/V
    * - lowest supply for IOUT within 1 % of its 1.2 V value
      - supply stepped down from a running loop, 50 mV steps
      - 0.70
@@ -220,8 +223,8 @@ column gives the extreme over the crossed corners where run X measures it.
      - +0.8
      -
      - +1.4
-     - +2.4 max
-     - S, %
+     - +0.04 to +2.4
+     - S and X, %
    * - IOUT change per 10 pA drawn from VREF
      - DC sink on VREF, 1 pF on VREF
      - +0.17
@@ -245,11 +248,11 @@ column gives the extreme over the crossed corners where run X measures it.
      - S, nW
    * - t90 after a 10 us ramp
      - ramp to 1.2 V
-     -
-     -
+     - 0.012
+     - 0.033
      - 0.123
      - 0.033 max
-     - S, ms
+     - S and X, ms
    * - ripple over the last millisecond
      - start-up run, 1.2 V and 1.8 V
      -
@@ -259,11 +262,11 @@ column gives the extreme over the crossed corners where run X measures it.
      - S, %
    * - current drawn by the start-up, once off
      - all current from VDD, PG and PCAS
-     -
-     -
+     - 0.0018
+     - 0.0026
      - 0.0059
-     -
-     - S, nA
+     - 0.029 max
+     - S and X, nA
    * - output noise density at 1 Hz
      - IOUT at 0.9 V
      - 622
@@ -349,7 +352,7 @@ Mismatch
      - 20 of 20, and 300 of 300 (worst -16.7 %)
      - S and M
    * - sigma of VREF at ss, 1.2 V, 0 C
-     - 0.53 mV (20 samples)
+     - 1.34 mV, 1.9 % of the mean 71.5 mV (20 samples)
      - S
    * - samples within 5 % of 5 nA at tt after trim
      - 20 of 20 (worst 1.9 %), and 300 of 300 (worst +2.0 %)
@@ -372,28 +375,31 @@ mirror.
 .. figure:: plots/iout_supply.png
 
    IOUT against supply at each corner, before trim (run C, supply bench).
-   The slow, cold corner holds IOUT within 1 % down to 0.8 V, where the PMOS
-   cascode of the SCM branch leaves saturation.
+   The slow, cold corner holds IOUT within 1 % of its 1.2 V value down to
+   0.8 V. Below that the cascoded branches run out of headroom.
 
 .. figure:: plots/iout_temperature.png
 
    IOUT against temperature at each corner, before trim and after trim at
    27 C (run C, temperature bench). IOUT rises by about 20 % from 0 C to
-   70 C, close to T^0.78.
+   70 C, as T to the power 0.77 to 0.80 (model fit, run S).
 
 .. figure:: plots/iout_code.png
 
-   IOUT against trim code at each corner, with no mismatch (trim bench).
+   IOUT against trim code at each corner, with no mismatch (trim bench, on
+   the circuit of run S).
 
 .. figure:: plots/iout_output_voltage.png
 
    IOUT against the voltage of the IOUT node, before trim (run C, compliance
-   bench). The output cascode leaves saturation below about 0.2 V.
+   bench). IOUT falls by more than 1 % below 0.2 V, where the output
+   cascode and its units run out of headroom.
 
 .. figure:: plots/startup.png
 
    Start-up after a 10 us supply ramp to 1.2 V, before trim (settle bench).
-   IOUT settles to within 10 % by 0.13 ms at the slow, cold corner.
+   IOUT reaches 90 % of its final value within 0.123 ms at the slow, cold
+   corner (run S).
 
 .. figure:: plots/iout_histogram.png
 
@@ -402,12 +408,14 @@ mirror.
 .. figure:: plots/model.png
 
    The Verilog-A model against the transistors, IOUT against supply, before
-   trim (model bench). The model agrees within 0.03 % from 1.2 V to 1.8 V.
+   trim (model bench). The model agrees within 0.03 % from 1.2 V to 1.8 V
+   (run S).
 
 .. figure:: plots/core_layout.png
 
-   The core as drawn in Magic, 188 um by 54 um. PMOS bank at the bottom left,
-   PTAT pair at the bottom right, SCM pair at the top.
+   The core as drawn in Magic, 188 um by 54 um (10125 um2, with 865 fF of
+   extracted wiring capacitance, run L). PMOS bank at the bottom left, PTAT
+   pair at the bottom right, SCM pair at the top.
 
 Application
 -----------
@@ -424,9 +432,9 @@ sinking from about 0.9 V:
 3. Program the code into TRIM3 to TRIM0 and check that IOUT lies within 5 %
    of 5 nA.
 
-The code divides the error by the step, so a part within reach lands within
-half a step (1.8 %) plus the mirror's own error. Run S shows 20 of 20
-mismatch samples trimmed to within 1.9 % at tt.
+A part within reach then lies within half a step (1.8 %) of 5 nA, plus the
+mirror's own error. In run S the 20 mismatch samples at tt trimmed to within
+1.9 %.
 
 TRIM pins are static. They are driven at VSS or VDD level, for example from
 fuses or a register on the same supply. A pin that sits between the rails
@@ -456,6 +464,40 @@ vref_offset, and VDD draws quiescent_current. The parameter defaults are the
 fit at tt. The model bench fits the same parameters at every corner from
 transistor runs and writes them to model.param in its run folder, for example
 build/signoff/osaline/spec/model/ss_cold/model.param after ``make test``.
+
+The fit at each corner, before trim, on the extracted core (run S):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - i0, nA
+     - 4.975
+     - 4.356
+     - 5.655
+   * - temp_exponent
+     - 0.784
+     - 0.803
+     - 0.773
+   * - line_slope, %/V
+     - 0.80
+     - 0.96
+     - 0.63
+   * - largest error, 1.2 V to 1.8 V, %
+     - 0.020
+     - 0.026
+     - 0.013
+   * - error at 35 C, %
+     - 0.03
+     - 0.43
+     - 0.50
+
+The error at 35 C checks the temperature law, because the exponent is fitted
+from 0 C and 70 C runs of the same process and 35 C is used by neither.
 
 ``make model`` compiles the model with OpenVAF into
 build/model/osaline.osdi. In ngspice the compiled model is loaded before the

@@ -68,7 +68,7 @@ corner and netlist of the run that gave them.
        breaks the CPU budget.
      - serious
      - One start-up, then 16 codes stepped by PWL in the same transient.
-     - trim bench, and the CPU time of the whole signoff run. Met: one trim run takes about 6 CPU seconds on the extracted core (300 runs in 1683 CPU seconds, make sweep).
+     - trim bench, and the CPU time of the whole signoff run. Met: one trim run takes about 6 CPU seconds on the extracted core (300 runs in 1683 CPU seconds, make sweep at 43332ad). The whole .ci/run, with the model bench and four faults, takes 25 CPU-minutes (4 min 22 s on 8 cores).
    * - R7
      - With (20 + code)/28 a sample at -25 % can't be trimmed.
      - minor
