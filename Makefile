@@ -63,7 +63,7 @@ doc/plots/core_layout.png: build/layout/core.gds scripts/flat_cif.tcl scripts/la
 # output of make sweep and fails without it.
 .NOTPARALLEL: plots
 $(PLOTS:%=doc/plots/%.png): doc/plots/%.png: $(NETLISTS) build/layout/core.gds spice/osaline.spice \
-  signoff/osaline.toml $(wildcard benches/* scripts/*.tcl)
+  signoff/osaline.toml $(wildcard benches/* scripts/*.tcl model/*)
 	$(TCLSH) scripts/plots.tcl $* $@
 
 doc/plots/iout_histogram.png: doc/sweep.rst
