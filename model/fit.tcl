@@ -63,25 +63,14 @@ proc model::render {template path substitutions} {
     close $channel
 }
 
-# ngspice can exit 0 after an error in the control block, so the log is read too
-proc model::check_log {path} {
-    foreach line [split [measure::read_text $path] \n] {
-        if {[regexp -nocase {\m(error|fatal)\M|timestep too small|simulation interrupted} $line]} {
-            error "ngspice reports in $path: [string trim $line]"
-        }
-    }
-}
-
 proc model::simulate {folder deck} {
-    set log [file rootname $deck].log
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
+    set failed [catch {measure::ngspice $deck} message]
     cd $here
     if {$failed} {
-        error "ngspice failed on $deck in $folder: $message"
+        error "in $folder: $message"
     }
-    check_log [file join $folder $log]
 }
 
 # mean of each column over the last window of every plateau, one row a level
@@ -257,23 +246,6 @@ proc model::write_params {path corner params} {
     close $channel
 }
 
-proc model::write_table {path rows} {
-    set channel [open $path w]
-    puts $channel "# vdd_v transistor_na model_na"
-    foreach row [lsort -real -index 0 $rows] {
-        puts $channel [format "%.4f %.6f %.6f" {*}$row]
-    }
-    close $channel
-}
-
-proc model::setting {name} {
-    global env
-    if {![info exists env($name)]} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 # the transistor runs in a folder: plateau means (rows of supply, IOUT, supply
 # current, VREF, temperature), the largest drift over the compared plateaus
 # and IOUT at the end of the hold at each temperature
@@ -367,10 +339,10 @@ proc model::main {} {
     variable check_celsius
     variable hold
     variable sweep
-    set folder [setting SIGNOFF_DIR]
-    set corner [setting SIGNOFF_CORNER]
-    set supply [setting SIGNOFF_VDD]
-    set celsius [setting SIGNOFF_TEMP]
+    set folder [measure::environment SIGNOFF_DIR]
+    set corner [measure::environment SIGNOFF_CORNER]
+    set supply [measure::environment SIGNOFF_VDD]
+    set celsius [measure::environment SIGNOFF_TEMP]
     foreach value [list $supply $celsius] {
         if {![measure::is_number $value]} {
             error "corner $corner has a garbled supply or temperature: $value"
@@ -385,8 +357,8 @@ proc model::main {} {
     # transistors
     lassign [staircase $supply [concat $line_levels $low_levels]] points stop
     render [file join $root benches model transistors.sp] [file join $folder transistors.sp] [list \
-        {$SIGNOFF_HEADER} [setting SIGNOFF_HEADER] \
-        {$SIGNOFF_NETLIST} [setting SIGNOFF_NETLIST] \
+        {$SIGNOFF_HEADER} [measure::environment SIGNOFF_HEADER] \
+        {$SIGNOFF_NETLIST} [measure::environment SIGNOFF_NETLIST] \
         {$ROOT} $root \
         {$SUPPLY} [pwl_text $points] \
         {$STOP} $stop \
@@ -416,7 +388,8 @@ proc model::main {} {
         lassign $row level transistor modelled
         lappend table [list $level [expr {1e9 * $transistor}] [expr {1e9 * $modelled}]]
     }
-    write_table [file join $folder model.dat] $table
+    measure::write_table [file join $folder model.dat] {vdd_v transistor_na model_na} \
+        [lsort -real -index 0 $table]
     set check_current [dict get $results current $check_celsius]
     set check_model [at_supply [dict get $sweeps $check_celsius] $supply 2]
 

@@ -7,34 +7,8 @@ namespace eval characterise {
     variable temperatures {0 10 20 27 30 40 50 60 70}
 }
 
-proc characterise::environment {name} {
-    global env
-    if {![info exists env($name)]} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc characterise::data {name} {
-    return [file join [environment SIGNOFF_DIR] $name]
-}
-
-# a table for the plots, under a header naming its columns
-proc characterise::write_table {path columns rows} {
-    set channel [open $path w]
-    puts $channel "# [join $columns { }]"
-    foreach row $rows {
-        if {[llength $row] != [llength $columns]} {
-            close $channel
-            error "row of [llength $row] values under [llength $columns] columns: $row"
-        }
-        set fields {}
-        foreach value $row {
-            lappend fields [format %.6g $value]
-        }
-        puts $channel [join $fields " "]
-    }
-    close $channel
+    return [file join [measure::environment SIGNOFF_DIR] $name]
 }
 
 # ends of the contiguous stretch of points around the reference where y
@@ -155,7 +129,7 @@ proc characterise::supply {} {
         lappend table [list $held [expr {1e9 * $current}] \
             [expr {1e3 * [measure::plateau_mean $time $supply $vref $level 2e-4]}]]
     }
-    write_table [data supply.dat] {vdd_v iout_na vref_mv} $table
+    measure::write_table [data supply.dat] {vdd_v iout_na vref_mv} $table
 
     set reference [measure::plateau_mean $time $supply $iout 1.2 2e-4]
     set lowest [lindex [span_within $levels $currents 1.2 $tolerance] 0]
@@ -188,7 +162,7 @@ proc characterise::compliance {} {
         lappend currents $current
         lappend table [list $voltage [expr {1e9 * $current}]]
     }
-    write_table [data compliance.dat] {vout_v iout_na} $table
+    measure::write_table [data compliance.dat] {vout_v iout_na} $table
 
     lassign [span_within $voltages $currents 0.9 $tolerance 5e-3] low high
     set reference [measure::plateau_mean $time $load $iout 0.9 1e-4]
@@ -234,7 +208,7 @@ proc characterise::temperature {} {
         dict set means $celsius [measure::temperature_code_means [data temperature_$celsius.dat] $celsius]
     }
     set result [temperature_figures $means]
-    write_table [data temperature.dat] {temp_c untrimmed_na trimmed_na} [dict get $result table]
+    measure::write_table [data temperature.dat] {temp_c untrimmed_na trimmed_na} [dict get $result table]
     return [dict get $result figures]
 }
 
@@ -299,18 +273,6 @@ proc characterise::nodesets {final} {
     return $lines
 }
 
-proc characterise::ngspice {deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log}]} {
-        error "ngspice failed on $deck, see $log"
-    }
-    set text [measure::read_text $log]
-    if {[regexp -line {^(Error|ERROR).*$} $text line]} {
-        error "ngspice on $deck: $line"
-    }
-    return $text
-}
-
 # the circuit of the noise bench; load and trim as in the other benches
 proc characterise::noise_deck {path title includes supply extra control} {
     set channel [open $path w]
@@ -340,9 +302,9 @@ rt0 trim0 vdd 10k
 # state and .noise has no transient of its own
 proc characterise::noise {} {
     variable root
-    set includes [list [file normalize [environment SIGNOFF_HEADER]] \
-        [file normalize [environment SIGNOFF_NETLIST]] [file join $root spice osaline.spice]]
-    cd [environment SIGNOFF_DIR]
+    set includes [list [file normalize [measure::environment SIGNOFF_HEADER]] \
+        [file normalize [measure::environment SIGNOFF_NETLIST]] [file join $root spice osaline.spice]]
+    cd [measure::environment SIGNOFF_DIR]
 
     noise_deck noise_tran.sp transient $includes "pwl(0 0 10u {vdd})" {} {
 * gear integration, because the trapezoidal rule rings on the IOUT node
@@ -350,7 +312,7 @@ option method=gear
 tran 5u 3m 2.9m
 set filetype=ascii
 write noise_tran.raw}
-    ngspice noise_tran.sp
+    measure::ngspice noise_tran.sp
     set final [raw_final noise_tran.raw]
     if {![dict exists $final i(vload)]} {
         error "noise_tran.raw holds no load current"
@@ -367,7 +329,7 @@ noise v(sense) vdd dec 10 0.1 100k 1
 setplot noise1
 set wr_singlescale
 wrdata noise_run.dat onoise_spectrum onoise_rload}
-    set log [ngspice noise.sp]
+    set log [measure::ngspice noise.sp]
     if {![regexp -line {^isink\s*=\s*(\S+)$} $log -> running] || ![measure::is_number $running]} {
         error "noise.log holds no operating point current"
     }
@@ -384,7 +346,7 @@ wrdata noise_run.dat onoise_spectrum onoise_rload}
         lappend table [list $frequency [expr {1e15 * $density}]]
         set load_share [expr {max($load_share, (1e-9 * $load / $density) ** 2)}]
     }
-    write_table noise.dat {frequency_hz noise_fa_per_rthz} $table
+    measure::write_table noise.dat {frequency_hz noise_fa_per_rthz} $table
 
     return [dict create \
         iout_na [expr {1e9 * $running}] \

@@ -13,6 +13,52 @@ proc measure::read_text {path} {
     return $text
 }
 
+proc measure::environment {name} {
+    global env
+    if {![info exists env($name)]} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+# a table for plots and users, under a header naming its columns
+proc measure::write_table {path columns rows} {
+    set channel [open $path w]
+    puts $channel "# [join $columns { }]"
+    foreach row $rows {
+        if {[llength $row] != [llength $columns]} {
+            close $channel
+            error "row of [llength $row] values under [llength $columns] columns: $row"
+        }
+        set fields {}
+        foreach value $row {
+            lappend fields [format %.6g $value]
+        }
+        puts $channel [join $fields " "]
+    }
+    close $channel
+}
+
+# ngspice can exit 0 after an error in the control block, so the log is read too
+proc measure::check_log {path} {
+    set text [read_text $path]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {\m(error|fatal)\M|timestep too small|simulation interrupted} $line]} {
+            error "ngspice reports in $path: [string trim $line]"
+        }
+    }
+    return $text
+}
+
+# one batch run in the current folder; returns the log
+proc measure::ngspice {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "ngspice failed on $deck, see $log: $message"
+    }
+    return [check_log $log]
+}
+
 # a plain decimal number; tcl's own test takes nan and inf as doubles
 proc measure::is_number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]

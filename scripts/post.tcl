@@ -6,11 +6,7 @@ namespace eval post {
 }
 
 proc post::data {name} {
-    global env
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    return [file join $env(SIGNOFF_DIR) $name]
+    return [file join [measure::environment SIGNOFF_DIR] $name]
 }
 
 # codes 0111 and 1111, each held at 1.2 V and then at 1.8 V

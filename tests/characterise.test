@@ -167,12 +167,12 @@ test density_at-outside {a frequency beyond the sweep fails} -body {
 
 test write_table-header {a header line naming the columns, then plain numbers} -body {
     set path [file join [folder table] plot.dat]
-    characterise::write_table $path {vout_v iout_na} {{0.05 3.5} {0.1 3.8999999}}
+    measure::write_table $path {vout_v iout_na} {{0.05 3.5} {0.1 3.8999999}}
     measure::read_text $path
 } -result "# vout_v iout_na\n0.05 3.5\n0.1 3.9\n"
 
 test write_table-width {a row of the wrong width fails} -body {
-    characterise::write_table [file join [folder table] short.dat] {vout_v iout_na} {{0.05}}
+    measure::write_table [file join [folder table] short.dat] {vout_v iout_na} {{0.05}}
 } -returnCodes error -match glob -result {row of 1 values*}
 
 # supply staircase: 4 nA at 1.2 V rising 0.5 %/V, 1.5 % low at 0.85 V, 5 % low at 0.8 V

@@ -271,17 +271,17 @@ test model_results-missing {a missing model sweep fails} -body {
 test check_log-error {an ngspice error in the log fails} -body {
     set path [write_text [file join [folder log] error.log] \
         "Circuit: osaline model bench\n\nError: no such vector iout\nNo. of Data Rows : 28\n"]
-    model::check_log $path
+    measure::check_log $path
 } -returnCodes error -match glob -result {ngspice reports*Error: no such vector iout}
 
-test check_log-clean {a clean log passes} -body {
+test check_log-clean {a clean log passes and is returned} -body {
     set path [write_text [file join [folder log] clean.log] \
         "Circuit: osaline model bench\nDoing analysis at TEMP = 27.000000\nNo. of Data Rows : 28\n"]
-    model::check_log $path
-} -result {}
+    llength [split [string trim [measure::check_log $path]] \n]
+} -result 3
 
 test check_log-missing {a missing log fails} -body {
-    model::check_log [file join $scratch nothing.log]
+    measure::check_log [file join $scratch nothing.log]
 } -returnCodes error -match glob -result {no such file*}
 
 test main-unset {the bench fails outside signoff} -setup {
