@@ -58,9 +58,8 @@ doc/plots/core_layout.png: build/layout/core.gds scripts/flat_cif.tcl scripts/la
 	  $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ "osaline core as drawn in Magic"
 
-# Each curve runs its bench at the three corners at once, one core each, so the
-# pictures are made one at a time even under make -j. The histogram reads the
-# output of make sweep and fails without it.
+# each curve runs its bench at the three corners at once, so the pictures are
+# made one at a time; the histogram needs the output of make sweep
 .NOTPARALLEL: plots
 $(PLOTS:%=doc/plots/%.png): doc/plots/%.png: $(NETLISTS) build/layout/core.gds spice/osaline.spice \
   signoff/osaline.toml $(wildcard benches/* scripts/*.tcl model/*)
