@@ -1,7 +1,7 @@
 osaline compliance bench
 .include $ROOT/spice/osaline.spice
 
-xdut vdd 0 iout vref trim3 trim2 trim1 trim0 osaline
+xdut vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en osaline
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 xvref 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=10
@@ -51,6 +51,9 @@ vload load 0 pwl(0 0.9
 + {start+34*hold} {min(1.70, vdd)} {start+34*hold+edge} {min(1.75, vdd)}
 + {start+35*hold} {min(1.75, vdd)} {start+35*hold+edge} {min(1.80, vdd)})
 rload load iout 10k
+vload2 load2 0 0.9
+rload2 load2 iout2 10k
+ren en vdd 10k
 
 .control
 set num_threads=1

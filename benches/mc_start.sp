@@ -5,6 +5,9 @@ osaline start-up and spread bench
 vdd vdd 0 pwl(0 0 10m {vdd})
 vload load 0 0.9
 rload load iout 10k
+vload2 load2 0 0.9
+rload2 load2 iout2 10k
+ren en vdd 10k
 rt3 trim3 0 10k
 rt2 trim2 vdd 10k
 rt1 trim1 vdd 10k

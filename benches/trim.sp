@@ -7,6 +7,9 @@ osaline trim bench
 vdd vdd 0 pwl(0 0 10u {vdd})
 vload load 0 0.9
 rload load iout 10k
+vload2 load2 0 0.9
+rload2 load2 iout2 10k
+ren en vdd 10k
 
 * trim drivers from the bench supply
 .subckt trim_driver in out vdd

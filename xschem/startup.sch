@@ -14,6 +14,7 @@ C {iopin.sym} -160 -170 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -160 -140 0 1 {name=p3 lab=G4}
 C {iopin.sym} -160 -110 0 1 {name=p4 lab=PG}
 C {iopin.sym} -160 -80 0 1 {name=p5 lab=PCAS}
+C {iopin.sym} -160 -50 0 1 {name=p6 lab=EN}
 T {pull-up} 120 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -160 0 0 {name=MU L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -190 0 1 {name=l1 lab=PCAS}

@@ -17,6 +17,7 @@ C {iopin.sym} -160 -120 0 1 {name=p5 lab=TRIM3}
 C {iopin.sym} -160 -90 0 1 {name=p6 lab=TRIM2}
 C {iopin.sym} -160 -60 0 1 {name=p7 lab=TRIM1}
 C {iopin.sym} -160 -30 0 1 {name=p8 lab=TRIM0}
+C {iopin.sym} -160 0 0 1 {name=p9 lab=IOUT2}
 N 520 -160 2120 -160 {}
 C {lab_pin.sym} 2120 -160 0 1 {name=l1 lab=IOUT}
 N 120 220 2120 220 {}
