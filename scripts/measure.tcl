@@ -224,6 +224,32 @@ proc measure::settle_time {times values level start} {
     return [expr {$crossing - $start}]
 }
 
+# time after start from which the signal stays within tolerance of final, both ways
+proc measure::band_settle_time {times values final tolerance start} {
+    set band [expr {abs($tolerance * $final)}]
+    set outside -1
+    for {set i [expr {[llength $values] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $values $i] - $final) > $band} {
+            set outside $i
+            break
+        }
+    }
+    if {$outside < 0} {
+        error "signal never leaves the band, so no start was seen"
+    }
+    if {$outside == [llength $values] - 1} {
+        error "signal ends outside the band"
+    }
+    set after [expr {$outside + 1}]
+    set t0 [lindex $times $outside]
+    set t1 [lindex $times $after]
+    set v0 [lindex $values $outside]
+    set v1 [lindex $values $after]
+    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+    set crossing [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    return [expr {$crossing - $start}]
+}
+
 proc measure::peak_to_peak {times values from to} {
     set window {}
     foreach t $times v $values {

@@ -74,6 +74,8 @@ proc post::settle {} {
     }
     set start [measure::ramp_start $time $supply]
     measure::figure t90_ms [expr {1e3 * [measure::settle_time $time $iout [expr {0.9 * $final}] $start]}]
+    measure::figure settle_1pct_ms [expr {1e3 * [measure::band_settle_time $time $iout $final 0.01 $start]}]
+    measure::figure iout_peak_na [expr {1e9 * [tcl::mathfunc::max {*}$iout]}]
     measure::figure ripple_pct [measure::ripple_pct $time $iout 1e-3]
     measure::figure iout_na [expr {1e9 * $final}]
 }

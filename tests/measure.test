@@ -154,6 +154,26 @@ test settle_time-never {a signal never below the level shows no start} -body {
     measure::settle_time $settle_times {1 1 1 1 1 1 1} 0.9 0
 } -returnCodes error -match glob -result {signal never lies below*}
 
+test band_settle_time-overshoot {the last exit from the band counts, from above} -body {
+    near [measure::band_settle_time $settle_times {0 1.0 5.0 0.5 1.019 1.005 1.0} 1.0 0.01 0.5] 4.1428571 1e-6
+} -result 1
+
+test band_settle_time-undershoot {a signal that creeps up enters from below} -body {
+    near [measure::band_settle_time $settle_times {0 0 0.5 0.98 0.995 1.0 1.0} 1.0 0.01 0] 3.6666667 1e-6
+} -result 1
+
+test band_settle_time-wider {a band twice as wide lets the overshoot in} -body {
+    near [measure::band_settle_time $settle_times {0 1.0 5.0 0.5 1.019 1.005 1.0} 1.0 0.02 0] 3.9248555 1e-6
+} -result 1
+
+test band_settle_time-ends-outside {a signal that ends outside the band fails} -body {
+    measure::band_settle_time $settle_times {0 1 1 1 1 1 1.5} 1.0 0.01 0
+} -returnCodes error -result {signal ends outside the band}
+
+test band_settle_time-never {a signal that never leaves the band shows no start} -body {
+    measure::band_settle_time $settle_times {1 1 1 1 1 1 1} 1.0 0.01 0
+} -returnCodes error -match glob -result {signal never leaves*}
+
 test peak_to_peak-window {only samples inside the window count} -body {
     measure::peak_to_peak {0 1 2 3 4} {9 2 3 1 -5} 1 3
 } -result 2

@@ -76,6 +76,12 @@ test post-settle {t90 from the last crossing, ripple and final current} -body {
         [format %.4f [dict get $values ripple_pct]] [format %.3f [dict get $values iout_na]]
 } -result {0 0.561 0.0000 5.000}
 
+test post-settle-band {1 % settling after the exponential, and the charging spike as the peak} -body {
+    lassign [run_post settle [file join $scratch settle]] status output
+    set values [figures $output]
+    list $status [format %.2f [dict get $values settle_1pct_ms]] [format %.1f [dict get $values iout_peak_na]]
+} -result {0 1.02 20.0}
+
 # line: 4.00 nA at 1.2 V and 4.06 nA at 1.8 V for 0111, 5.14 nA falling to 5.00 nA for 1111
 
 set ideal [expr {8.617333262e-5 * 300.15 * log(20)}]
