@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts characterise.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -18,6 +19,13 @@ namespace eval model {
     variable drift_window 0.2e-3
     variable sweep {0.5 1.8 0.05}
     variable headroom_range {0.02 0.98}
+    variable enable_start 1e-3
+    variable enable_rise 10e-3
+    variable enable_hold 1e-3
+    variable enable_floor 5e-3
+    variable noise_band {0.1 1e3}
+    variable noise_checks {1.0 1e3}
+    variable exponents {0.5 2.0 0.01}
 }
 
 # supply of the transistor run: a ramp to the corner's supply and a hold there,
@@ -199,6 +207,131 @@ proc model::headroom_fit {supplies currents nominal_current line_slope} {
     return [list [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
 }
 
+# time at which a rising signal first reaches level, between samples
+proc model::first_crossing {times values level} {
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    if {$previous >= $level} {
+        error "signal starts at or above $level"
+    }
+    foreach t [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$value >= $level} {
+            return [expr {$previous_time + ($level - $previous) * ($t - $previous_time) / double($value - $previous)}]
+        }
+        set previous_time $t
+        set previous $value
+    }
+    error "signal never reaches $level"
+}
+
+proc model::value_at {times values time} {
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach t $times value $values {
+        if {$t >= $time} {
+            if {$t == $previous_time} {
+                return $value
+            }
+            return [expr {$previous + ($value - $previous) * ($time - $previous_time) / double($t - $previous_time)}]
+        }
+        set previous_time $t
+        set previous $value
+    }
+    error "no sample at $time s"
+}
+
+# EN levels at which IOUT first reaches 10 %, 50 % and 90 % of its final
+# value while EN rises slowly (rows of time, supply, EN and IOUT)
+proc model::enable_levels {rows width} {
+    set times [measure::column $rows 0]
+    set enables [measure::column $rows 2]
+    set currents [measure::column $rows 3]
+    set end [lindex $times end]
+    set final [measure::window_mean $times $currents [expr {$end - $width}] $end]
+    if {$final <= 0} {
+        error "no current once EN is high: $final"
+    }
+    set levels {}
+    foreach share {0.1 0.5 0.9} {
+        set time [first_crossing $times $currents [expr {$share * $final}]]
+        lappend levels [value_at $times $enables $time]
+    }
+    return $levels
+}
+
+# drop of the 50 % level below the supply, and the softness of the model's
+# logistic from the 10 % to 90 % span. A loop that snaps on within one step of
+# the ramp gives no span, so the softness has a floor.
+proc model::enable_fit {levels supply floor} {
+    lassign $levels low middle high
+    if {!($low <= $middle && $middle <= $high)} {
+        error "EN levels do not rise with the current: $levels"
+    }
+    set softness [expr {($high - $low) / (2.0 * log(9.0))}]
+    return [list [expr {$supply - $middle}] [expr {max($softness, $floor)}]]
+}
+
+# white and flicker power densities and flicker exponent, least squares on the
+# relative error over the band; each exponent on the grid gets its own linear fit
+proc model::noise_fit {frequencies densities band grid} {
+    lassign $band from to
+    lassign $grid first last step
+    set points {}
+    foreach frequency $frequencies density $densities {
+        if {$frequency >= $from * (1 - 1e-9) && $frequency <= $to * (1 + 1e-9)} {
+            if {$density <= 0} {
+                error "density at or below zero at $frequency Hz"
+            }
+            lappend points $frequency [expr {$density ** 2}]
+        }
+    }
+    if {[llength $points] < 6} {
+        error "fewer than three noise points from $from Hz to $to Hz"
+    }
+    set best {}
+    set count [expr {int(round(($last - $first) / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set exponent [expr {$first + $index * $step}]
+        set saa 0.0
+        set sab 0.0
+        set sbb 0.0
+        set sa 0.0
+        set sb 0.0
+        foreach {frequency power} $points {
+            set a [expr {1.0 / $power}]
+            set b [expr {$frequency ** -$exponent / $power}]
+            set saa [expr {$saa + $a * $a}]
+            set sab [expr {$sab + $a * $b}]
+            set sbb [expr {$sbb + $b * $b}]
+            set sa [expr {$sa + $a}]
+            set sb [expr {$sb + $b}]
+        }
+        set determinant [expr {$saa * $sbb - $sab * $sab}]
+        set white [expr {$determinant > 0 ? ($sa * $sbb - $sb * $sab) / $determinant : -1.0}]
+        set flicker [expr {$determinant > 0 ? ($saa * $sb - $sab * $sa) / $determinant : -1.0}]
+        if {$white < 0} {
+            set white 0.0
+            set flicker [expr {$sb / $sbb}]
+        } elseif {$flicker < 0} {
+            set flicker 0.0
+            set white [expr {$sa / $saa}]
+        }
+        set error 0.0
+        foreach {frequency power} $points {
+            set modelled [expr {$white + $flicker * $frequency ** -$exponent}]
+            if {$modelled <= 0} {
+                set error inf
+                break
+            }
+            set error [expr {$error + log($modelled / $power) ** 2}]
+        }
+        if {![llength $best] || $error < [lindex $best 0]} {
+            set best [list $error $white $flicker $exponent]
+        }
+    }
+    return [lrange $best 1 end]
+}
+
 proc model::error_pct {transistor model} {
     if {$transistor <= 0} {
         error "no transistor current to compare with: $transistor"
@@ -255,7 +388,7 @@ proc model::transistor_results {folder supply celsius} {
     variable temperatures
     variable window
     variable drift_window
-    set rows [measure::read_table [file join $folder staircase.dat] 6]
+    set rows [measure::read_table [file join $folder staircase.dat] 7]
     check_temperature $rows 5 $celsius staircase.dat
     set times [measure::column $rows 0]
     set supplies [measure::column $rows 1]
@@ -284,6 +417,10 @@ proc model::transistor_results {folder supply celsius} {
         }
         dict set results current $run [measure::window_mean $times [measure::column $rows 2] $from $end]
     }
+
+    set rows [measure::read_table [file join $folder enable.dat] 5]
+    check_temperature $rows 4 $celsius enable.dat
+    dict set results enable [lmap row $rows {lrange $row 0 3}]
     return $results
 }
 
@@ -305,7 +442,8 @@ proc model::fit {results celsius} {
         headroom_knee $knee \
         headroom_softness $softness \
         vref_offset [expr {[lindex [dict get $results held] 3] - $ideal_vref}] \
-        quiescent_current [lindex [dict get $results nominal] 2]]
+        quiescent_current [lindex [dict get $results nominal] 2] \
+        second_ratio [expr {[lindex [dict get $results held] 5] / [lindex [dict get $results held] 1]}]]
 }
 
 # the model's sweeps in a folder, as celsius -> rows of sweep, supply, IOUT,
@@ -314,7 +452,7 @@ proc model::model_results {folder runs} {
     set results [dict create]
     foreach run $runs {
         set name model_$run.dat
-        set rows [measure::read_table [file join $folder $name] 6]
+        set rows [measure::read_table [file join $folder $name] 7]
         check_temperature $rows 5 $run $name
         dict set results $run $rows
     }
@@ -339,6 +477,13 @@ proc model::main {} {
     variable check_celsius
     variable hold
     variable sweep
+    variable enable_start
+    variable enable_rise
+    variable enable_hold
+    variable enable_floor
+    variable noise_band
+    variable noise_checks
+    variable exponents
     set folder [measure::environment SIGNOFF_DIR]
     set corner [measure::environment SIGNOFF_CORNER]
     set supply [measure::environment SIGNOFF_VDD]
@@ -356,6 +501,7 @@ proc model::main {} {
 
     # transistors
     lassign [staircase $supply [concat $line_levels $low_levels]] points stop
+    set enable_end [expr {$enable_start + $enable_rise}]
     render [file join $root benches model transistors.sp] [file join $folder transistors.sp] [list \
         {$SIGNOFF_HEADER} [measure::environment SIGNOFF_HEADER] \
         {$SIGNOFF_NETLIST} [measure::environment SIGNOFF_NETLIST] \
@@ -363,12 +509,31 @@ proc model::main {} {
         {$SUPPLY} [pwl_text $points] \
         {$STOP} $stop \
         {$HOLD} $hold \
-        {$TEMPERATURES} $temperatures]
+        {$TEMPERATURES} $temperatures \
+        {$CELSIUS} $celsius \
+        {$LEVEL} $supply \
+        {$ENABLE_STOP} [expr {$enable_end + $enable_hold}] \
+        {$ENABLE} [pwl_text [list 0 0 $enable_start 0 $enable_end $supply]]]
     simulate $folder transistors.sp
     set results [transistor_results $folder $supply $celsius]
+    set enable_levels [enable_levels [dict get $results enable] $enable_hold]
+
+    # noise of the transistors, from an operating point set by a transient
+    set noise [characterise::noise]
+    set rows [measure::read_table [file join $folder noise_run.dat] 3]
+    set frequencies [measure::column $rows 0]
+    set densities [lmap value [measure::column $rows 1] {expr {1e-9 * $value}}]
+    set operating_current [expr {1e-9 * [dict get $noise iout_na]}]
 
     # fit
     set params [fit $results $celsius]
+    lassign [enable_fit $enable_levels $supply $enable_floor] drop softness
+    dict set params enable_drop $drop
+    dict set params enable_softness $softness
+    lassign [noise_fit $frequencies $densities $noise_band $exponents] white flicker exponent
+    dict set params white_noise_density [expr {sqrt($white) / $operating_current}]
+    dict set params flicker_noise_density [expr {sqrt($flicker) / $operating_current}]
+    dict set params flicker_exponent $exponent
     write_params [file join $folder model.param] "$corner ($supply V, $celsius C)" $params
 
     # model, compiled here so that the bench always judges the source as it stands
@@ -376,7 +541,9 @@ proc model::main {} {
     set runs [lsort -unique -real [list $celsius $check_celsius]]
     render [file join $root benches model model.sp] [file join $folder model.sp] [list \
         {$TEMPERATURES} $runs \
-        {$SWEEP} $sweep]
+        {$SWEEP} $sweep \
+        {$CELSIUS} $celsius \
+        {$LEVEL} $supply]
     simulate $folder model.sp
     set sweeps [model_results $folder $runs]
 
@@ -412,6 +579,43 @@ proc model::main {} {
         measure::figure iout_${run}c_na [expr {1e9 * [dict get $results current $run]}]
     }
     measure::figure settle_drift_pct [dict get $results drift]
+
+    # second output, enable and noise
+    set second [at_supply [dict get $sweeps $celsius] $supply 6]
+    set first [at_supply [dict get $sweeps $celsius] $supply 2]
+    measure::figure second_ratio [dict get $params second_ratio]
+    measure::figure second_error_pct [error_pct [expr {[dict get $params second_ratio] * $first}] $second]
+    lassign $enable_levels low middle high
+    measure::figure enable_10pct_v $low
+    measure::figure enable_50pct_v $middle
+    measure::figure enable_90pct_v $high
+    set rows [measure::read_table [file join $folder model_enable.dat] 4]
+    check_temperature $rows 3 $celsius model_enable.dat
+    set levels [measure::column $rows 1]
+    set currents [measure::column $rows 2]
+    set on [lindex $currents end]
+    set worst 0.0
+    foreach level $enable_levels share {0.1 0.5 0.9} {
+        set modelled [expr {[value_at $levels $currents $level] / $on}]
+        set worst [expr {max($worst, 100.0 * abs($modelled - $share))}]
+    }
+    measure::figure enable_share_error_pct $worst
+    set rows [measure::read_table [file join $folder model_noise.dat] 2]
+    set model_frequencies [measure::column $rows 0]
+    set model_densities [lmap value [measure::column $rows 1] {expr {1e-9 * $value}}]
+    set worst 0.0
+    foreach frequency $noise_checks {
+        set transistor [characterise::density_at $frequencies $densities $frequency]
+        set modelled [characterise::density_at $model_frequencies $model_densities $frequency]
+        set name [expr {$frequency < 10 ? "1hz" : "1khz"}]
+        measure::figure noise_${name}_fa [expr {1e15 * $transistor}]
+        measure::figure model_noise_${name}_fa [expr {1e15 * $modelled}]
+        set worst [expr {max($worst, [error_pct $transistor $modelled])}]
+    }
+    measure::figure noise_error_pct $worst
+    measure::figure white_noise_fa [expr {1e15 * sqrt($white)}]
+    measure::figure flicker_noise_1hz_fa [expr {1e15 * sqrt($flicker)}]
+    measure::figure flicker_exponent $exponent
     measure::figure low_supply_error_pct [worst_error_pct [measure::column $low 1] [measure::column $low 2]]
 }
 

@@ -1,10 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0);
-    inout VDD, VSS, IOUT, VREF;
-    input TRIM3, TRIM2, TRIM1, TRIM0;
-    electrical VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0;
+module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
+    inout VDD, VSS, IOUT, VREF, IOUT2;
+    input TRIM3, TRIM2, TRIM1, TRIM0, EN;
+    electrical VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN;
 
     // defaults from the model bench at tt on the extracted core, before trim
     parameter real i0 = 4.975e-9 from (0:inf);
@@ -14,14 +14,20 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real headroom_softness = 0.044 from (0:inf);
     parameter real saturation_voltage = 0.1 from (0:inf);
     parameter real trim_softness = 0.02 from (0:inf);
+    parameter real second_ratio = 1.0 from (0:inf);
+    parameter real enable_drop = 0.4;
+    parameter real enable_softness = 0.02 from (0:inf);
     parameter real jk = 20 from (1:inf);
     parameter real vref_offset = 0.85e-3;
     parameter real quiescent_current = 31e-9 from [0:inf);
+    parameter real white_noise_density = 2.5e-5 from [0:inf);
+    parameter real flicker_noise_density = 1.3e-4 from [0:inf);
+    parameter real flicker_exponent = 1.0 from (0:3);
 
     localparam real t0 = 300.15;
     localparam real nominal_supply = 1.5;
 
-    real supply, half, code, thermal, line, headroom, compliance;
+    real supply, half, code, thermal, line, headroom, enable, current;
 
     analog begin
         supply = V(VDD, VSS);
@@ -33,16 +39,24 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0);
             + 2 * 0.5 * (1 + tanh((V(TRIM1, VSS) - half) / trim_softness))
             + 0.5 * (1 + tanh((V(TRIM0, VSS) - half) / trim_softness));
 
-        // output current
         thermal = pow($temperature / t0, temp_exponent);
         line = 1 + line_slope * (supply - nominal_supply);
         // logistic in the supply, written as tanh so that it cannot overflow
         headroom = 0.5 * (1 + tanh((supply - headroom_knee) / (2 * headroom_softness)));
-        compliance = tanh(V(IOUT, VSS) / saturation_voltage);
-        I(IOUT, VSS) <+ i0 * thermal * line * (21 + code) / 28 * headroom * compliance;
+        // the loop runs once EN rises within enable_drop of the supply
+        enable = 0.5 * (1 + tanh((V(EN, VSS) - (supply - enable_drop)) / (2 * enable_softness)));
+        current = i0 * thermal * line * (21 + code) / 28 * headroom * enable;
+
+        // outputs
+        I(IOUT, VSS) <+ current * tanh(V(IOUT, VSS) / saturation_voltage);
+        I(IOUT, VSS) <+ white_noise(pow(white_noise_density * current, 2), "white");
+        I(IOUT, VSS) <+ flicker_noise(pow(flicker_noise_density * current, 2), flicker_exponent, "flicker");
+        I(IOUT2, VSS) <+ second_ratio * current * tanh(V(IOUT2, VSS) / saturation_voltage);
+        I(IOUT2, VSS) <+ white_noise(pow(white_noise_density * second_ratio * current, 2), "white2");
+        I(IOUT2, VSS) <+ flicker_noise(pow(flicker_noise_density * second_ratio * current, 2), flicker_exponent, "flicker2");
 
         V(VREF, VSS) <+ $vt * ln(jk) + vref_offset;
 
-        I(VDD, VSS) <+ quiescent_current * headroom;
+        I(VDD, VSS) <+ quiescent_current * headroom * enable;
     end
 endmodule

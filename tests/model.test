@@ -55,16 +55,26 @@ proc known_current {vdd celsius} {
         * [model::headroom $vdd 0.62 0.04]}
 }
 
-# the bench's files for the known circuit, sampled every 5 us
-proc known_runs {path supply celsius {columns 6}} {
+# the bench's files for the known circuit, sampled every 5 us, with IOUT2 at
+# 0.99 of IOUT and the loop on once EN rises within 0.5 V of the supply
+proc known_runs {path supply celsius {columns 7}} {
     lassign [model::staircase $supply [concat $model::line_levels $model::low_levels]] points stop
     set rows {}
     for {set t 0.0} {$t <= $stop + 1e-12} {set t [expr {$t + 5e-6}]} {
         set vdd [pwl_at $points $t]
-        set row [list $t $vdd [known_current $vdd $celsius] [expr {20e-9 + 6e-9 * $vdd}] 0.078 $celsius]
+        set current [known_current $vdd $celsius]
+        set row [list $t $vdd $current [expr {20e-9 + 6e-9 * $vdd}] 0.078 $celsius [expr {0.99 * $current}]]
         lappend rows [lrange $row 0 [expr {$columns - 1}]]
     }
     write_rows [file join $path staircase.dat] $rows
+    set rows {}
+    set stop [expr {$model::enable_start + $model::enable_rise + $model::enable_hold}]
+    for {set t 0.0} {$t <= $stop + 1e-12} {set t [expr {$t + 5e-6}]} {
+        set enable [expr {$supply * min(1.0, max(0.0, ($t - $model::enable_start) / $model::enable_rise))}]
+        set on [model::headroom $enable [expr {$supply - 0.5}] 0.02]
+        lappend rows [list $t $supply $enable [expr {$on * [known_current $supply $celsius]}] $celsius]
+    }
+    write_rows [file join $path enable.dat] $rows
     foreach run $model::temperatures {
         set rows {}
         for {set t 0.0} {$t <= $model::hold + 1e-12} {set t [expr {$t + 5e-6}]} {
@@ -231,7 +241,7 @@ test fit-known {fitted parameters of a known circuit at 27 C and at 0 C} -body {
         foreach {name value tolerance} [list i0 5e-9 1e-4 temp_exponent 0.75 1e-6 \
                 line_slope 0.008 1e-3 headroom_knee 0.62 1e-3 headroom_softness 0.04 1e-2 \
                 vref_offset [expr {0.078 - 8.617333262e-5 * ($celsius + 273.15) * log(20)}] 1e-6 \
-                quiescent_current 29e-9 1e-9] {
+                quiescent_current 29e-9 1e-9 second_ratio 0.99 1e-9] {
             if {![near [dict get $params $name] $value $tolerance]} {
                 lappend wrong $celsius $name [dict get $params $name]
             }
@@ -247,9 +257,98 @@ test transistor_results-missing {a missing temperature run fails} -body {
 } -returnCodes error -match glob -result {no such table*temperature_35.dat}
 
 test transistor_results-column {a staircase without its temperature column fails} -body {
-    set path [known_runs [folder column] 1.5 27 5]
+    set path [known_runs [folder column] 1.5 27 6]
     model::transistor_results $path 1.5 27
-} -returnCodes error -match glob -result {expected 6 columns*}
+} -returnCodes error -match glob -result {expected 7 columns*}
+
+test transistor_results-enable {a missing enable run fails} -body {
+    set path [known_runs [folder enable_missing] 1.5 27]
+    file delete [file join $path enable.dat]
+    model::transistor_results $path 1.5 27
+} -returnCodes error -match glob -result {no such table*enable.dat}
+
+# enable
+
+test first_crossing-between {the crossing lies between samples} -body {
+    near [model::first_crossing {0 1 2 3} {0 1 3 2} 2] 1.5
+} -result 1
+
+test first_crossing-first {a later crossing after a fall does not count} -body {
+    near [model::first_crossing {0 1 2 3 4} {0 3 0 3 3} 1.5] 0.5
+} -result 1
+
+test first_crossing-above {a signal that starts above the level fails} -body {
+    model::first_crossing {0 1} {2 3} 1
+} -returnCodes error -result {signal starts at or above 1}
+
+test first_crossing-never {a signal that never reaches the level fails} -body {
+    model::first_crossing {0 1} {0 0.5} 1
+} -returnCodes error -result {signal never reaches 1}
+
+test value_at-between {linear between samples} -body {
+    near [model::value_at {0 1 2} {0 10 30} 1.25] 15.0
+} -result 1
+
+test enable_levels-known {10, 50 and 90 % of a logistic 0.5 V below a 1.5 V supply} -body {
+    set path [known_runs [folder enable] 1.5 27]
+    set results [model::transistor_results $path 1.5 27]
+    lassign [model::enable_levels [dict get $results enable] $model::enable_hold] low middle high
+    set span [expr {2 * 0.02 * log(3.0)}]
+    list [near $low [expr {1.0 - $span}] 1e-3] [near $middle 1.0 1e-4] [near $high [expr {1.0 + $span}] 1e-3]
+} -result {1 1 1}
+
+test enable_fit-known {drop below the supply and softness of the logistic} -body {
+    set span [expr {2 * 0.02 * log(3.0)}]
+    lassign [model::enable_fit [list [expr {1.0 - $span}] 1.0 [expr {1.0 + $span}]] 1.5 0.005] drop softness
+    list [near $drop 0.5] [near $softness 0.02]
+} -result {1 1}
+
+test enable_fit-floor {a loop that snaps on gets the floor as its softness} -body {
+    lassign [model::enable_fit {1.0 1.0 1.0} 1.8 0.005] drop softness
+    list [near $drop 0.8] [near $softness 0.005]
+} -result {1 1}
+
+test enable_fit-order {levels that fall as the current rises fail} -body {
+    model::enable_fit {1.1 1.0 0.9} 1.5 0.005
+} -returnCodes error -match glob -result {EN levels do not rise*}
+
+test enable_levels-dead {no current once EN is high fails} -body {
+    model::enable_levels {{0 1.5 0 0} {1 1.5 1.5 0} {2 1.5 1.5 0}} 1
+} -returnCodes error -match glob -result {no current once EN is high*}
+
+# noise
+
+proc spectrum {white flicker exponent} {
+    set frequencies {}
+    set densities {}
+    for {set index -10} {$index <= 50} {incr index} {
+        set frequency [expr {10.0 ** ($index / 10.0)}]
+        lappend frequencies $frequency
+        lappend densities [expr {sqrt($white + $flicker * $frequency ** -$exponent)}]
+    }
+    return [list $frequencies $densities]
+}
+
+test noise_fit-known {white floor, flicker at 1 Hz and exponent of a known spectrum} -body {
+    lassign [spectrum 1.56e-26 4.6e-25 1.18] frequencies densities
+    lassign [model::noise_fit $frequencies $densities {0.1 1e3} {0.5 2.0 0.01}] white flicker exponent
+    list [near $white 1.56e-26 1e-6] [near $flicker 4.6e-25 1e-6] [near $exponent 1.18 1e-9]
+} -result {1 1 1}
+
+test noise_fit-white {a flat spectrum has no flicker} -body {
+    lassign [spectrum 4e-26 0 1.0] frequencies densities
+    lassign [model::noise_fit $frequencies $densities {0.1 1e3} {0.5 2.0 0.01}] white flicker exponent
+    list [near $white 4e-26 1e-6] [expr {$flicker < 1e-40}]
+} -result {1 1}
+
+test noise_fit-band {a band holding too few points fails} -body {
+    lassign [spectrum 4e-26 0 1.0] frequencies densities
+    model::noise_fit $frequencies $densities {2e5 3e5} {0.5 2.0 0.01}
+} -returnCodes error -match glob -result {fewer than three noise points*}
+
+test noise_fit-negative {a density at zero fails} -body {
+    model::noise_fit {0.1 1 10 100} {1e-13 0 1e-13 1e-13} {0.1 1e3} {0.5 2.0 0.01}
+} -returnCodes error -match glob -result {density at or below zero at 1 Hz}
 
 test transistor_results-garbled {a garbled number fails} -body {
     set path [known_runs [folder garbled] 1.5 27]

@@ -3,29 +3,57 @@ osaline model bench, Verilog-A model
 .model osaline_fit osaline i0={osaline_i0} temp_exponent={osaline_temp_exponent}
 + line_slope={osaline_line_slope} headroom_knee={osaline_headroom_knee}
 + headroom_softness={osaline_headroom_softness} vref_offset={osaline_vref_offset}
-+ quiescent_current={osaline_quiescent_current}
++ quiescent_current={osaline_quiescent_current} second_ratio={osaline_second_ratio}
++ enable_drop={osaline_enable_drop} enable_softness={osaline_enable_softness}
++ white_noise_density={osaline_white_noise_density}
++ flicker_noise_density={osaline_flicker_noise_density}
++ flicker_exponent={osaline_flicker_exponent}
 
-ndut vdd 0 iout vref trim3 trim2 trim1 trim0 osaline_fit
-vdd vdd 0 1.5
+ndut vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en osaline_fit
+vdd vdd 0 dc $LEVEL ac 1
 vload load 0 0.9
 rload load iout 10k
+vload2 load2 0 0.9
+rload2 load2 iout2 10k
+ren en vdd 10k
+venable enable 0 0
+renable en enable 1T
 rt3 trim3 0 10k
 rt2 trim2 vdd 10k
 rt1 trim1 vdd 10k
 rt0 trim0 vdd 10k
 btemp temp 0 v = temper
+* the load current, sensed by a noiseless 1e9 V/A source as in the noise bench
+hsense sense 0 vload 1e9
 
 .control
 pre_osdi osaline.osdi
 set num_threads=1
 set wr_singlescale
-save v(vdd) i(vdd) i(vload) v(vref) v(temp)
+
+* noise at the corner's supply and temperature, before any save, which would
+* leave the noise analysis nothing to write
+option temp=$CELSIUS
+noise v(sense) vdd dec 10 0.1 100k 1
+setplot noise1
+wrdata model_noise.dat onoise_spectrum
+
+save v(vdd) i(vdd) i(vload) i(vload2) v(vref) v(temp) v(en)
 foreach celsius $TEMPERATURES
   option temp=$celsius
   dc vdd $SWEEP
   let iout = -i(vload)
+  let iout2 = -i(vload2)
   let supply_current = -i(vdd)
-  wrdata model_{$celsius}.dat v(vdd) iout supply_current v(vref) v(temp)
+  wrdata model_{$celsius}.dat v(vdd) iout supply_current v(vref) v(temp) iout2
 end
+
+* EN swept at the corner's supply and temperature
+option temp=$CELSIUS
+alter ren 1T
+alter renable 10k
+dc venable 0 $LEVEL 0.005
+let iout = -i(vload)
+wrdata model_enable.dat v(en) iout v(temp)
 .endc
 .end

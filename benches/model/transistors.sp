@@ -10,6 +10,9 @@ rload load iout 10k
 vload2 load2 0 0.9
 rload2 load2 iout2 10k
 ren en vdd 10k
+* EN's own driver, joined only for the enable run
+venable enable 0 pwl($ENABLE)
+renable en enable 1T
 rt3 trim3 0 10k
 rt2 trim2 vdd 10k
 rt1 trim1 vdd 10k
@@ -21,13 +24,14 @@ set num_threads=1
 set wr_singlescale
 * gear integration, because the trapezoidal rule rings on the IOUT node
 option method=gear
-save v(vdd) i(vdd) i(vload) v(vref) v(temp)
+save v(vdd) i(vdd) i(vload) i(vload2) v(vref) v(temp) v(en)
 
 * supply staircase at the corner's temperature
 tran 5u $STOP
 let iout = -i(vload)
+let iout2 = -i(vload2)
 let supply_current = -i(vdd)
-wrdata staircase.dat v(vdd) iout supply_current v(vref) v(temp)
+wrdata staircase.dat v(vdd) iout supply_current v(vref) v(temp) iout2
 
 * the staircase opens with a hold at the corner's supply, so these runs stop there
 foreach celsius $TEMPERATURES
@@ -36,5 +40,14 @@ foreach celsius $TEMPERATURES
   let iout = -i(vload)
   wrdata temperature_{$celsius}.dat v(vdd) iout v(temp)
 end
+
+* EN raised slowly at the corner's supply and temperature
+option temp=$CELSIUS
+alter @vdd[pwl] = [ 0 0 10u $LEVEL ]
+alter ren 1T
+alter renable 10k
+tran 5u $ENABLE_STOP
+let iout = -i(vload)
+wrdata enable.dat v(vdd) v(en) iout v(temp)
 .endc
 .end
