@@ -29,12 +29,13 @@ set wr_singlescale
 * gear integration, because the trapezoidal rule rings on the IOUT node
 option method=gear
 
-save v(vdd) i(vload) v(temp) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(vdd) i(vload) v(temp) v(trim3) v(trim2) v(trim1) v(trim0) v(vref)
 foreach celsius 0 10 20 27 30 40 50 60 70
   option temp=$celsius
   tran 5u 5.8m
   let iout = -i(vload)
   wrdata temperature_{$celsius}.dat v(vdd) iout v(temp) v(trim3) v(trim2) v(trim1) v(trim0)
+  wrdata temperature_vref_{$celsius}.dat v(vref)
 end
 .endc
 .end

@@ -171,8 +171,9 @@ proc characterise::compliance {} {
 }
 
 # untrimmed (0111) and trimmed currents against temperature from the mean
-# current of every code at each temperature; the code is chosen at 27 C
-proc characterise::temperature_figures {means} {
+# current of every code at each temperature; the code is chosen at 27 C. The
+# trimmed current over VREF is what sets a relaxation clock's period.
+proc characterise::temperature_figures {means vrefs} {
     variable target
     if {![dict exists $means 27]} {
         error "no run at 27 C to choose the code"
@@ -181,6 +182,8 @@ proc characterise::temperature_figures {means} {
     set table {}
     set untrimmed {}
     set trimmed {}
+    set references {}
+    set ratios {}
     set temperatures [lsort -real [dict keys $means]]
     foreach celsius $temperatures {
         foreach code [list 7 $best] {
@@ -188,27 +191,41 @@ proc characterise::temperature_figures {means} {
                 error "code [format %04b $code] is not held at $celsius C"
             }
         }
+        if {![dict exists $vrefs $celsius] || [dict get $vrefs $celsius] <= 0} {
+            error "no VREF at $celsius C"
+        }
         lappend untrimmed [dict get $means $celsius 7]
         lappend trimmed [dict get $means $celsius $best]
+        lappend references [dict get $vrefs $celsius]
+        lappend ratios [expr {[lindex $trimmed end] / [lindex $references end]}]
         lappend table [list $celsius [expr {1e9 * [lindex $untrimmed end]}] \
-            [expr {1e9 * [lindex $trimmed end]}]]
+            [expr {1e9 * [lindex $trimmed end]}] [expr {1e3 * [lindex $references end]}]]
     }
     set span [expr {[lindex $temperatures end] - [lindex $temperatures 0]}]
     return [dict create table $table figures [dict create \
         best_code $best \
         tc_untrimmed_ppm_per_c [measure::box_tempco_ppm $untrimmed $span] \
         tc_trimmed_ppm_per_c [measure::box_tempco_ppm $trimmed $span] \
+        tc_vref_ppm_per_c [measure::box_tempco_ppm $references $span] \
+        tc_ratio_ppm_per_c [measure::box_tempco_ppm $ratios $span] \
         trimmed_27c_na [expr {1e9 * [dict get $means 27 $best]}]]]
 }
 
 proc characterise::temperature {} {
     variable temperatures
     set means [dict create]
+    set vrefs [dict create]
     foreach celsius $temperatures {
         dict set means $celsius [measure::temperature_code_means [data temperature_$celsius.dat] $celsius]
     }
-    set result [temperature_figures $means]
-    measure::write_table [data temperature.dat] {temp_c untrimmed_na trimmed_na} [dict get $result table]
+    foreach celsius $temperatures {
+        set rows [measure::read_table [data temperature_vref_$celsius.dat] 2]
+        set times [measure::column $rows 0]
+        set end [lindex $times end]
+        dict set vrefs $celsius [measure::window_mean $times [measure::column $rows 1] [expr {$end - 1e-3}] $end]
+    }
+    set result [temperature_figures $means $vrefs]
+    measure::write_table [data temperature.dat] {temp_c untrimmed_na trimmed_na vref_mv} [dict get $result table]
     return [dict get $result figures]
 }
 

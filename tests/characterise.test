@@ -290,30 +290,56 @@ proc made_up_means {{slope 1e-11}} {
     return $means
 }
 
+# VREF proportional to absolute temperature, 78.3 mV at 27 C
+proc made_up_vrefs {} {
+    set vrefs [dict create]
+    foreach celsius $::characterise::temperatures {
+        dict set vrefs $celsius [expr {0.0783 * ($celsius + 273.15) / 300.15}]
+    }
+    return $vrefs
+}
+
 test temperature_figures-trim {code chosen at 27 C, box tempco before and after trim} -body {
-    set result [characterise::temperature_figures [made_up_means]]
+    set result [characterise::temperature_figures [made_up_means] [made_up_vrefs]]
     set figures [dict get $result figures]
     list [dict get $figures best_code] [format %.2f [dict get $figures tc_untrimmed_ppm_per_c]] \
         [format %.2f [dict get $figures tc_trimmed_ppm_per_c]] \
         [format %.3f [dict get $figures trimmed_27c_na]] \
         [lmap value [lindex [dict get $result table] 0] {format %.4g $value}] \
         [lmap value [lindex [dict get $result table] end] {format %.4g $value}]
-} -result {12 2303.56 398.87 5.000 {0 4 4.946} {70 4.7 5.086}}
+} -result {12 2303.56 398.87 5.000 {0 4 4.946 71.26} {70 4.7 5.086 89.52}}
+
+test temperature_figures-ratio {a ptat VREF gives the trimmed IOUT over VREF its own falling coefficient} -body {
+    set figures [dict get [characterise::temperature_figures [made_up_means] [made_up_vrefs]] figures]
+    list [format %.2f [dict get $figures tc_vref_ppm_per_c]] [format %.2f [dict get $figures tc_ratio_ppm_per_c]]
+} -result {3254.56 2863.74}
+
+test temperature_figures-no_vref {a temperature without VREF fails} -body {
+    characterise::temperature_figures [made_up_means] [dict remove [made_up_vrefs] 40]
+} -returnCodes error -result {no VREF at 40 C}
 
 test temperature_figures-falling {a falling current gives a positive box tempco of its own size} -body {
     set falling [made_up_means -1e-11]
-    format %.2f [dict get [characterise::temperature_figures $falling] figures tc_untrimmed_ppm_per_c]
+    format %.2f [dict get [characterise::temperature_figures $falling [made_up_vrefs]] figures tc_untrimmed_ppm_per_c]
 } -result 2733.07
 
 test temperature_figures-no_27 {without a run at 27 C no code is chosen} -body {
-    characterise::temperature_figures [dict remove [made_up_means] 27]
+    characterise::temperature_figures [dict remove [made_up_means] 27] [made_up_vrefs]
 } -returnCodes error -result {no run at 27 C to choose the code}
 
 test temperature_figures-missing_code {a chosen code not held at one temperature fails} -body {
     set means [made_up_means]
     dict unset means 50 12
-    characterise::temperature_figures $means
+    characterise::temperature_figures $means [made_up_vrefs]
 } -returnCodes error -result {code 1100 is not held at 50 C}
+
+proc vref_rows {celsius} {
+    set rows {}
+    for {set i 0} {$i < 580} {incr i} {
+        lappend rows [list [expr {$i * 1e-5}] [expr {0.0783 * ($celsius + 273.15) / 300.15}]]
+    }
+    return $rows
+}
 
 proc temperature_rows {celsius {ran {}}} {
     if {$ran eq ""} {
@@ -336,11 +362,24 @@ test temperature-files {every temperature read from its run and the plot table w
     set path [folder temperature]
     foreach celsius $characterise::temperatures {
         write_rows [file join $path temperature_$celsius.dat] [temperature_rows $celsius]
+        write_rows [file join $path temperature_vref_$celsius.dat] [vref_rows $celsius]
     }
     set figures [in_folder $path characterise::temperature]
     list [dict get $figures best_code] [format %.2f [dict get $figures tc_untrimmed_ppm_per_c]] \
+        [format %.2f [dict get $figures tc_ratio_ppm_per_c]] \
         [read_plot_table [file join $path temperature.dat]]
-} -result {12 2303.56 {{# temp_c untrimmed_na trimmed_na} 10 {0 4 4.946} {70 4.7 5.086}}}
+} -result {12 2303.56 2863.74 {{# temp_c untrimmed_na trimmed_na vref_mv} 10 {0 4 4.946 71.2565} {70 4.7 5.086 89.5174}}}
+
+test temperature-vref_missing {a temperature without its VREF run fails} -body {
+    set path [folder temperature_no_vref]
+    foreach celsius $characterise::temperatures {
+        write_rows [file join $path temperature_$celsius.dat] [temperature_rows $celsius]
+        if {$celsius != 50} {
+            write_rows [file join $path temperature_vref_$celsius.dat] [vref_rows $celsius]
+        }
+    }
+    in_folder $path characterise::temperature
+} -returnCodes error -match glob -result {no such table*temperature_vref_50.dat}
 
 test temperature-wrong {a run at another temperature than its name fails} -body {
     set path [folder temperature_wrong]
