@@ -21,13 +21,16 @@ set num_threads=1
 option method=gear
 tran 5u 10m
 meas tran iout avg i(vload) from=9m to=10m
+meas tran iout2 avg i(vload2) from=9m to=10m
 meas tran vref avg v(vref) from=9m to=10m
 meas tran isup avg i(vdd) from=9m to=10m
 meas tran vsup avg v(vdd) from=9m to=10m
 let iout_na = -iout*1e9
+let iout2_na = -iout2*1e9
 let vref_mv = vref*1e3
 let supply_nw = -isup*vsup*1e9
 print iout_na
+print iout2_na
 print vref_mv
 print supply_nw
 .endc

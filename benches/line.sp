@@ -28,8 +28,12 @@ save v(vdd) i(vload) v(vref) v(temp) v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3
 save @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub]
 save @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
 
+save i(vload2)
+
 * code 0111
 tran 5u 12m
+let iout2 = -i(vload2)
+wrdata line_iout2_0111.dat v(vdd) iout2
 let iout = -i(vload)
 * what the start-up takes from PG (the injector) and from PCAS (the pull-up)
 let injector = @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub]

@@ -39,10 +39,11 @@ set num_threads=1
 * several nA from one step to the next, so gear integration is used
 option method=gear
 
-save v(vdd) i(vload) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(vdd) i(vload) i(vload2) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 5u 7.8m
 let iout_na = -i(vload)*1e9
+let iout2_na = -i(vload2)*1e9
 set wr_singlescale
-wrdata trim_sweep.dat v(vdd) iout_na v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata trim_sweep.dat v(vdd) iout_na v(trim3) v(trim2) v(trim1) v(trim0) iout2_na
 .endc
 .end

@@ -325,7 +325,7 @@ proc plots::iout_code {png} {
     }
     set curves {}
     foreach corner $corners {
-        set currents [trim::code_currents [measure::read_table [file join [dict get $runs $corner] trim_sweep.dat] 7]]
+        set currents [trim::code_currents [measure::read_table [file join [dict get $runs $corner] trim_sweep.dat] 8]]
         set rows {}
         set code 0
         foreach current $currents {

@@ -58,6 +58,19 @@ proc post::line {} {
     set slope [measure::line_slope_pct_per_v $vdd(1v2) $high(1v2) $vdd(1v8) $high(1v8)]
     measure::figure slope_1111_pct_per_v $slope
     measure::figure sensitivity_1111_pct_per_v [expr {abs($slope)}]
+
+    set rows [measure::read_table [data line_iout2_0111.dat] 3]
+    set time [measure::column $rows 0]
+    set supply [measure::column $rows 1]
+    set iout2 [measure::column $rows 2]
+    foreach level {1.2 1.8} end {1v2 1v8} {
+        set vdd($end) [measure::plateau_mean $time $supply $supply $level 1e-3]
+        set second($end) [measure::plateau_mean $time $supply $iout2 $level 1e-3]
+        measure::figure iout2_${end}_na [expr {1e9 * $second($end)}]
+    }
+    set slope [measure::line_slope_pct_per_v $vdd(1v2) $second(1v2) $vdd(1v8) $second(1v8)]
+    measure::figure iout2_slope_pct_per_v $slope
+    measure::figure iout2_sensitivity_pct_per_v [expr {abs($slope)}]
 }
 
 # one ramp from 0 V, with the final value taken over the last millisecond

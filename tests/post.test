@@ -103,6 +103,17 @@ for {set i 0} {$i <= 240} {incr i} {
 write_rows [file join [folder line] line_0111.dat] $line_rows
 write_rows [file join [folder line] line_1111.dat] $high_rows
 
+# IOUT2: 5.00 nA at 1.2 V falling to 4.94 nA at 1.8 V, and the same run without its file
+set second_rows {}
+foreach row $line_rows {
+    lassign $row t vdd
+    lappend second_rows [list $t $vdd [expr {$vdd > 1.5 ? 4.94e-9 : 5.0e-9}]]
+}
+write_rows [file join [folder line] line_iout2_0111.dat] $second_rows
+foreach name {line_0111.dat line_1111.dat} {
+    file copy -force [file join $scratch line $name] [folder line_one_output]
+}
+
 test post-line {slopes of both codes, vref error at both ends, injector change, master and cascode vsd} -body {
     lassign [run_post line [file join $scratch line]] status output
     set values [figures $output]
@@ -113,6 +124,19 @@ test post-line {slopes of both codes, vref error at both ends, injector change, 
         [format %.1f [dict get $values master_vsd_1v8_mv]] [format %.1f [dict get $values cascode_vsd_1v2_mv]] \
         [dict get $values pullup_1v2_pa] [format %.1f [dict get $values pcas_1v8_mv]]
 } -result {0 4 4.06 2.48139 -4.6022 4.6022 2.5 2 120.0 150.0 20 1300.0}
+
+test post-line-iout2 {IOUT2 slope keeps its sign apart from IOUT's} -body {
+    lassign [run_post line [file join $scratch line]] status output
+    set values [figures $output]
+    list $status [dict get $values iout2_1v2_na] [dict get $values iout2_1v8_na] \
+        [format %.4f [dict get $values iout2_slope_pct_per_v]] \
+        [format %.4f [dict get $values iout2_sensitivity_pct_per_v]]
+} -result {0 5 4.94 -2.0121 2.0121}
+
+test post-line-iout2-missing {a line run without the IOUT2 table fails} -body {
+    lassign [run_post line [file join $scratch line_one_output]] status output
+    list $status [string match {*no such table*line_iout2_0111.dat*} $output]
+} -result {1 1}
 
 # tempco: 4.8, 5.2 and 5.6 nA at code 7 at 0, 27 and 70 C, scaled by (21 + code) / 28
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {osaline trim mirror} -200 -460 0 0 0.6 0.6 {}
-T {IOUT = I (21 + code) / 28, code 0111 nominal
+T {IOUT = I (21 + code) / 28, code 0111 nominal, and IOUT2 the same
 the diode is cascoded like the outputs, so every unit drain sits
 at one voltage at every corner and the copy gain stays within 0.3 %
 cascode widths follow their group current} -200 -400 0 0 0.25 0.25 {}
@@ -134,13 +134,13 @@ T {switches 0.42/4 for low leakage, 1.5 pA off at ff, 70 C
 at 1.2 V they run saturated with c3 near 0.69 V,
 so they add a second cascode} 1010 -220 0 0 0.2 0.2 {}
 T {wire estimates} 2520 -250 0 0 0.3 0.3 {}
-C {capa.sym} 2520 140 0 0 {name=CW1 m=1 value=60f}
+C {capa.sym} 2520 140 0 0 {name=CW1 m=1 value=100f}
 C {lab_pin.sym} 2520 110 0 0 {name=l46 lab=ICOPY}
 C {lab_pin.sym} 2520 170 0 0 {name=l47 lab=VSS}
 C {capa.sym} 2620 140 0 0 {name=CW2 m=1 value=30f}
 C {lab_pin.sym} 2620 110 0 0 {name=l48 lab=IOUT}
 C {lab_pin.sym} 2620 170 0 0 {name=l49 lab=VSS}
-C {capa.sym} 2720 140 0 0 {name=CW3 m=1 value=30f}
+C {capa.sym} 2720 140 0 0 {name=CW3 m=1 value=50f}
 C {lab_pin.sym} 2720 110 0 0 {name=l50 lab=NCAS}
 C {lab_pin.sym} 2720 170 0 0 {name=l51 lab=VSS}
 C {capa.sym} 2820 140 0 0 {name=CW4 m=1 value=20f}
@@ -149,3 +149,110 @@ C {lab_pin.sym} 2820 170 0 0 {name=l53 lab=VSS}
 C {capa.sym} 2920 140 0 0 {name=CW5 m=1 value=20f}
 C {lab_pin.sym} 2920 110 0 0 {name=l54 lab=uf}
 C {lab_pin.sym} 2920 170 0 0 {name=l55 lab=VSS}
+T {IOUT2 output} 120 310 0 0 0.3 0.3 {}
+N 120 220 120 780 {}
+N 120 780 2120 780 {}
+N 520 400 2120 400 {}
+C {lab_pin.sym} 2120 400 0 1 {name=l93 lab=IOUT2}
+T {fixed, 21 units} 520 310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 580 0 0 {name=MCF2 L=8 W=10.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 520 550 520 400 {}
+C {lab_pin.sym} 480 580 0 0 {name=l56 lab=NCAS}
+C {lab_pin.sym} 520 580 0 1 {name=l57 lab=VSS}
+T {21 x 0.5/8, the density of MCD} 610 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 700 0 0 {name=MF2[20:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 520 610 520 640 {}
+N 520 640 520 670 {}
+C {lab_pin.sym} 520 640 0 1 {name=l58 lab=uf2}
+C {lab_pin.sym} 480 700 0 0 {name=l59 lab=ICOPY}
+C {lab_pin.sym} 520 700 0 1 {name=l60 lab=VSS}
+N 520 730 520 780 {}
+T {bit 3, 8 units} 920 310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 460 0 0 {name=MS3_2 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 920 430 920 400 {}
+C {lab_pin.sym} 880 460 0 0 {name=l61 lab=TRIM3}
+C {lab_pin.sym} 920 460 0 1 {name=l62 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 580 0 0 {name=MC3_2 L=8 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 920 490 920 520 {}
+N 920 520 920 550 {}
+C {lab_pin.sym} 920 520 0 1 {name=l63 lab=c3_2}
+C {lab_pin.sym} 880 580 0 0 {name=l64 lab=NCAS}
+C {lab_pin.sym} 920 580 0 1 {name=l65 lab=VSS}
+T {8 x 0.5/8} 1010 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 700 0 0 {name=MB3_2[7:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 920 610 920 640 {}
+N 920 640 920 670 {}
+C {lab_pin.sym} 920 640 0 1 {name=l66 lab=u3_2}
+C {lab_pin.sym} 880 700 0 0 {name=l67 lab=ICOPY}
+C {lab_pin.sym} 920 700 0 1 {name=l68 lab=VSS}
+N 920 730 920 780 {}
+T {bit 2, 4 units} 1320 310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 460 0 0 {name=MS2_2 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 1320 430 1320 400 {}
+C {lab_pin.sym} 1280 460 0 0 {name=l69 lab=TRIM2}
+C {lab_pin.sym} 1320 460 0 1 {name=l70 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 580 0 0 {name=MC2_2 L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 1320 490 1320 520 {}
+N 1320 520 1320 550 {}
+C {lab_pin.sym} 1320 520 0 1 {name=l71 lab=c2_2}
+C {lab_pin.sym} 1280 580 0 0 {name=l72 lab=NCAS}
+C {lab_pin.sym} 1320 580 0 1 {name=l73 lab=VSS}
+T {4 x 0.5/8} 1410 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 700 0 0 {name=MB2_2[3:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 1320 610 1320 640 {}
+N 1320 640 1320 670 {}
+C {lab_pin.sym} 1320 640 0 1 {name=l74 lab=u2_2}
+C {lab_pin.sym} 1280 700 0 0 {name=l75 lab=ICOPY}
+C {lab_pin.sym} 1320 700 0 1 {name=l76 lab=VSS}
+N 1320 730 1320 780 {}
+T {bit 1, 2 units} 1720 310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 460 0 0 {name=MS1_2 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 1720 430 1720 400 {}
+C {lab_pin.sym} 1680 460 0 0 {name=l77 lab=TRIM1}
+C {lab_pin.sym} 1720 460 0 1 {name=l78 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 580 0 0 {name=MC1_2 L=8 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 1720 490 1720 520 {}
+N 1720 520 1720 550 {}
+C {lab_pin.sym} 1720 520 0 1 {name=l79 lab=c1_2}
+C {lab_pin.sym} 1680 580 0 0 {name=l80 lab=NCAS}
+C {lab_pin.sym} 1720 580 0 1 {name=l81 lab=VSS}
+T {2 x 0.5/8} 1810 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 700 0 0 {name=MB1_2[1:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 1720 610 1720 640 {}
+N 1720 640 1720 670 {}
+C {lab_pin.sym} 1720 640 0 1 {name=l82 lab=u1_2}
+C {lab_pin.sym} 1680 700 0 0 {name=l83 lab=ICOPY}
+C {lab_pin.sym} 1720 700 0 1 {name=l84 lab=VSS}
+N 1720 730 1720 780 {}
+T {bit 0, 1 unit} 2120 310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 460 0 0 {name=MS0_2 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 2120 430 2120 400 {}
+C {lab_pin.sym} 2080 460 0 0 {name=l85 lab=TRIM0}
+C {lab_pin.sym} 2120 460 0 1 {name=l86 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 580 0 0 {name=MC0_2 L=8 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 2120 490 2120 520 {}
+N 2120 520 2120 550 {}
+C {lab_pin.sym} 2120 520 0 1 {name=l87 lab=c0_2}
+C {lab_pin.sym} 2080 580 0 0 {name=l88 lab=NCAS}
+C {lab_pin.sym} 2120 580 0 1 {name=l89 lab=VSS}
+T {1 x 0.5/8} 2210 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 700 0 0 {name=MB0_2 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 2120 610 2120 640 {}
+N 2120 640 2120 670 {}
+C {lab_pin.sym} 2120 640 0 1 {name=l90 lab=u0_2}
+C {lab_pin.sym} 2080 700 0 0 {name=l91 lab=ICOPY}
+C {lab_pin.sym} 2120 700 0 1 {name=l92 lab=VSS}
+N 2120 730 2120 780 {}
+T {a copy of the IOUT set, device for device, on the same ICOPY, NCAS and TRIM lines
+with 10 um2 units IOUT2/IOUT spreads by about 1.6 % (1 sigma) at code 0000,
+where 21 units meet 21, and by 1.1 % at code 1111
+keep both sets alike, so the layout can interleave them around the diode} 120 820 0 0 0.2 0.2 {}
+C {capa.sym} 3020 140 0 0 {name=CW6 m=1 value=30f}
+C {lab_pin.sym} 3020 110 0 0 {name=l94 lab=IOUT2}
+C {lab_pin.sym} 3020 170 0 0 {name=l95 lab=VSS}
+C {capa.sym} 3120 140 0 0 {name=CW7 m=1 value=20f}
+C {lab_pin.sym} 3120 110 0 0 {name=l96 lab=uf2}
+C {lab_pin.sym} 3120 170 0 0 {name=l97 lab=VSS}
+T {ICOPY runs past 100 unit gates and NCAS
+past both cascode rows, so CW1 and CW3
+are scaled from the one-output lengths} 2520 220 0 0 0.2 0.2 {}
