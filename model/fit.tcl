@@ -251,6 +251,14 @@ proc model::enable_levels {rows width} {
     if {$final <= 0} {
         error "no current once EN is high: $final"
     }
+    foreach enable $enables current $currents {
+        if {$enable > 0.01} {
+            if {$current >= 0.1 * $final} {
+                error "IOUT runs before EN rises: $current A with EN at $enable V"
+            }
+            break
+        }
+    }
     set levels {}
     foreach share {0.1 0.5 0.9} {
         set time [first_crossing $times $currents [expr {$share * $final}]]
@@ -585,10 +593,9 @@ proc model::main {} {
     set first [at_supply [dict get $sweeps $celsius] $supply 2]
     measure::figure second_ratio [dict get $params second_ratio]
     measure::figure second_error_pct [error_pct [expr {[dict get $params second_ratio] * $first}] $second]
-    lassign $enable_levels low middle high
-    measure::figure enable_10pct_v $low
-    measure::figure enable_50pct_v $middle
-    measure::figure enable_90pct_v $high
+    foreach level $enable_levels share {10 50 90} {
+        measure::figure enable_${share}pct_v $level
+    }
     set rows [measure::read_table [file join $folder model_enable.dat] 4]
     check_temperature $rows 3 $celsius model_enable.dat
     set levels [measure::column $rows 1]

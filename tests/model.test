@@ -312,6 +312,10 @@ test enable_fit-order {levels that fall as the current rises fail} -body {
     model::enable_fit {1.1 1.0 0.9} 1.5 0.005
 } -returnCodes error -match glob -result {EN levels do not rise*}
 
+test enable_levels-early {a loop that runs with EN low fails} -body {
+    model::enable_levels {{0 1.5 0 0} {1 1.5 0 5e-9} {2 1.5 0.5 5e-9} {3 1.5 1.5 5e-9}} 1
+} -returnCodes error -match glob -result {IOUT runs before EN rises*}
+
 test enable_levels-dead {no current once EN is high fails} -body {
     model::enable_levels {{0 1.5 0 0} {1 1.5 1.5 0} {2 1.5 1.5 0}} 1
 } -returnCodes error -match glob -result {no current once EN is high*}
