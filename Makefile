@@ -68,7 +68,7 @@ $(PLOTS:%=doc/plots/%.png): doc/plots/%.png: $(NETLISTS) build/layout/core.gds s
 doc/plots/iout_histogram.png: doc/sweep.rst
 
 # datasheet figures that no row holds, at each locked corner
-CHARACTERISE := supply compliance temperature vref_load noise
+CHARACTERISE := supply compliance temperature vref_load noise enable_level
 characterise: netlist layout
 	@for bench in $(CHARACTERISE); do for corner in $(CORNERS); do \
 	  signoff sim signoff/osaline.toml $$bench --corner $$corner --samples 0 --out build/characterise/$${bench}_$$corner \

@@ -25,16 +25,11 @@ set wr_singlescale
 option method=gear
 
 save v(vdd) i(vload) v(vref) v(temp) v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3) v(xdut.pcas)
-save @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub]
-save @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
 
 * code 0111
 tran 5u 12m
 let iout = -i(vload)
-* what the start-up takes from PG (the injector) and from PCAS (the pull-up)
-let injector = @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub]
-let pullup = @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
-wrdata line_0111.dat v(vdd) iout v(vref) v(temp) injector pullup v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3) v(xdut.pcas)
+wrdata line_0111.dat v(vdd) iout v(vref) v(temp) v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3) v(xdut.pcas)
 
 * code 1111, TRIM3 high from the swept supply
 alter rt3 1T

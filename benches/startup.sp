@@ -18,7 +18,7 @@ rt1 trim1 vdd 10k
 rt0 trim0 vdd 10k
 
 * these hold every run, and are harmless while the supply starts from 0 V
-.ic v(xdut.pg)={vdd*pg_high} v(xdut.pcas)={vdd*held} v(xdut.ncas)=0 v(xdut.g4)=0 v(xdut.xstart.x)=0
+.ic v(xdut.pg)={vdd*pg_high} v(xdut.pcas)={vdd*held} v(xdut.ncas)=0 v(xdut.g4)=0
 
 * the trapezoidal rule rings on IOUT (10k, 30 fF) and makes i(vload) alternate from
 * step to step, so gear is used. With the default abstol the 100 ms ramp crawls
@@ -28,26 +28,19 @@ rt0 trim0 vdd 10k
 .control
 set num_threads=1
 
-* steady state after a 10 us ramp
-save i(vload)
-save @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub]
-save @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs] @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibd]
+* steady state after a 10 us ramp; an injector that fires again shows as a
+* peak of the supply current
+save i(vload) i(vdd)
 tran 10u 20m
 let iout = -i(vload)
-let from_pg = @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xstart.xmi.msky130_fd_pr__nfet_01v8[isub]
-let from_pcas = @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
-let from_vdd = -@m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibd] - @m.xdut.xstart.xmu.msky130_fd_pr__pfet_01v8_lvt[ibs]
-let drawn = from_pg + from_pcas + from_vdd
+let drawn = -i(vdd)
 meas tran steady avg iout from=19m to=20m
 set steady = $&steady
-meas tran injector avg from_pg from=19m to=20m
-set injector = $&injector
-meas tran injector_peak max from_pg from=10m to=20m
-set injector_peak = $&injector_peak
-meas tran pullup avg from_pcas from=19m to=20m
-set pullup = $&pullup
-meas tran supply avg drawn from=19m to=20m
-set supply = $&supply
+meas tran supply_mean avg drawn from=10m to=20m
+meas tran supply_max max drawn from=10m to=20m
+let supply_rise = supply_max - supply_mean
+set supply_mean = $&supply_mean
+set supply_rise = $&supply_rise
 
 * 100 ms ramp
 alterparam trise=100m
@@ -88,7 +81,8 @@ set rail_ncas = $&rail_ncas
 meas tran rail_g4 avg v(xdut.g4) from=19m to=20m
 set rail_g4 = $&rail_g4
 
-* at rest: full supply, loop off and x at VSS, so only DC currents can start it
+* at rest: full supply, PG and PCAS at VDD, NCAS and G4 at VSS, and the
+* injector gate at its own DC value, so no supply edge helps the start
 alterparam pg_high=1
 reset
 save i(vload)
@@ -107,10 +101,8 @@ let started_ramp = $ramp ge 0.5*$steady and $ramp le 1.5*$steady and $steady gt 
 let started_collapse = $collapse ge 0.5*$steady and $collapse le 1.5*$steady and $steady gt 1n
 let started_rail = $rail ge 0.5*$steady and $rail le 1.5*$steady and $steady gt 1n
 let started_rest = $rest ge 0.5*$steady and $rest le 1.5*$steady and $steady gt 1n
-let injector_pa = $injector*1e12
-let injector_peak_pa = $injector_peak*1e12
-let pullup_pa = $pullup*1e12
-let supply_na = $supply*1e9
+let supply_na = $supply_mean*1e9
+let supply_peak_pa = $supply_rise*1e12
 let rail_pcas_start_v = $rail_pcas_start
 let rail_ncas_start_v = $rail_ncas_start
 let rail_pcas_v = $rail_pcas
@@ -125,10 +117,8 @@ print iout_ramp_na
 print iout_collapse_na
 print iout_rail_na
 print iout_rest_na
-print injector_pa
-print injector_peak_pa
-print pullup_pa
 print supply_na
+print supply_peak_pa
 print rail_pcas_start_v
 print rail_ncas_start_v
 print rail_pcas_v

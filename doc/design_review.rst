@@ -6,7 +6,8 @@ specification and the plan alone. Each finding below is a failing case worked
 through the plan, with its severity, the fix made to the plan or the design,
 and the test or run that covers it. A second reading of the plan and the
 specification later added cases S1 to S3, and the review of the first whole
-circuit, with runs at crossed corners, added L1 to L5. Results name the bench,
+circuit, with runs at crossed corners, added L1 to L5, and the review of the
+enable added B1 to B4. Results name the bench,
 corner and netlist of the run that gave them.
 
 .. list-table::
@@ -62,7 +63,12 @@ corner and netlist of the run that gave them.
      - Own rows hold the injector current and its peak over the second
        half of a 20 ms run to 20 pA, and the start-up supply current to
        0.5 nA.
-     - startup bench at every corner. Met: 3.2 pA drawn from PG, the same peak, and 5.9 pA of supply current at ff_hot, extracted core, signoff run.
+     - startup bench at every corner, whose VDD current over the second
+       half of a 20 ms run peaks at most 20 pA above its mean, and the
+       startup_cell bench, which reads the cell's own currents at its ports.
+       Met: the peak is 0 pA above the mean at tt, ss_cold and ff_hot, and
+       the cell draws at most 3.2 pA from PG (sf_hot) and 27 pA in all
+       (fs_hot), extracted core, signoff sim.
    * - R6
      - Restarting the loop for each of 16 codes makes about 540 runs and
        breaks the CPU budget.
@@ -84,7 +90,9 @@ corner and netlist of the run that gave them.
      - A 20 pA injector leak is 0.4 % of 5 nA against a 0.1 % line share.
      - minor
      - Its change from 1.2 V to 1.8 V is bounded to 2.5 pA.
-     - line_injector_change row at every corner. Met: 0.78 pA at ff_hot, extracted core, signoff run, and 0.98 pA at the worst crossing (sf, 70 C).
+     - startup_pg_change row of the startup_cell bench at every corner and
+       crossing. Met: 0.18 pA at ff_hot and 0.38 pA at the worst crossing
+       (sf_hot), extracted core, signoff sim.
    * - R10
      - A trim search passes at tt even if the TRIM sources never move.
      - minor
@@ -204,4 +212,47 @@ corner and netlist of the run that gave them.
      - none; read. The netlists written from the redrawn sheets hold the
        same devices and connections as before, apart from the start-up fix
        of L1 and the core's wire capacitors, which extraction now gives.
-
+   * - B1
+     - With EN low, an injector gate held at VSS lets MU drain PCAS, about
+       0.3 nA at fs, 70 C, three times the 0.1 nA off-state limit.
+     - serious
+     - EN low holds the injector gate at VDD (MHX), opens the injector's
+       source (MIE) and holds PG at VDD (MHP), so MU has VDD on both sides.
+     - enable bench at every corner and crossing, VDD current 20 ms after
+       EN falls. Unmet at the hot fast corners: 0.176 nA at ff_hot and
+       0.569 nA at fs_hot, 1.8 V, against at most 0.032 nA elsewhere,
+       extracted core, signoff sim. The start-up cell itself draws at most
+       4.4 pA with EN low (startup_cell bench, sf_hot). The rest is the core's PMOS
+       bank with its gates at VDD (Design failures, "Off-state leakage of
+       the PMOS bank"), and the row stands in the pending list.
+   * - B2
+     - After a long EN low nothing restarts the loop.
+     - serious
+     - The arrangement of B1 leaves the injector gate at VDD, so it fires
+       at every EN rise.
+     - enable bench, t90 after 100 ms and after 1 ms of EN low, at 1.2 V and
+       1.8 V. Met: at most 6.5 us after 100 ms low (sf_cold, 1.2 V) and
+       5.2 us after 1 ms low (ss_hot, 1.2 V), ten restarts in ten cycles
+       everywhere, extracted core, signoff sim.
+   * - B3
+     - The start-up's budget is read from device probes, which leave out
+       an enable device on PG and void the runs once startup is drawn.
+     - serious
+     - The startup_cell bench drives a lone start-up cell at the loop's
+       port voltages and reads its port currents. Loop benches probe
+       nothing inside startup. The PG hold device is a standard-VT
+       pfet_01v8 of 0.42/2, which passes 0.01 pA at fs, 70 C.
+     - startup_pg_current, startup_pg_change, startup_supply and
+       startup_rest_pull at every corner and crossing. Met: at most 3.2 pA
+       from PG and 0.38 pA of change (sf_hot), and at least 6.1 uA pulled
+       from PG at rest (ss_hot), extracted core, signoff sim.
+   * - B4
+     - The trim gate line discharges only through its diode, so IOUT is
+       still near 70 pA 1 ms after EN falls.
+     - minor
+     - The off-state figures are taken 20 ms after EN falls, and the
+       enable bench prints the decay.
+     - enable bench. Recorded: IOUT 1 ms, 5 ms and 20 ms after EN falls
+       is 52.8, 10.8 and 2.9 pA at tt and 78.5, 31.6 and 28.6 pA at
+       ff_hot, 1.2 V, extracted core, signoff sim. The 20 ms figure misses
+       10 pA at ff_hot, fs_hot and sf_hot and stands in the pending list.

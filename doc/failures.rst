@@ -159,3 +159,49 @@ the last millisecond was right to 0.01 %, because the ringing is symmetric,
 and its figures did not move once the bench chose gear again. Every deck that
 calls `reset` now sets `option method=gear` again after it, or sets it with
 `.option` in the netlist, as the startup bench does.
+
+Off-state leakage of the PMOS bank
+----------------------------------
+
+With EN low the start-up holds PG at VDD, opens the injector's source and
+holds the injector gate at VDD. At ff, 70 C, 1.8 V the supply still carried
+0.176 nA 20 ms after EN fell and IOUT sank 28.6 pA, and at fs, 70 C, 1.2 V
+0.564 nA and 66 pA (enable bench, extracted core, schematic start-up and trim
+mirror, signoff sim). An operating point of the schematic with EN low at ff,
+70 C, 1.8 V showed where it goes. Each five-unit pfet_01v8_lvt copy passes
+about 17 pA at VSG = 0. The current of the two M4 copies lifts G4 to 30 mV,
+and the ten units of M3 then draw 72 pA from PG, which the hold device
+supplies. IOUT is the MPO copy's leakage mirrored by the trim diode, plus the
+fixed units' own leakage. Ideal sources holding G4, NCAS and ICOPY at VSS in
+the same operating point still left 0.11 nA at ff, 70 C and 0.27 nA to
+0.32 nA at fs, 70 C, so no clamp on a net of the loop can reach 0.1 nA. The
+enable rows on the off state stand in the pending list. Meeting them needs a
+switch in the supply of the core or in the output of the trim mirror, which
+changes the architecture.
+
+False junction leakage from gmin
+--------------------------------
+
+The first enable runs read 15.8 pA at IOUT 20 ms after EN fell at tt, 27 C,
+1.2 V. With gmin lowered from its default of 1e-12 to 1e-15 the same run read
+2.8 pA. The default puts 1 pS across every junction, and with 0.9 V on IOUT
+the junctions on that net alone add about 13 pA. The enable and start-up cell
+benches set gmin to 1e-15. Loop currents move by 0.36 % with it, so the other
+benches keep the default.
+
+Restart under way at the EN threshold
+-------------------------------------
+
+At 1.8 V the enable bench counted no restarts in ten EN cycles, although IOUT
+reached its running value in under 2 us after every rise. MIE conducts from
+EN near 0.5 V, well below the half-supply threshold of 0.9 V at which the
+bench times the edge, so IOUT was already rising at the crossing and the
+check that the loop had been off failed. The check now reads IOUT 10 us
+before the crossing.
+
+EN read high on a collapsed supply
+----------------------------------
+
+While the supply was collapsed to 0 V the enable bench found EN above half
+the supply, because a few microvolts exceed half of nothing, and counted one
+EN stretch too many. The threshold never falls below 0.25 V.

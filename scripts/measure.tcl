@@ -329,3 +329,78 @@ proc measure::box_tempco_ppm {values span} {
     set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
     return [expr {1e6 * $spread / ($mean * $span)}]
 }
+
+# value of a sampled signal at a time, interpolated
+proc measure::value_at {times values t} {
+    set count [llength $times]
+    if {$count < 2 || $t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the run"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $times $i] >= $t} {
+            return [interpolate [lindex $times [expr {$i - 1}]] [lindex $values [expr {$i - 1}]] \
+                [lindex $times $i] [lindex $values $i] $t]
+        }
+    }
+}
+
+# samples from one time to another, as a list of times and a list of values
+proc measure::window_samples {times values from to} {
+    set kept_times {}
+    set kept_values {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend kept_times $t
+            lappend kept_values $v
+        }
+    }
+    if {[llength $kept_times] < 2} {
+        error "window $from to $to holds [llength $kept_times] samples"
+    }
+    return [list $kept_times $kept_values]
+}
+
+# stretches where a signal lies above half the supply, as pairs of crossing
+# times; a stretch still high at the end of the run ends there. The threshold
+# never falls below 0.25 V, so a collapsed supply reads as low.
+proc measure::high_stretches {times signal supply} {
+    set stretches {}
+    set count [llength $times]
+    set margins {}
+    foreach v $signal s $supply {
+        lappend margins [expr {$v - max(0.5 * $s, 0.25)}]
+    }
+    set high [expr {[lindex $margins 0] > 0}]
+    set rise [expr {$high ? [lindex $times 0] : {}}]
+    for {set i 1} {$i < $count} {incr i} {
+        set previous [lindex $margins [expr {$i - 1}]]
+        set present [lindex $margins $i]
+        set now [expr {$present > 0}]
+        if {$now == $high} continue
+        set crossing [interpolate $previous [lindex $times [expr {$i - 1}]] $present [lindex $times $i] 0.0]
+        if {$now} {
+            set rise $crossing
+        } else {
+            lappend stretches [list $rise $crossing]
+        }
+        set high $now
+    }
+    if {$high} {
+        lappend stretches [list $rise [lindex $times end]]
+    }
+    return $stretches
+}
+
+# the value of largest magnitude, with its sign
+proc measure::worst_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick the worst of"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}

@@ -12,7 +12,7 @@ proc post::data {name} {
 # codes 0111 and 1111, each held at 1.2 V and then at 1.8 V
 proc post::line {} {
     variable ratio
-    set rows [measure::read_table [data line_0111.dat] 11]
+    set rows [measure::read_table [data line_0111.dat] 9]
     set time [measure::column $rows 0]
     set supply [measure::column $rows 1]
     set temp [measure::column $rows 4]
@@ -22,12 +22,10 @@ proc post::line {} {
         foreach {index name scale unit} {
             2 iout 1e9 na
             3 vref 1e3 mv
-            5 injector 1e12 pa
-            6 pullup 1e12 pa
-            7 master_am 1e3 mv
-            8 master_pg 1e3 mv
-            9 master_d3 1e3 mv
-            10 pcas 1e3 mv
+            5 master_am 1e3 mv
+            6 master_pg 1e3 mv
+            7 master_d3 1e3 mv
+            8 pcas 1e3 mv
         } {
             set value [measure::plateau_mean $time $supply [measure::column $rows $index] $level 1e-3]
             set mean($name,$end) $value
@@ -38,9 +36,6 @@ proc post::line {} {
         set celsius [measure::plateau_mean $time $supply $temp $level 1e-3]
         measure::figure vref_error_pct [measure::vref_error_pct $mean(vref,$end) $celsius $ratio]
     }
-    measure::figure injector_change_pa \
-        [expr {1e12 * abs($mean(injector,1v8) - $mean(injector,1v2))}]
-
     set slope [measure::line_slope_pct_per_v \
         $vdd(1v2) $mean(iout,1v2) $vdd(1v8) $mean(iout,1v8)]
     measure::figure slope_pct_per_v $slope
@@ -99,6 +94,102 @@ proc post::tempco {} {
     measure::figure tc_ppm_per_c [measure::box_tempco_ppm $currents 70.0]
 }
 
+# EN stretches in the order the deck drives them: held low through a 10 us
+# ramp, ten 1 ms lows, a 100 ms low, held low through a collapse and a 100 ms
+# ramp, and a 10 ms rise
+proc post::enable {} {
+    set rows [measure::read_table [data enable_tied.dat] 4]
+    set time [measure::column $rows 0]
+    set end [lindex $time end]
+    set reference [measure::window_mean $time [measure::column $rows 2] [expr {$end - 1e-3}] $end]
+    if {$reference < 1e-9} {
+        error "IOUT ends at $reference A with EN tied high, so the loop is not running"
+    }
+    measure::figure reference_iout_na [expr {1e9 * $reference}]
+    measure::figure reference_supply_na \
+        [expr {1e9 * [measure::window_mean $time [measure::column $rows 3] [expr {$end - 1e-3}] $end]}]
+
+    set rows [measure::read_table [data enable.dat] 6]
+    set time [measure::column $rows 0]
+    set supply [measure::column $rows 1]
+    set iout [measure::column $rows 3]
+    set iout2 [measure::column $rows 4]
+    set current [measure::column $rows 5]
+    set stretches [measure::high_stretches $time [measure::column $rows 2] $supply]
+    if {[llength $stretches] != 14} {
+        error "EN is high [llength $stretches] times instead of 14"
+    }
+
+    # each high stretch: its own final IOUT and the time to 90 % of it. A
+    # stretch restarts the loop when IOUT lies under 10 % of the tied value
+    # 10 us before the rise and ends within 10 % of it. At 1.8 V the injector
+    # path opens below the half-supply threshold, so IOUT is already rising at
+    # the crossing itself.
+    set errors {}
+    set index 0
+    set fall [lindex $time 0]
+    foreach stretch $stretches {
+        lassign $stretch rise next
+        set final [measure::window_mean $time $iout [expr {$next - 1e-3}] $next]
+        set error_pct [expr {100.0 * ($final / $reference - 1.0)}]
+        set restarted($index) [expr {abs($error_pct) <= 10.0
+            && [measure::value_at $time $iout [expr {$rise - 1e-5}]] < 0.1 * $reference}]
+        if {$index == 13} {
+            measure::figure slow_error_pct $error_pct
+        } else {
+            lappend errors $error_pct
+            if {$restarted($index)} {
+                lassign [measure::window_samples $time $iout [lindex $time 0] $next] times values
+                set t90($index) [measure::settle_time $times $values [expr {0.9 * $final}] $rise]
+            }
+        }
+        set low($index) [list $fall $rise]
+        set fall $next
+        incr index
+    }
+    measure::figure settled_error_pct [measure::worst_magnitude $errors]
+
+    # held low through a supply ramp, then raised
+    foreach index {0 12} {
+        lassign $low($index) from to
+        set held [measure::window_mean $time $iout [expr {$to - 1e-3}] $to]
+        measure::figure held_iout_pa [expr {1e12 * $held}]
+        measure::figure held_pct [expr {100.0 * $held / $reference}]
+        if {$restarted($index)} {
+            measure::figure t90_held_ms [expr {1e3 * $t90($index)}]
+        }
+    }
+
+    # ten restarts after 1 ms low
+    set restarts 0
+    set times {}
+    for {set index 1} {$index <= 10} {incr index} {
+        if {$restarted($index)} {
+            incr restarts
+            lappend times $t90($index)
+        }
+    }
+    measure::figure restarts $restarts
+    if {$restarts > 0} {
+        measure::figure t90_short_ms [expr {1e3 * [tcl::mathfunc::max {*}$times]}]
+    }
+
+    # 100 ms low: decay, off state 20 ms after the fall, and the restart
+    lassign $low(11) from to
+    foreach delay {1 5 20} {
+        set value [measure::value_at $time $iout [expr {$from + 1e-3 * $delay}]]
+        measure::figure decay_${delay}ms_pa [expr {1e12 * $value}]
+    }
+    set from [expr {$from + 20e-3}]
+    set to [expr {$from + 1e-3}]
+    measure::figure off_supply_na [expr {1e9 * [measure::window_mean $time $current $from $to]}]
+    measure::figure off_iout_pa [expr {1e12 * [measure::window_mean $time $iout $from $to]}]
+    measure::figure off_iout2_pa [expr {1e12 * [measure::window_mean $time $iout2 $from $to]}]
+    if {$restarted(11)} {
+        measure::figure t90_long_ms [expr {1e3 * $t90(11)}]
+    }
+}
+
 # VREF over the last millisecond of one ramp to the corner's supply
 proc post::vref {} {
     variable ratio
@@ -118,8 +209,8 @@ proc post::vref {} {
 }
 
 set bench [lindex $argv 0]
-if {$argc != 1 || $bench ni {line settle tempco vref}} {
-    puts stderr "usage: tclsh scripts/post.tcl line|settle|tempco|vref"
+if {$argc != 1 || $bench ni {line settle tempco vref enable}} {
+    puts stderr "usage: tclsh scripts/post.tcl line|settle|tempco|vref|enable"
     exit 2
 }
 if {[catch {post::$bench} message]} {

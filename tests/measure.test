@@ -263,5 +263,48 @@ test box_tempco-dead {no current fails} -body {
     measure::box_tempco_ppm {0 0 0} 70
 } -returnCodes error -match glob -result {no current*}
 
+# enable stretches
+
+test high_stretches-edges {rise and fall interpolated at half the supply, a last stretch open to the end} -body {
+    measure::high_stretches {0 1 2 3 4 5 6} {0 0 1.2 1.2 0 0 1.2} {1.2 1.2 1.2 1.2 1.2 1.2 1.2}
+} -result {{1.5 3.5} {5.5 6}}
+
+test high_stretches-supply {the threshold follows the supply} -body {
+    measure::high_stretches {0 1 2 3} {0 1.0 1.0 0} {1.8 1.8 1.8 1.8}
+} -result {{0.9 2.1}}
+
+test high_stretches-collapse {a signal above half of a collapsed supply stays low} -body {
+    measure::high_stretches {0 1 2 3} {0 1e-3 1e-3 0} {1.2 0 0 1.2}
+} -result {}
+
+test high_stretches-start {a signal high from the start opens a stretch there} -body {
+    measure::high_stretches {0 1 2} {1.2 0 0} {1.2 1.2 1.2}
+} -result {{0 0.5}}
+
+test value_at-between {a value between samples is interpolated} -body {
+    list [measure::value_at {0 1 2} {0 10 30} 1.5] [measure::value_at {0 1 2} {0 10 30} 0]
+} -result {20.0 0}
+
+test value_at-outside {a time past the run fails} -body {
+    measure::value_at {0 1 2} {0 10 30} 2.5
+} -returnCodes error -match glob -result {*outside the run}
+
+test window_samples-cut {samples inside the window only} -body {
+    measure::window_samples {0 1 2 3 4} {5 6 7 8 9} 1 3
+} -result {{1 2 3} {6 7 8}}
+
+test window_samples-short {a window of one sample fails} -body {
+    measure::window_samples {0 1 2 3 4} {5 6 7 8 9} 1.5 2.5
+} -returnCodes error -match glob -result {*holds 1 samples}
+
+test worst_magnitude-order {the largest magnitude keeps its sign, in either order} -body {
+    list [measure::worst_magnitude {0.4 -0.6 0.1}] [measure::worst_magnitude {-0.6 0.4 0.1}] \
+        [measure::worst_magnitude {0.1 0.6 -0.4}]
+} -result {-0.6 -0.6 0.6}
+
+test worst_magnitude-empty {no values fail} -body {
+    measure::worst_magnitude {}
+} -returnCodes error -result {no values to pick the worst of}
+
 file delete -force $scratch
 cleanupTests

@@ -94,25 +94,24 @@ for {set i 0} {$i <= 240} {incr i} {
     }
     set upper [expr {$vdd > 1.5}]
     set iout [expr {$upper ? 4.06e-9 : 4.0e-9}]
-    set injector [expr {$upper ? 3.5e-12 : 1e-12}]
     set am [expr {$vdd - 0.12}]
     lappend line_rows [list $t $vdd $iout [expr {1.01 * $ideal}] 27 \
-        $injector 2e-11 $am [expr {$am - 0.15}] 0.17 [expr {$vdd - 0.5}]]
+        $am [expr {$am - 0.15}] 0.17 [expr {$vdd - 0.5}]]
     lappend high_rows [list $t $vdd [expr {$upper ? 5.0e-9 : 5.14e-9}] [expr {1.01 * $ideal}] 27]
 }
 write_rows [file join [folder line] line_0111.dat] $line_rows
 write_rows [file join [folder line] line_1111.dat] $high_rows
 
-test post-line {slopes of both codes, vref error at both ends, injector change, master and cascode vsd} -body {
+test post-line {slopes of both codes, vref error at both ends, master and cascode vsd} -body {
     lassign [run_post line [file join $scratch line]] status output
     set values [figures $output]
     list $status [dict get $values iout_1v2_na] [dict get $values iout_1v8_na] \
         [dict get $values sensitivity_pct_per_v] [format %.4f [dict get $values slope_1111_pct_per_v]] \
-        [format %.4f [dict get $values sensitivity_1111_pct_per_v]] [dict get $values injector_change_pa] \
+        [format %.4f [dict get $values sensitivity_1111_pct_per_v]] \
         [regexp -all {vref_error_pct = 1\n} $output] \
         [format %.1f [dict get $values master_vsd_1v8_mv]] [format %.1f [dict get $values cascode_vsd_1v2_mv]] \
-        [dict get $values pullup_1v2_pa] [format %.1f [dict get $values pcas_1v8_mv]]
-} -result {0 4 4.06 2.48139 -4.6022 4.6022 2.5 2 120.0 150.0 20 1300.0}
+        [format %.1f [dict get $values pcas_1v8_mv]]
+} -result {0 4 4.06 2.48139 -4.6022 4.6022 2 120.0 150.0 1300.0}
 
 # tempco: 4.8, 5.2 and 5.6 nA at code 7 at 0, 27 and 70 C, scaled by (21 + code) / 28
 
@@ -187,6 +186,146 @@ test post-vref-stopped {a loop that never started fails} -body {
 
 test post-vref-missing {a folder without the vref data fails} -body {
     lassign [run_post vref [folder vref_empty]] status output
+    list $status [string match {*no such table*} $output]
+} -result {1 1}
+
+# enable: 14 EN high stretches as the deck drives them, on a 50 us grid, with
+# IOUT ramping linearly from each rise to its final value; EN sits at the
+# threshold on each edge sample, so the edges fall on the grid
+
+proc enable_stretches {overrides} {
+    set stretches {}
+    foreach {rise fall} {20 24 25 29 30 34 35 39 40 44 45 49 50 54 55 59 60 64 65 69 70 74 174 179 301 305} {
+        lappend stretches [dict create rise $rise fall $fall ramp 1.01 final 5e-9]
+    }
+    foreach {index key value} $overrides {
+        lset stretches $index [dict replace [lindex $stretches $index] $key $value]
+    }
+    return $stretches
+}
+
+proc enable_rows {overrides} {
+    set stretches [enable_stretches $overrides]
+    set rows {}
+    for {set i 0} {$i <= 6440} {incr i} {
+        set ms [expr {$i * 0.05}]
+        set vdd 1.2
+        if {$ms > 180 && $ms <= 181} {
+            set vdd 0.0
+        } elseif {$ms > 181 && $ms < 281} {
+            set vdd [expr {1.2 * ($ms - 181) / 100.0}]
+        }
+        set en 0.0
+        set iout 50e-12
+        set supply 30e-9
+        if {$ms <= 20} {
+            set iout 1e-12
+        } elseif {$ms > 179 && $ms <= 301} {
+            set iout 2e-12
+        } elseif {$ms > 74 && $ms < 174} {
+            foreach {from to a b} {74 75 5e-9 50e-12 75 79 50e-12 10e-12 79 94 10e-12 3e-12 94 174 3e-12 3e-12} {
+                if {$ms > $from && $ms <= $to} {
+                    set iout [expr {$a + ($b - $a) * ($ms - $from) / ($to - $from)}]
+                }
+            }
+        }
+        foreach stretch $stretches {
+            set rise [dict get $stretch rise]
+            set fall [dict get $stretch fall]
+            if {$ms >= $rise && $ms <= $fall} {
+                set ramp [expr {[dict get $stretch final] * min(1.0, ($ms - $rise) / [dict get $stretch ramp])}]
+                set iout [expr {max($iout, $ramp)}]
+                set en [expr {$ms == $rise || $ms == $fall ? 0.6 : 1.2}]
+            }
+        }
+        if {$ms >= 307} {
+            set en [expr {min(1.2, 1.2 * ($ms - 307) / 10.0)}]
+            if {$ms >= 310} {
+                set iout [expr {5.01e-9 * min(1.0, ($ms - 310) / 1.01)}]
+            }
+        }
+        if {$en < 0.6 && $iout < 1e-9} {
+            set supply 0.05e-9
+        }
+        lappend rows [list [expr {$ms * 1e-3}] $vdd $en $iout [expr {0.5 * $iout}] $supply]
+    }
+    return $rows
+}
+
+proc enable_folder {name overrides {rows {}}} {
+    set path [folder $name]
+    set tied {}
+    for {set i 0} {$i <= 50} {incr i} {
+        lappend tied [list [expr {$i * 1e-4}] 1.2 [expr {$i ? 5e-9 : 0.0}] 30e-9]
+    }
+    write_rows [file join $path enable_tied.dat] $tied
+    if {$rows eq ""} {
+        set rows [enable_rows $overrides]
+    }
+    write_rows [file join $path enable.dat] $rows
+    return $path
+}
+
+test post-enable {restart times, settling, held and off-state figures} -body {
+    set path [enable_folder enable {2 final 5.02e-9 5 final 4.97e-9 4 ramp 2.01 11 ramp 1.51 12 ramp 0.51}]
+    lassign [run_post enable $path] status output
+    set values [figures $output]
+    set held [regexp -all -inline {t90_held_ms = (\S+)} $output]
+    list $status [dict get $values reference_iout_na] [dict get $values restarts] \
+        [format %.3f [dict get $values t90_short_ms]] [format %.3f [dict get $values t90_long_ms]] \
+        [format %.3f [lindex $held 1]] [format %.3f [lindex $held 3]] \
+        [format %.2f [dict get $values settled_error_pct]] [format %.2f [dict get $values slow_error_pct]] \
+        [regexp -all -inline {held_pct = \S+} $output] \
+        [format %.2f [dict get $values decay_1ms_pa]] [format %.2f [dict get $values decay_5ms_pa]] \
+        [format %.2f [dict get $values decay_20ms_pa]] [format %.2f [dict get $values off_iout_pa]] \
+        [format %.2f [dict get $values off_iout2_pa]] [format %.3f [dict get $values off_supply_na]]
+} -result {0 5 10 1.809 1.359 0.909 0.459 -0.60 0.20 {{held_pct = 0.02} {held_pct = 0.04}} 50.00 10.00 3.00 3.00 1.50 0.050}
+
+test post-enable-order {the worst settling error wins whichever stretch comes first} -body {
+    set path [enable_folder enable_order {2 final 4.97e-9 5 final 5.02e-9}]
+    lassign [run_post enable $path] status output
+    list $status [format %.2f [dict get [figures $output] settled_error_pct]]
+} -result {0 -0.60}
+
+test post-enable-missed {a cycle that never restarts is counted out} -body {
+    set path [enable_folder enable_missed {7 final 40e-12}]
+    lassign [run_post enable $path] status output
+    set values [figures $output]
+    list $status [dict get $values restarts] [format %.3f [dict get $values t90_short_ms]]
+} -result {0 9 0.909}
+
+test post-enable-never-off {a loop that EN never stops shows no restarts and a held current} -body {
+    set rows {}
+    foreach row [enable_rows {}] {
+        lappend rows [lreplace $row 3 4 5e-9 2.5e-9]
+    }
+    set path [enable_folder enable_never_off {} $rows]
+    lassign [run_post enable $path] status output
+    set values [figures $output]
+    list $status [dict get $values restarts] [format %.1f [dict get $values held_pct]] \
+        [format %.1f [dict get $values off_iout_pa]] [regexp {t90_\w+ =} $output]
+} -result {0 0 100.0 5000.0 0}
+
+test post-enable-stretches {a run with a missing EN edge fails} -body {
+    set rows [enable_rows {}]
+    set path [enable_folder enable_edges {} [lrange $rows 0 5000]]
+    lassign [run_post enable $path] status output
+    list $status [string match {*EN is high 12 times*} $output]
+} -result {1 1}
+
+test post-enable-tied {a tied run whose loop never started fails} -body {
+    set path [enable_folder enable_tied {}]
+    set tied {}
+    for {set i 0} {$i <= 50} {incr i} {
+        lappend tied [list [expr {$i * 1e-4}] 1.2 2e-12 1e-10]
+    }
+    write_rows [file join $path enable_tied.dat] $tied
+    lassign [run_post enable $path] status output
+    list $status [string match {*not running*} $output]
+} -result {1 1}
+
+test post-enable-missing {a folder without the enable data fails} -body {
+    lassign [run_post enable [folder enable_empty]] status output
     list $status [string match {*no such table*} $output]
 } -result {1 1}
 

@@ -4,11 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {osaline start-up} -200 -440 0 0 0.6 0.6 {}
+T {osaline start-up} -200 -480 0 0 0.6 0.6 {}
 T {MU leaks from PCAS into x while the loop is off, and MI then pulls PG down.
 Once the cascoded M4 branch conducts, MS holds x at VSS. PCAS then sits
 0.31 V (fs, 70 C) to 0.70 V (sf, 0 C) below VDD, which turns MU off.
-MU hangs on PCAS rather than PG, so its leakage never adds to the loop current.} -200 -390 0 0 0.25 0.25 {}
+MU hangs on PCAS rather than PG, so its leakage never adds to the loop current.
+EN low holds PG at VDD (MHP) and x at VDD (MHX) and opens MI's source (MIE),
+so the loop stops and the injector stays armed but draws nothing.} -200 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -200 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -160 -170 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -160 -140 0 1 {name=p3 lab=G4}
@@ -46,8 +48,9 @@ N 400 60 420 60 {}
 C {lab_pin.sym} 280 -60 0 1 {name=l10 lab=x}
 T {injector} 500 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 60 0 0 {name=MI L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 30 0 1 {name=l11 lab=PG}
-C {lab_pin.sym} 460 90 0 1 {name=l12 lab=VSS}
+N 460 0 460 30 {}
+C {lab_pin.sym} 460 0 0 0 {name=l11 lab=PG}
+N 460 90 460 170 {}
 C {lab_pin.sym} 460 60 0 1 {name=l13 lab=VSS}
 T {standard VT, 1.7 pA off at ff, 70 C
 an lvt device leaks 5.8 pA} 480 100 0 0 0.2 0.2 {}
@@ -55,3 +58,29 @@ C {capa.sym} 280 0 0 0 {name=CW1 m=1 value=5f}
 N 280 -60 280 -30 {}
 C {lab_pin.sym} 280 30 0 0 {name=l14 lab=VSS}
 T {wire estimate} 300 -10 0 0 0.2 0.2 {}
+T {enable} 640 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -80 0 0 {name=MHP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -110 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 580 -80 0 0 {name=l16 lab=EN}
+C {lab_pin.sym} 620 -80 0 1 {name=l17 lab=VDD}
+N 620 -50 620 0 {}
+N 460 0 620 0 {}
+T {standard VT 0.42/2, holds PG at VDD while EN is low
+0.01 pA into PG at fs, 70 C with EN high
+a 0.42/1 pfet_01v8_lvt passes 3 nA there} 640 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -160 0 0 {name=MHX L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 -190 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 360 -160 0 0 {name=l19 lab=EN}
+C {lab_pin.sym} 400 -160 0 1 {name=l20 lab=VDD}
+N 400 -130 400 -60 {}
+T {holds x at VDD while EN is low, so MU has VDD
+on both sides and the injector fires at the next
+EN rise. With x held low instead, MU would drain
+PCAS and nothing would restart the loop.
+0.13 pA into x at fs, 70 C with EN high} 420 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 200 0 0 {name=MIE L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 200 0 0 {name=l21 lab=EN}
+C {lab_pin.sym} 460 200 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 460 230 0 1 {name=l23 lab=VSS}
+T {opens the injector's source while EN is low
+the size of MI, 1.7 pA off at ff, 70 C} 480 240 0 0 0.2 0.2 {}
