@@ -154,7 +154,9 @@ proc post::enable {} {
         } else {
             lappend errors $error_pct
             if {$restarted($index)} {
-                lassign [measure::window_samples $time $iout [lindex $time 0] $next] times values
+                # the output switch cuts IOUT at the falling edge itself, so the
+                # window stops 10 us short of it
+                lassign [measure::window_samples $time $iout [lindex $time 0] [expr {$next - 1e-5}]] times values
                 set t90($index) [measure::settle_time $times $values [expr {0.9 * $final}] $rise]
             }
         }
@@ -167,6 +169,7 @@ proc post::enable {} {
     # held low through a supply ramp, then raised
     foreach index {0 12} {
         lassign $low($index) from to
+        set to [expr {$to - 1e-5}]
         set held [measure::window_mean $time $iout [expr {$to - 1e-3}] $to]
         measure::figure held_iout_pa [expr {1e12 * $held}]
         measure::figure held_pct [expr {100.0 * $held / $reference}]

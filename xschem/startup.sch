@@ -9,17 +9,30 @@ T {MU leaks from PCAS into x while the loop is off, and MI then pulls PG down.
 Once the cascoded M4 branch conducts, MS holds x at VSS. PCAS then sits
 0.31 V (fs, 70 C) to 0.70 V (sf, 0 C) below VDD, which turns MU off.
 MU hangs on PCAS rather than PG, so its leakage never adds to the loop current.
-EN low holds PG at VDD (MHP) and x at VDD (MHX) and opens MI's source (MIE),
-so the loop stops and the injector stays armed but draws nothing.} -200 -420 0 0 0.25 0.25 {}
+EN low opens the core's supply VDDC (MHD), holds PG at VDDC (MHP) and x at VDD
+(MHX), and opens MI's source (MIE) and MU's source (MUE), so the loop stops and
+the injector stays armed but draws nothing. The core's pfet_01v8_lvt copies
+leak 17 pA (ff, 70 C) to 64 pA (fs, 70 C) each with their gates at VDDC, so
+only a switch in the core's supply holds the off state under 0.1 nA.} -200 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -200 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -160 -170 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -160 -140 0 1 {name=p3 lab=G4}
 C {iopin.sym} -160 -110 0 1 {name=p4 lab=PG}
 C {iopin.sym} -160 -80 0 1 {name=p5 lab=PCAS}
 C {iopin.sym} -160 -50 0 1 {name=p6 lab=EN}
+C {iopin.sym} -160 -20 0 1 {name=p7 lab=VDDC}
+C {iopin.sym} -160 10 0 1 {name=p8 lab=ENB}
 T {pull-up} 120 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -160 0 0 {name=MU L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 -190 0 1 {name=l1 lab=PCAS}
+N 120 -270 120 -190 {}
+C {lab_pin.sym} 120 -230 0 1 {name=l1 lab=mu}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MUE L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 1 {name=l24 lab=PCAS}
+C {lab_pin.sym} 80 -300 0 0 {name=l25 lab=ENB}
+C {lab_pin.sym} 120 -300 0 1 {name=l26 lab=VDD}
+T {standard VT 0.42/1, opens MU's source while EN is low,
+so MU can't feed the collapsed core from x
+0.1 pA with VDD on one side and PCAS low on the other} 140 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 -160 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 120 -160 0 1 {name=l3 lab=VDD}
 T {gate at VDD, source on PCAS
@@ -60,12 +73,12 @@ C {lab_pin.sym} 280 30 0 0 {name=l14 lab=VSS}
 T {wire estimate} 300 -10 0 0 0.2 0.2 {}
 T {enable} 640 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -80 0 0 {name=MHP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -110 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 620 -110 0 1 {name=l15 lab=VDDC}
 C {lab_pin.sym} 580 -80 0 0 {name=l16 lab=EN}
 C {lab_pin.sym} 620 -80 0 1 {name=l17 lab=VDD}
 N 620 -50 620 0 {}
 N 460 0 620 0 {}
-T {standard VT 0.42/2, holds PG at VDD while EN is low
+T {standard VT 0.42/2, holds PG at VDDC while EN is low
 0.01 pA into PG at fs, 70 C with EN high
 a 0.42/1 pfet_01v8_lvt passes 3 nA there} 640 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -160 0 0 {name=MHX L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -84,3 +97,24 @@ C {lab_pin.sym} 460 200 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 460 230 0 1 {name=l23 lab=VSS}
 T {opens the injector's source while EN is low
 the size of MI, 1.7 pA off at ff, 70 C} 480 240 0 0 0.2 0.2 {}
+T {core supply switch} 900 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=MHD L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -190 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 880 -160 0 0 {name=l28 lab=ENB}
+C {lab_pin.sym} 920 -160 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 920 -130 0 1 {name=l30 lab=VDDC}
+T {standard VT 1/0.5, 0.8 mV drop at 40 nA (ss, 0 C, 1.2 V)
+1 pA off at fs, 70 C, 1.8 V; the core's wells sit on VDDC} 940 -180 0 0 0.2 0.2 {}
+T {enable inverter} 900 -50 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPV L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 920 0 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MNV L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 100 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 920 130 0 1 {name=l34 lab=VSS}
+N 920 30 920 70 {}
+C {lab_pin.sym} 920 50 0 1 {name=l35 lab=ENB}
+N 880 0 880 100 {}
+C {lab_pin.sym} 880 50 0 0 {name=l36 lab=EN}
+T {standard VT 0.42/1, 1.7 pA from VDD at ff, 70 C with EN low
+EN between the rails draws through both devices} 940 80 0 0 0.2 0.2 {}

@@ -18,8 +18,27 @@ C {iopin.sym} -160 -90 0 1 {name=p6 lab=TRIM2}
 C {iopin.sym} -160 -60 0 1 {name=p7 lab=TRIM1}
 C {iopin.sym} -160 -30 0 1 {name=p8 lab=TRIM0}
 C {iopin.sym} -160 0 0 1 {name=p9 lab=IOUT2}
+C {iopin.sym} -160 30 0 1 {name=p10 lab=EN}
+C {iopin.sym} -160 60 0 1 {name=p11 lab=ENB}
+C {iopin.sym} -160 90 0 1 {name=p12 lab=VDD}
 N 520 -160 2120 -160 {}
-C {lab_pin.sym} 2120 -160 0 1 {name=l1 lab=IOUT}
+C {lab_pin.sym} 2120 -160 0 1 {name=l1 lab=sum}
+T {output switch} 2280 -280 0 0 0.3 0.3 {}
+N 2120 -160 2280 -160 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -190 0 0 {name=MSN L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -190 0 0 {name=l100 lab=EN}
+C {lab_pin.sym} 2280 -190 0 1 {name=l101 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -190 0 0 {name=MSP L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 -190 0 0 {name=l102 lab=ENB}
+C {lab_pin.sym} 2420 -190 0 1 {name=l103 lab=VDD}
+N 2280 -160 2420 -160 {}
+N 2280 -220 2420 -220 {}
+N 2420 -220 2480 -220 {}
+C {lab_pin.sym} 2480 -220 0 1 {name=l104 lab=IOUT}
+T {a third off device in the stack while EN is low
+21 units at VGS = 0 leak 13 pA at ff, 70 C, 1.3 pA behind it
+the pfet carries the output from 0.9 V up, the nfet below
+so sum follows IOUT at every supply} 2280 -120 0 0 0.2 0.2 {}
 N 120 220 2120 220 {}
 C {lab_pin.sym} 120 220 0 0 {name=l2 lab=VSS}
 T {diode, 28 units} 120 -250 0 0 0.3 0.3 {}
@@ -138,7 +157,7 @@ C {capa.sym} 2520 140 0 0 {name=CW1 m=1 value=100f}
 C {lab_pin.sym} 2520 110 0 0 {name=l46 lab=ICOPY}
 C {lab_pin.sym} 2520 170 0 0 {name=l47 lab=VSS}
 C {capa.sym} 2620 140 0 0 {name=CW2 m=1 value=30f}
-C {lab_pin.sym} 2620 110 0 0 {name=l48 lab=IOUT}
+C {lab_pin.sym} 2620 110 0 0 {name=l48 lab=sum}
 C {lab_pin.sym} 2620 170 0 0 {name=l49 lab=VSS}
 C {capa.sym} 2720 140 0 0 {name=CW3 m=1 value=50f}
 C {lab_pin.sym} 2720 110 0 0 {name=l50 lab=NCAS}
@@ -153,7 +172,18 @@ T {IOUT2 output} 120 310 0 0 0.3 0.3 {}
 N 120 220 120 780 {}
 N 120 780 2120 780 {}
 N 520 400 2120 400 {}
-C {lab_pin.sym} 2120 400 0 1 {name=l93 lab=IOUT2}
+C {lab_pin.sym} 2120 400 0 1 {name=l93 lab=sum2}
+N 2120 400 2280 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 370 0 0 {name=MSN2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 370 0 0 {name=l105 lab=EN}
+C {lab_pin.sym} 2280 370 0 1 {name=l106 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 370 0 0 {name=MSP2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 370 0 0 {name=l107 lab=ENB}
+C {lab_pin.sym} 2420 370 0 1 {name=l108 lab=VDD}
+N 2280 400 2420 400 {}
+N 2280 340 2420 340 {}
+N 2420 340 2480 340 {}
+C {lab_pin.sym} 2480 340 0 1 {name=l109 lab=IOUT2}
 T {fixed, 21 units} 520 310 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 580 0 0 {name=MCF2 L=8 W=10.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 520 550 520 400 {}
@@ -248,7 +278,7 @@ with 10 um2 units IOUT2/IOUT spreads by about 1.6 % (1 sigma) at code 0000,
 where 21 units meet 21, and by 1.1 % at code 1111
 keep both sets alike, so the layout can interleave them around the diode} 120 820 0 0 0.2 0.2 {}
 C {capa.sym} 3020 140 0 0 {name=CW6 m=1 value=30f}
-C {lab_pin.sym} 3020 110 0 0 {name=l94 lab=IOUT2}
+C {lab_pin.sym} 3020 110 0 0 {name=l94 lab=sum2}
 C {lab_pin.sym} 3020 170 0 0 {name=l95 lab=VSS}
 C {capa.sym} 3120 140 0 0 {name=CW7 m=1 value=20f}
 C {lab_pin.sym} 3120 110 0 0 {name=l96 lab=uf2}
@@ -256,3 +286,9 @@ C {lab_pin.sym} 3120 170 0 0 {name=l97 lab=VSS}
 T {ICOPY runs past 100 unit gates and NCAS
 past both cascode rows, so CW1 and CW3
 are scaled from the one-output lengths} 2520 220 0 0 0.2 0.2 {}
+C {capa.sym} 3220 140 0 0 {name=CW8 m=1 value=10f}
+C {lab_pin.sym} 3220 110 0 0 {name=l110 lab=IOUT}
+C {lab_pin.sym} 3220 170 0 0 {name=l111 lab=VSS}
+C {capa.sym} 3320 140 0 0 {name=CW9 m=1 value=10f}
+C {lab_pin.sym} 3320 110 0 0 {name=l112 lab=IOUT2}
+C {lab_pin.sym} 3320 170 0 0 {name=l113 lab=VSS}
