@@ -22,7 +22,7 @@ namespace eval model {
     variable enable_start 1e-3
     variable enable_rise 10e-3
     variable enable_hold 1e-3
-    variable enable_floor 5e-3
+    variable enable_floor 1e-4
     variable noise_band {0.1 1e3}
     variable noise_checks {1.0 1e3}
     variable exponents {0.5 2.0 0.01}
@@ -267,7 +267,7 @@ proc model::enable_levels {rows width} {
     return $levels
 }
 
-# drop of the 50 % level below the supply, and the softness of the model's
+# the 50 % level as a share of the supply, and the softness of the model's
 # logistic from the 10 % to 90 % span. A loop that snaps on within one step of
 # the ramp gives no span, so the softness has a floor.
 proc model::enable_fit {levels supply floor} {
@@ -275,8 +275,11 @@ proc model::enable_fit {levels supply floor} {
     if {!($low <= $middle && $middle <= $high)} {
         error "EN levels do not rise with the current: $levels"
     }
+    if {$supply <= 0} {
+        error "no supply to take a share of: $supply"
+    }
     set softness [expr {($high - $low) / (2.0 * log(9.0))}]
-    return [list [expr {$supply - $middle}] [expr {max($softness, $floor)}]]
+    return [list [expr {$middle / $supply}] [expr {max($softness, $floor)}]]
 }
 
 # white and flicker power densities and flicker exponent, least squares on the
@@ -535,8 +538,8 @@ proc model::main {} {
 
     # fit
     set params [fit $results $celsius]
-    lassign [enable_fit $enable_levels $supply $enable_floor] drop softness
-    dict set params enable_drop $drop
+    lassign [enable_fit $enable_levels $supply $enable_floor] fraction softness
+    dict set params enable_fraction $fraction
     dict set params enable_softness $softness
     lassign [noise_fit $frequencies $densities $noise_band $exponents] white flicker exponent
     dict set params white_noise_density [expr {sqrt($white) / $operating_current}]

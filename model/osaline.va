@@ -15,8 +15,8 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
     parameter real saturation_voltage = 0.1 from (0:inf);
     parameter real trim_softness = 0.02 from (0:inf);
     parameter real second_ratio = 1.0 from (0:inf);
-    parameter real enable_drop = 0.4;
-    parameter real enable_softness = 0.02 from (0:inf);
+    parameter real enable_fraction = 0.37 from (0:1);
+    parameter real enable_softness = 0.001 from (0:inf);
     parameter real jk = 20 from (1:inf);
     parameter real vref_offset = 0.85e-3;
     parameter real quiescent_current = 31e-9 from [0:inf);
@@ -43,8 +43,8 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
         line = 1 + line_slope * (supply - nominal_supply);
         // logistic in the supply, written as tanh so that it cannot overflow
         headroom = 0.5 * (1 + tanh((supply - headroom_knee) / (2 * headroom_softness)));
-        // the loop runs once EN rises within enable_drop of the supply
-        enable = 0.5 * (1 + tanh((V(EN, VSS) - (supply - enable_drop)) / (2 * enable_softness)));
+        // the loop runs once EN rises past a share of the supply, as the enable inverter does
+        enable = 0.5 * (1 + tanh((V(EN, VSS) - enable_fraction * supply) / (2 * enable_softness)));
         current = i0 * thermal * line * (21 + code) / 28 * headroom * enable;
 
         // outputs

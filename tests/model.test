@@ -297,16 +297,20 @@ test enable_levels-known {10, 50 and 90 % of a logistic 0.5 V below a 1.5 V supp
     list [near $low [expr {1.0 - $span}] 1e-3] [near $middle 1.0 1e-4] [near $high [expr {1.0 + $span}] 1e-3]
 } -result {1 1 1}
 
-test enable_fit-known {drop below the supply and softness of the logistic} -body {
+test enable_fit-known {share of the supply and softness of the logistic} -body {
     set span [expr {2 * 0.02 * log(3.0)}]
-    lassign [model::enable_fit [list [expr {1.0 - $span}] 1.0 [expr {1.0 + $span}]] 1.5 0.005] drop softness
-    list [near $drop 0.5] [near $softness 0.02]
+    lassign [model::enable_fit [list [expr {1.0 - $span}] 1.0 [expr {1.0 + $span}]] 1.5 0.001] fraction softness
+    list [near $fraction [expr {1.0 / 1.5}]] [near $softness 0.02]
 } -result {1 1}
 
 test enable_fit-floor {a loop that snaps on gets the floor as its softness} -body {
-    lassign [model::enable_fit {1.0 1.0 1.0} 1.8 0.005] drop softness
-    list [near $drop 0.8] [near $softness 0.005]
+    lassign [model::enable_fit {0.6 0.6 0.6} 1.8 0.001] fraction softness
+    list [near $fraction [expr {0.6 / 1.8}]] [near $softness 0.001]
 } -result {1 1}
+
+test enable_fit-supply {no supply fails} -body {
+    model::enable_fit {0.6 0.6 0.6} 0 0.001
+} -returnCodes error -match glob -result {no supply*}
 
 test enable_fit-order {levels that fall as the current rises fail} -body {
     model::enable_fit {1.1 1.0 0.9} 1.5 0.005

@@ -6,8 +6,12 @@ S {}
 E {}
 T {osaline trim mirror} -200 -460 0 0 0.6 0.6 {}
 T {IOUT = I (21 + code) / 28, code 0111 nominal, and IOUT2 the same
-the diode is cascoded like the outputs, so every unit drain sits
-at one voltage at every corner and the copy gain stays within 0.3 %
+the short diode has a higher threshold than the long 2 um output devices,
+so the copy gain falls with temperature and cancels the core's T^0.78:
+about 200 ppm/C after trim at tt, ss_cold and ff_hot where 2600 came before
+narrow 0.5 um outputs spread the gain by -16 % and +18 % over the corners,
+past the trim's reach, where 2 um outputs move it by less than 2 %
+the diode is cascoded like the outputs, so its drain sits near the unit drains
 cascode widths follow their group current} -200 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -240 0 1 {name=p1 lab=VSS}
 C {iopin.sym} -160 -210 0 1 {name=p2 lab=ICOPY}
@@ -20,7 +24,6 @@ C {iopin.sym} -160 -30 0 1 {name=p8 lab=TRIM0}
 C {iopin.sym} -160 0 0 1 {name=p9 lab=IOUT2}
 C {iopin.sym} -160 30 0 1 {name=p10 lab=EN}
 C {iopin.sym} -160 60 0 1 {name=p11 lab=ENB}
-C {iopin.sym} -160 90 0 1 {name=p12 lab=VDD}
 N 520 -160 2120 -160 {}
 C {lab_pin.sym} 2120 -160 0 1 {name=l1 lab=sum}
 T {output switch} 2280 -280 0 0 0.3 0.3 {}
@@ -30,7 +33,7 @@ C {lab_pin.sym} 2240 -190 0 0 {name=l100 lab=EN}
 C {lab_pin.sym} 2280 -190 0 1 {name=l101 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -190 0 0 {name=MSP L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -190 0 0 {name=l102 lab=ENB}
-C {lab_pin.sym} 2420 -190 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 2420 -190 0 1 {name=l103 lab=IOUT}
 N 2280 -160 2420 -160 {}
 N 2280 -220 2420 -220 {}
 N 2420 -220 2480 -220 {}
@@ -38,35 +41,37 @@ C {lab_pin.sym} 2480 -220 0 1 {name=l104 lab=IOUT}
 T {a third off device in the stack while EN is low
 21 units at VGS = 0 leak 13 pA at ff, 70 C, 1.3 pA behind it
 the pfet carries the output from 0.9 V up, the nfet below
-so sum follows IOUT at every supply} 2280 -120 0 0 0.2 0.2 {}
+so sum follows IOUT at every supply
+the pfet's well sits on IOUT, because a well on VDD
+would conduct from the load into VDD while VDD ramps} 2280 -120 0 0 0.2 0.2 {}
 N 120 220 2120 220 {}
 C {lab_pin.sym} 120 220 0 0 {name=l2 lab=VSS}
-T {diode, 28 units} 120 -250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 20 0 0 {name=MCD L=8 W=14 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {diode, short for the threshold offset} 120 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 20 0 0 {name=MCD L=8 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 120 -10 120 -40 {}
 C {lab_pin.sym} 120 -40 0 1 {name=l3 lab=ICOPY}
 C {lab_pin.sym} 80 20 0 0 {name=l4 lab=NCAS}
 C {lab_pin.sym} 120 20 0 1 {name=l5 lab=VSS}
-T {input cascode, 28 x 0.5/8
-puts ud at the output drains,
-72 mV of VDS left at ff, 70 C} 210 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 140 0 0 {name=MD[27:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {input cascode 5/8, dense enough to hold ud
+30 mV to 70 mV under the output drains,
+a 14/8 cascode ran out of VDS at ff, 70 C} 210 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 140 0 0 {name=MD[3:0] L=1.2 W=9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 120 50 120 80 {}
 N 120 80 120 110 {}
 C {lab_pin.sym} 120 80 0 1 {name=l6 lab=ud}
 C {lab_pin.sym} 80 140 0 0 {name=l7 lab=ICOPY}
 C {lab_pin.sym} 120 140 0 1 {name=l8 lab=VSS}
 N 120 170 120 220 {}
-T {unit 0.5/20, 10 um2 for matching
-W/L 0.025 lifts VGS to 0.25 V at
-ff, 70 C for the input cascode} 210 180 0 0 0.2 0.2 {}
+T {4 x 9/1.2, L = 1.2 sets the threshold offset,
+W = 9 centres IOUT at tt
+43 um2, 2.5 % (1 sigma) common to both outputs} 210 180 0 0 0.2 0.2 {}
 T {fixed, 21 units} 520 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 20 0 0 {name=MCF L=8 W=10.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 520 -10 520 -160 {}
 C {lab_pin.sym} 480 20 0 0 {name=l9 lab=NCAS}
 C {lab_pin.sym} 520 20 0 1 {name=l10 lab=VSS}
-T {21 x 0.5/8, the density of MCD} 610 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 140 0 0 {name=MF[20:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {21 units of 2 x 2/8, 32 um2 each} 610 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 140 0 0 {name=MF[41:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 520 50 520 80 {}
 N 520 80 520 110 {}
 C {lab_pin.sym} 520 80 0 1 {name=l11 lab=uf}
@@ -84,8 +89,8 @@ N 920 -40 920 -10 {}
 C {lab_pin.sym} 920 -40 0 1 {name=l16 lab=c3}
 C {lab_pin.sym} 880 20 0 0 {name=l17 lab=NCAS}
 C {lab_pin.sym} 920 20 0 1 {name=l18 lab=VSS}
-T {8 x 0.5/8} 1010 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 140 0 0 {name=MB3[7:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {8 units of 2 x 2/8} 1010 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 140 0 0 {name=MB3[15:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 920 50 920 80 {}
 N 920 80 920 110 {}
 C {lab_pin.sym} 920 80 0 1 {name=l19 lab=u3}
@@ -103,8 +108,8 @@ N 1320 -40 1320 -10 {}
 C {lab_pin.sym} 1320 -40 0 1 {name=l24 lab=c2}
 C {lab_pin.sym} 1280 20 0 0 {name=l25 lab=NCAS}
 C {lab_pin.sym} 1320 20 0 1 {name=l26 lab=VSS}
-T {4 x 0.5/8} 1410 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 140 0 0 {name=MB2[3:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {4 units of 2 x 2/8} 1410 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 140 0 0 {name=MB2[7:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1320 50 1320 80 {}
 N 1320 80 1320 110 {}
 C {lab_pin.sym} 1320 80 0 1 {name=l27 lab=u2}
@@ -122,8 +127,8 @@ N 1720 -40 1720 -10 {}
 C {lab_pin.sym} 1720 -40 0 1 {name=l32 lab=c1}
 C {lab_pin.sym} 1680 20 0 0 {name=l33 lab=NCAS}
 C {lab_pin.sym} 1720 20 0 1 {name=l34 lab=VSS}
-T {2 x 0.5/8} 1810 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 140 0 0 {name=MB1[1:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {2 units of 2 x 2/8} 1810 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 140 0 0 {name=MB1[3:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1720 50 1720 80 {}
 N 1720 80 1720 110 {}
 C {lab_pin.sym} 1720 80 0 1 {name=l35 lab=u1}
@@ -141,8 +146,8 @@ N 2120 -40 2120 -10 {}
 C {lab_pin.sym} 2120 -40 0 1 {name=l40 lab=c0}
 C {lab_pin.sym} 2080 20 0 0 {name=l41 lab=NCAS}
 C {lab_pin.sym} 2120 20 0 1 {name=l42 lab=VSS}
-T {1 x 0.5/8} 2210 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 140 0 0 {name=MB0 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {1 unit of 2 x 2/8} 2210 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 140 0 0 {name=MB0[1:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2120 50 2120 80 {}
 N 2120 80 2120 110 {}
 C {lab_pin.sym} 2120 80 0 1 {name=l43 lab=u0}
@@ -153,7 +158,7 @@ T {switches 0.42/4 for low leakage, 1.5 pA off at ff, 70 C
 at 1.2 V they run saturated with c3 near 0.69 V,
 so they add a second cascode} 1010 -220 0 0 0.2 0.2 {}
 T {wire estimates} 2520 -250 0 0 0.3 0.3 {}
-C {capa.sym} 2520 140 0 0 {name=CW1 m=1 value=100f}
+C {capa.sym} 2520 140 0 0 {name=CW1 m=1 value=150f}
 C {lab_pin.sym} 2520 110 0 0 {name=l46 lab=ICOPY}
 C {lab_pin.sym} 2520 170 0 0 {name=l47 lab=VSS}
 C {capa.sym} 2620 140 0 0 {name=CW2 m=1 value=30f}
@@ -179,7 +184,7 @@ C {lab_pin.sym} 2240 370 0 0 {name=l105 lab=EN}
 C {lab_pin.sym} 2280 370 0 1 {name=l106 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 370 0 0 {name=MSP2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 370 0 0 {name=l107 lab=ENB}
-C {lab_pin.sym} 2420 370 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 2420 370 0 1 {name=l108 lab=IOUT2}
 N 2280 400 2420 400 {}
 N 2280 340 2420 340 {}
 N 2420 340 2480 340 {}
@@ -189,8 +194,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 580 0 0 {name=MCF2 L=8 W=10.5 nf=1 mult=1
 N 520 550 520 400 {}
 C {lab_pin.sym} 480 580 0 0 {name=l56 lab=NCAS}
 C {lab_pin.sym} 520 580 0 1 {name=l57 lab=VSS}
-T {21 x 0.5/8, the density of MCD} 610 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 700 0 0 {name=MF2[20:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {21 units of 2 x 2/8, 32 um2 each} 610 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 700 0 0 {name=MF2[41:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 520 610 520 640 {}
 N 520 640 520 670 {}
 C {lab_pin.sym} 520 640 0 1 {name=l58 lab=uf2}
@@ -208,8 +213,8 @@ N 920 520 920 550 {}
 C {lab_pin.sym} 920 520 0 1 {name=l63 lab=c3_2}
 C {lab_pin.sym} 880 580 0 0 {name=l64 lab=NCAS}
 C {lab_pin.sym} 920 580 0 1 {name=l65 lab=VSS}
-T {8 x 0.5/8} 1010 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 700 0 0 {name=MB3_2[7:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {8 units of 2 x 2/8} 1010 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 700 0 0 {name=MB3_2[15:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 920 610 920 640 {}
 N 920 640 920 670 {}
 C {lab_pin.sym} 920 640 0 1 {name=l66 lab=u3_2}
@@ -227,8 +232,8 @@ N 1320 520 1320 550 {}
 C {lab_pin.sym} 1320 520 0 1 {name=l71 lab=c2_2}
 C {lab_pin.sym} 1280 580 0 0 {name=l72 lab=NCAS}
 C {lab_pin.sym} 1320 580 0 1 {name=l73 lab=VSS}
-T {4 x 0.5/8} 1410 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 700 0 0 {name=MB2_2[3:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {4 units of 2 x 2/8} 1410 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 700 0 0 {name=MB2_2[7:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1320 610 1320 640 {}
 N 1320 640 1320 670 {}
 C {lab_pin.sym} 1320 640 0 1 {name=l74 lab=u2_2}
@@ -246,8 +251,8 @@ N 1720 520 1720 550 {}
 C {lab_pin.sym} 1720 520 0 1 {name=l79 lab=c1_2}
 C {lab_pin.sym} 1680 580 0 0 {name=l80 lab=NCAS}
 C {lab_pin.sym} 1720 580 0 1 {name=l81 lab=VSS}
-T {2 x 0.5/8} 1810 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 700 0 0 {name=MB1_2[1:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {2 units of 2 x 2/8} 1810 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 700 0 0 {name=MB1_2[3:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1720 610 1720 640 {}
 N 1720 640 1720 670 {}
 C {lab_pin.sym} 1720 640 0 1 {name=l82 lab=u1_2}
@@ -265,8 +270,8 @@ N 2120 520 2120 550 {}
 C {lab_pin.sym} 2120 520 0 1 {name=l87 lab=c0_2}
 C {lab_pin.sym} 2080 580 0 0 {name=l88 lab=NCAS}
 C {lab_pin.sym} 2120 580 0 1 {name=l89 lab=VSS}
-T {1 x 0.5/8} 2210 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 700 0 0 {name=MB0_2 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {1 unit of 2 x 2/8} 2210 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 700 0 0 {name=MB0_2[1:0] L=8 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2120 610 2120 640 {}
 N 2120 640 2120 670 {}
 C {lab_pin.sym} 2120 640 0 1 {name=l90 lab=u0_2}
@@ -274,8 +279,8 @@ C {lab_pin.sym} 2080 700 0 0 {name=l91 lab=ICOPY}
 C {lab_pin.sym} 2120 700 0 1 {name=l92 lab=VSS}
 N 2120 730 2120 780 {}
 T {a copy of the IOUT set, device for device, on the same ICOPY, NCAS and TRIM lines
-with 10 um2 units IOUT2/IOUT spreads by about 1.6 % (1 sigma) at code 0000,
-where 21 units meet 21, and by 1.1 % at code 1111
+with 32 um2 units IOUT2/IOUT spreads by under 1 % (1 sigma) at code 0000,
+where 21 units meet 21
 keep both sets alike, so the layout can interleave them around the diode} 120 820 0 0 0.2 0.2 {}
 C {capa.sym} 3020 140 0 0 {name=CW6 m=1 value=30f}
 C {lab_pin.sym} 3020 110 0 0 {name=l94 lab=sum2}
@@ -283,7 +288,7 @@ C {lab_pin.sym} 3020 170 0 0 {name=l95 lab=VSS}
 C {capa.sym} 3120 140 0 0 {name=CW7 m=1 value=20f}
 C {lab_pin.sym} 3120 110 0 0 {name=l96 lab=uf2}
 C {lab_pin.sym} 3120 170 0 0 {name=l97 lab=VSS}
-T {ICOPY runs past 100 unit gates and NCAS
+T {ICOPY runs past 144 output devices of 2 um and NCAS
 past both cascode rows, so CW1 and CW3
 are scaled from the one-output lengths} 2520 220 0 0 0.2 0.2 {}
 C {capa.sym} 3220 140 0 0 {name=CW8 m=1 value=10f}

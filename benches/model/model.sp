@@ -4,7 +4,7 @@ osaline model bench, Verilog-A model
 + line_slope={osaline_line_slope} headroom_knee={osaline_headroom_knee}
 + headroom_softness={osaline_headroom_softness} vref_offset={osaline_vref_offset}
 + quiescent_current={osaline_quiescent_current} second_ratio={osaline_second_ratio}
-+ enable_drop={osaline_enable_drop} enable_softness={osaline_enable_softness}
++ enable_fraction={osaline_enable_fraction} enable_softness={osaline_enable_softness}
 + white_noise_density={osaline_white_noise_density}
 + flicker_noise_density={osaline_flicker_noise_density}
 + flicker_exponent={osaline_flicker_exponent}
@@ -52,7 +52,7 @@ end
 option temp=$CELSIUS
 alter ren 1T
 alter renable 10k
-dc venable 0 $LEVEL 0.005
+dc venable 0 $LEVEL 0.0002
 let iout = -i(vload)
 wrdata model_enable.dat v(en) iout v(temp)
 .endc
