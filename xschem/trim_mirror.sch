@@ -279,7 +279,7 @@ C {lab_pin.sym} 2080 700 0 0 {name=l91 lab=ICOPY}
 C {lab_pin.sym} 2120 700 0 1 {name=l92 lab=VSS}
 N 2120 730 2120 780 {}
 T {a copy of the IOUT set, device for device, on the same ICOPY, NCAS and TRIM lines
-with 32 um2 units IOUT2/IOUT spreads by under 1 % (1 sigma) at code 0000,
+with 32 um2 units IOUT2/IOUT spreads by about 1.3 % (1 sigma) at code 0000,
 where 21 units meet 21
 keep both sets alike, so the layout can interleave them around the diode} 120 820 0 0 0.2 0.2 {}
 C {capa.sym} 3020 140 0 0 {name=CW6 m=1 value=30f}
