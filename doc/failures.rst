@@ -163,21 +163,64 @@ calls `reset` now sets `option method=gear` again after it, or sets it with
 Off-state leakage of the PMOS bank
 ----------------------------------
 
-With EN low the start-up holds PG at VDD, opens the injector's source and
-holds the injector gate at VDD. At ff, 70 C, 1.8 V the supply still carried
-0.176 nA 20 ms after EN fell and IOUT sank 28.6 pA, and at fs, 70 C, 1.2 V
-0.564 nA and 66 pA (enable bench, extracted core, schematic start-up and trim
-mirror, signoff sim). An operating point of the schematic with EN low at ff,
-70 C, 1.8 V showed where it goes. Each five-unit pfet_01v8_lvt copy passes
-about 17 pA at VSG = 0. The current of the two M4 copies lifts G4 to 30 mV,
-and the ten units of M3 then draw 72 pA from PG, which the hold device
+The first enable held PG at VDD, opened the injector's source and held the
+injector gate at VDD, as the plan's Enable section gives it. At ff, 70 C,
+1.8 V the supply still carried 0.176 nA 20 ms after EN fell and IOUT sank
+28.6 pA, and at fs, 70 C, 1.8 V 0.569 nA and 66 pA (enable bench, extracted
+core, schematic start-up and trim mirror, signoff sim). An operating point of
+the schematic with EN low showed where it goes. Each five-unit
+pfet_01v8_lvt copy passes 17 pA (ff, 70 C) to 64 pA (fs, 70 C) at VSG = 0.
+The current of the two M4 copies lifts G4 to 30 mV to 113 mV, and the ten
+units of M3 then draw 72 pA to 191 pA from PG, which the hold device
 supplies. IOUT is the MPO copy's leakage mirrored by the trim diode, plus the
-fixed units' own leakage. Ideal sources holding G4, NCAS and ICOPY at VSS in
-the same operating point still left 0.11 nA at ff, 70 C and 0.27 nA to
-0.32 nA at fs, 70 C, so no clamp on a net of the loop can reach 0.1 nA. The
-enable rows on the off state stand in the pending list. Meeting them needs a
-switch in the supply of the core or in the output of the trim mirror, which
-changes the architecture.
+output units' own leakage. Ideal sources holding G4, NCAS and ICOPY at VSS
+in the same operating point still left 0.11 nA at ff, 70 C and 0.27 nA to
+0.32 nA at fs, 70 C, so no clamp on a net of the loop can reach 0.1 nA.
+
+The start-up cell now switches the core's supply. MHD, a pfet_01v8 of 1/0.5
+driven from an inverter of EN, feeds VDDC, which is the core's VDD, and the
+PG hold device MHP sits on VDDC. MUE opens MU's source while EN is low,
+because MU's leakage from the held injector gate would otherwise feed the
+collapsed core through PCAS. At fs, 70 C, 1.8 V the supply then carries
+4.2 pA 20 ms after EN falls, and MHD drops 0.3 mV to 0.9 mV while the loop
+runs (enable and startup_cell benches, signoff sim). IOUT still sank 13.5 pA
+at ff, 70 C, 1.8 V, which was the leakage of the 28 output units at
+VGS = 0 behind their cascodes. The trim mirror now puts a switch in each
+output (next entry), which leaves 1.7 pA there with the final units.
+
+Output switch of one nfet
+-------------------------
+
+The first output switch was one nfet_01v8_lvt of 1/4 between the summing
+node of the output groups and IOUT, with EN on its gate. It cut the off-state
+IOUT at ff, 70 C, 1.8 V from 13.5 pA to 3.1 pA, but line sensitivity at
+ss_cold rose from 0.97 %/V to 1.08 %/V (line bench, signoff sim). At 1.2 V
+the switch has 0.3 V of gate drive above the 0.9 V load, so it runs in weak
+inversion, and its source follows the supply by about 0.15 V, which reaches
+the units through the output cascodes. The switch became a transmission gate:
+a pfet_01v8 of 1/0.5 with ENB on its gate carries the output near 0.9 V, and
+an nfet_01v8 of 0.42/1 with EN on its gate carries it near VSS. Line
+sensitivity at ss_cold is 0.92 %/V with it.
+
+Output switch well on VDD
+-------------------------
+
+With the pfet of the output switch in a well on VDD, the settle bench read a
+peak IOUT of 5.8 uA at ss_cold, 1.2 V and 8.8 uA at tt, 1.8 V, and the model
+bench's enable run saw IOUT flowing before EN rose, which stopped its fit. The
+load holds IOUT at 0.9 V while the supply ramps from 0 V, so the pfet's drain
+junction is forward biased into VDD for the first microseconds. The pfet's
+well now sits on IOUT, its own source while it conducts. The peak is 4.5 nA
+at ss_cold, 1.2 V and 153 nA at tt, 1.8 V (settle bench, signoff sim).
+
+Enable windows that end at the edge
+-----------------------------------
+
+With the output switch, IOUT falls within microseconds of EN falling. The
+enable bench's t90 search then failed ("signal ends below") because its
+window ended at the falling edge, and the IOUT held before a rise read 21 pA
+instead of 1.3 pA because its window ended at the rising edge, where IOUT
+already climbs. Both windows now stop 10 us short of the edge.
 
 False junction leakage from gmin
 --------------------------------
@@ -205,3 +248,94 @@ EN read high on a collapsed supply
 While the supply was collapsed to 0 V the enable bench found EN above half
 the supply, because a few microvolts exceed half of nothing, and counted one
 EN stretch too many. The threshold never falls below 0.25 V.
+
+Threshold-offset trim mirror with narrow outputs
+------------------------------------------------
+
+The first attempt at the temperature coefficient replaced the 28-unit trim
+diode with one short nfet_01v8_lvt of 8/1.25 under the diode cascode, and made
+each output unit five 0.5/20 devices in parallel. The short diode has the
+higher threshold, so the mirror gain falls with temperature. Figures come from
+`signoff sim` of the tempco, trim, line and dc benches at each corner with no
+mismatch, on the extracted core, with a SPICE copy of the trim mirror in place
+of its schematic. The copies were written by a script for these runs, before
+the second output and the enable, and are not kept in the repository. The coefficient is after trim at 27 C, the trim
+error after trim at the corner's temperature.
+
+=========  ===================  ==============  ====================  ==========
+Corner     ppm/C after trim     Trim error      IOUT at 0111          Line
+=========  ===================  ==============  ====================  ==========
+tt         816                  1.30 %          4.896 nA              0.78 %/V
+ss_cold    1161                 10.44 %         3.485 nA              0.94 %/V
+ff_hot     553                  1.21 %          6.746 nA              0.62 %/V
+=========  ===================  ==============  ====================  ==========
+
+The mirror's own gain at 27 C moved by -16 % at ss and +18 % at ff against
+tt, and the core adds -13 % and +14 %. At ss_cold the untrimmed output fell
+below the 3.69 nA that code 1111 can bring to 4.75 nA, so trim_corners failed,
+and the coefficient stayed above 500 ppm/C at every corner. Single-device
+sweeps showed that the spread comes from the 0.5 um width of the outputs.
+The variant was dropped.
+
+Partial threshold-offset path
+-----------------------------
+
+To pull the ss_cold output back into the trim's reach, half of the output at
+code 0111 was taken from a plain copy. The diode became two 8/1.25 devices,
+one more 8/1.25 device on the fixed output carries half the diode current in
+place of 14 units, and the remaining 7 fixed units and the binary units are
+each ten 0.5/20 devices. Runs as above.
+
+=========  ===================  ==============  ====================  ==========
+Corner     ppm/C after trim     Trim error      IOUT at 0111          Line
+=========  ===================  ==============  ====================  ==========
+tt         1811                 0.14 %          4.993 nA              0.79 %/V
+ss_cold    1888                 3.68 %          3.799 nA              0.95 %/V
+ff_hot     1829                 1.93 %          6.657 nA              0.62 %/V
+=========  ===================  ==============  ====================  ==========
+
+trim_corners, current_typical and the line rows held, but the coefficient only
+fell to about the mean of the two paths. Both paths rise with temperature at
+ss_cold, so any mix of them lies between 1161 and 2629 ppm/C there and no
+share of the narrow-output path can meet the row. IOUT(1111)/IOUT(0000) also
+moved to 1.684 (ss_cold) and 1.761 (ff_hot) against 36/21, because the plain
+device and the units no longer track. The variant was dropped.
+
+Standard-VT stealer beside the trim diode
+-----------------------------------------
+
+Two nfet_01v8 devices of 3/3.4 were placed in parallel with the trim diode,
+which was cut to 23 units of 0.5/20 to keep the gain. They share the diode's
+gate and have the higher threshold, so their share of ICOPY grows with
+temperature and takes current from the outputs. In single-device sweeps at tt
+the share is 13 %, 19 % and 28 % at 0 C, 27 C and 70 C. Runs as above.
+
+=========  ===================  ==============  ====================  ==========
+Corner     ppm/C after trim     Trim error      IOUT at 0111          Line
+=========  ===================  ==============  ====================  ==========
+tt         176                  1.71 %          4.912 nA              0.82 %/V
+ss_cold    569                  1.06 %          4.044 nA              0.97 %/V
+ff_hot     306                  0.67 %          5.870 nA              0.65 %/V
+=========  ===================  ==============  ====================  ==========
+
+The threshold difference between the two device types changes with the
+corner, and so does the stolen share (24 % at ss and 15 % at ff at 27 C in
+the same sweeps). At ss_cold the output fell by 3.2 % from 27 C to 70 C,
+while at ff_hot it still rose by 0.6 %, so the coefficient missed 500 ppm/C at
+ss_cold. Other stealer sizes move the miss to another corner. With the full
+28-unit diode beside the same stealer, single-device sweeps give 229 and
+231 ppm/C at tt and ss but 609 ppm/C at ff. The variant was dropped.
+
+Diode cascode in triode with wide outputs
+-----------------------------------------
+
+A short diode (8.75/1.2) into output units of 2/8 cancelled the coefficient,
+but the wide units lowered the gate line ICOPY by 85 mV to 120 mV. At ff_hot
+ICOPY sat at 128 mV with four diode devices, and the 14/8 diode cascode MCD
+had 5 mV across it. The diode's drain then followed ICOPY instead of the
+output drains, and the coefficient came to 345, 291 and 434 ppm/C at tt,
+ss_cold and ff_hot (tempco bench, runs as above, after trim at 27 C). Removing
+MCD made it worse, 710 to 770 ppm/C. MCD was narrowed to 5/8, which holds the
+diode drain 30 mV to 70 mV below the output drains at every corner, and the
+diode devices were widened from 8.75 um to 9 um to centre IOUT. That circuit
+is the trim mirror as built, with 217, 179 and 306 ppm/C in these runs.
