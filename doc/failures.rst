@@ -177,13 +177,18 @@ output units' own leakage. Ideal sources holding G4, NCAS and ICOPY at VSS
 in the same operating point still left 0.11 nA at ff, 70 C and 0.27 nA to
 0.32 nA at fs, 70 C, so no clamp on a net of the loop can reach 0.1 nA.
 
-The start-up cell now switches the core's supply. MHD, a pfet_01v8 of 1/0.5
-driven from an inverter of EN, feeds VDDC, which is the core's VDD, and the
-PG hold device MHP sits on VDDC. MUE opens MU's source while EN is low,
-because MU's leakage from the held injector gate would otherwise feed the
-collapsed core through PCAS. At fs, 70 C, 1.8 V the supply then carries
-4.2 pA 20 ms after EN falls, and MHD drops 0.3 mV to 0.9 mV while the loop
-runs (enable and startup_cell benches, signoff sim). IOUT still sank 13.5 pA
+The start-up cell now switches the core's supply. MHD, a pfet_01v8 driven
+from an inverter of EN, feeds VDDC, which is the core's VDD, and the PG hold
+device MHP sits on VDDC. MUE opens MU's source while EN is low, because MU's
+leakage from the held injector gate would otherwise feed the collapsed core
+through PCAS. At fs, 70 C, 1.8 V the supply then carries 4.2 pA 20 ms after
+EN falls (enable bench, signoff sim). A first MHD of 1/0.5 dropped 0.3 mV to
+0.9 mV while the loop ran at 1.2 V and 1.8 V, but 150 mV at 0.85 V at ss,
+0 C, where its gate drive sits at the threshold, so the lowest supply that
+holds IOUT within 1 % rose from 0.80 V to 0.90 V there (supply bench). MHD is
+now 10/0.5. It drops 0.1 mV at 1.2 V and 14 mV at 0.85 V, passes 2 pA with
+EN low at fs, 70 C, 1.8 V (startup_cell bench), and the lowest supply at
+ss_cold is 0.85 V. IOUT still sank 13.5 pA
 at ff, 70 C, 1.8 V, which was the leakage of the 28 output units at
 VGS = 0 behind their cascodes. The trim mirror now puts a switch in each
 output (next entry), which leaves 1.7 pA there with the final units.

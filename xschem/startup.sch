@@ -98,13 +98,14 @@ C {lab_pin.sym} 460 230 0 1 {name=l23 lab=VSS}
 T {opens the injector's source while EN is low
 the size of MI, 1.7 pA off at ff, 70 C} 480 240 0 0 0.2 0.2 {}
 T {core supply switch} 900 -250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=MHD L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=MHD L=0.5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -190 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 880 -160 0 0 {name=l28 lab=ENB}
 C {lab_pin.sym} 920 -160 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 920 -130 0 1 {name=l30 lab=VDDC}
-T {standard VT 1/0.5, 0.8 mV drop at 40 nA (ss, 0 C, 1.2 V)
-1 pA off at fs, 70 C, 1.8 V; the core's wells sit on VDDC} 940 -180 0 0 0.2 0.2 {}
+T {standard VT 10/0.5, 0.1 mV drop while the loop runs
+at 1.2 V, 14 mV at 0.85 V (ss, 0 C), where 1/0.5 dropped 150 mV
+2 pA off at fs, 70 C, 1.8 V; the core's wells sit on VDDC} 940 -180 0 0 0.2 0.2 {}
 T {enable inverter} 900 -50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPV L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l31 lab=VDD}
