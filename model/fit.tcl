@@ -224,22 +224,6 @@ proc model::first_crossing {times values level} {
     error "signal never reaches $level"
 }
 
-proc model::value_at {times values time} {
-    set previous_time [lindex $times 0]
-    set previous [lindex $values 0]
-    foreach t $times value $values {
-        if {$t >= $time} {
-            if {$t == $previous_time} {
-                return $value
-            }
-            return [expr {$previous + ($value - $previous) * ($time - $previous_time) / double($t - $previous_time)}]
-        }
-        set previous_time $t
-        set previous $value
-    }
-    error "no sample at $time s"
-}
-
 # EN levels at which IOUT first reaches 10 %, 50 % and 90 % of its final
 # value while EN rises slowly (rows of time, supply, EN and IOUT)
 proc model::enable_levels {rows width} {
@@ -262,7 +246,7 @@ proc model::enable_levels {rows width} {
     set levels {}
     foreach share {0.1 0.5 0.9} {
         set time [first_crossing $times $currents [expr {$share * $final}]]
-        lappend levels [value_at $times $enables $time]
+        lappend levels [measure::value_at $times $enables $time]
     }
     return $levels
 }
@@ -606,7 +590,7 @@ proc model::main {} {
     set on [lindex $currents end]
     set worst 0.0
     foreach level $enable_levels share {0.1 0.5 0.9} {
-        set modelled [expr {[value_at $levels $currents $level] / $on}]
+        set modelled [expr {[measure::value_at $levels $currents $level] / $on}]
         set worst [expr {max($worst, 100.0 * abs($modelled - $share))}]
     }
     measure::figure enable_share_error_pct $worst

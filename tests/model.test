@@ -285,10 +285,6 @@ test first_crossing-never {a signal that never reaches the level fails} -body {
     model::first_crossing {0 1} {0 0.5} 1
 } -returnCodes error -result {signal never reaches 1}
 
-test value_at-between {linear between samples} -body {
-    near [model::value_at {0 1 2} {0 10 30} 1.25] 15.0
-} -result 1
-
 test enable_levels-known {10, 50 and 90 % of a logistic 0.5 V below a 1.5 V supply} -body {
     set path [known_runs [folder enable] 1.5 27]
     set results [model::transistor_results $path 1.5 27]
