@@ -41,31 +41,25 @@ proc post::line {} {
     measure::figure slope_pct_per_v $slope
     measure::figure sensitivity_pct_per_v [expr {abs($slope)}]
 
-    set rows [measure::read_table [data line_1111.dat] 5]
-    set time [measure::column $rows 0]
-    set supply [measure::column $rows 1]
-    set iout [measure::column $rows 2]
-    foreach level {1.2 1.8} end {1v2 1v8} {
-        set vdd($end) [measure::plateau_mean $time $supply $supply $level 1e-3]
-        set high($end) [measure::plateau_mean $time $supply $iout $level 1e-3]
-        measure::figure iout_1111_${end}_na [expr {1e9 * $high($end)}]
-    }
-    set slope [measure::line_slope_pct_per_v $vdd(1v2) $high(1v2) $vdd(1v8) $high(1v8)]
-    measure::figure slope_1111_pct_per_v $slope
-    measure::figure sensitivity_1111_pct_per_v [expr {abs($slope)}]
+    endpoint_slope line_1111.dat 5 iout_1111_%s_na slope_1111_pct_per_v sensitivity_1111_pct_per_v
+    endpoint_slope line_iout2_0111.dat 3 iout2_%s_na iout2_slope_pct_per_v iout2_sensitivity_pct_per_v
+}
 
-    set rows [measure::read_table [data line_iout2_0111.dat] 3]
+# one current held at 1.2 V and then at 1.8 V (columns: time, supply, current);
+# prints the current at each end and the endpoint slope under the given names
+proc post::endpoint_slope {name columns current slope_name sensitivity_name} {
+    set rows [measure::read_table [data $name] $columns]
     set time [measure::column $rows 0]
     set supply [measure::column $rows 1]
-    set iout2 [measure::column $rows 2]
+    set values [measure::column $rows 2]
     foreach level {1.2 1.8} end {1v2 1v8} {
         set vdd($end) [measure::plateau_mean $time $supply $supply $level 1e-3]
-        set second($end) [measure::plateau_mean $time $supply $iout2 $level 1e-3]
-        measure::figure iout2_${end}_na [expr {1e9 * $second($end)}]
+        set mean($end) [measure::plateau_mean $time $supply $values $level 1e-3]
+        measure::figure [format $current $end] [expr {1e9 * $mean($end)}]
     }
-    set slope [measure::line_slope_pct_per_v $vdd(1v2) $second(1v2) $vdd(1v8) $second(1v8)]
-    measure::figure iout2_slope_pct_per_v $slope
-    measure::figure iout2_sensitivity_pct_per_v [expr {abs($slope)}]
+    set slope [measure::line_slope_pct_per_v $vdd(1v2) $mean(1v2) $vdd(1v8) $mean(1v8)]
+    measure::figure $slope_name $slope
+    measure::figure $sensitivity_name [expr {abs($slope)}]
 }
 
 # one ramp from 0 V, with the final value taken over the last millisecond
