@@ -7,11 +7,12 @@ from the node's storage capacitor, from 1.2 V to 1.8 V and from 0 C to 70 C.
 A weak-inversion pair of nfet_01v8_lvt devices sets a PTAT voltage
 VREF = phi_t ln(JK), and a self-cascode (SCM) pair converts it to a current.
 Cascoded pfet_01v8_lvt mirrors close the loop and copy the current into an
-NMOS output mirror with a 4-bit trim, which sinks IOUT. A leakage start-up
-takes the loop out of its zero-current state and then turns itself off. The
-cascodes hold the line sensitivity of IOUT under 1 %/V at tt, ss_cold and
-ff_hot and under 1.1 %/V at every crossed corner, where an SCM reference with
-simple mirrors moves several percent per volt.
+NMOS output mirror with a 4-bit trim, which sinks IOUT and an equal second
+current IOUT2. The mirror's diode is a short device and its outputs are long
+and wide, so its gain falls with temperature and cancels the core's rise. A
+leakage start-up takes the loop out of its zero-current state and then turns
+itself off. With EN low the start-up cell opens the core's supply and the
+trim mirror opens both outputs.
 
 Only 1.8 V devices are used. The core is drawn in Magic. Every figure below
 comes from the capacitance extraction of the core with the schematic netlists
@@ -22,20 +23,23 @@ Block diagram
 
 ::
 
-   VDD ──┬───────────────────────────────────────────────────────────────┐
-         │ core: cascoded pfet_01v8_lvt bank, master diode on the M3 branch│
-         │   I (M3)      N.I (SCM)      J.I (M4)      I (copy)   bias A/B  │
-         │   NMOS cascode  M2            M4 diode         │                │
-         │   M3 ── VREF ── M1                             │                │
-         └───┬─────────┬───────┬──────────────────────────┼────────────────┘
-             │ PG, PCAS│ G4    └── VREF pin               │ ICOPY, NCAS
-      startup: MU leaks from PCAS, MS senses G4,   trim_mirror: 28-unit diode,
-      MI pulls PG low while the loop is off         21 fixed + 1, 2, 4, 8 units,
-                                                    cascodes, TRIM switches ── IOUT
-   VSS ──────────────────────────────────────────────────────────────────────
+   VDD ──┬──────────────────────────────────────────────────────────────────┐
+         │ startup: MHD switches VDDC from ENB, MU leaks from PCAS, MS senses │
+         │ G4, MI pulls PG low while the loop is off, MHP/MHX/MIE/MUE for EN  │
+         └──┬── VDDC ─────────────────────────────────────────────────────────┘
+            │ core: cascoded pfet_01v8_lvt bank, master diode on the M3 branch
+            │   I (M3)      N.I (SCM)      J.I (M4)      I (copy)   bias A/B
+            │   NMOS cascode  M2            M4 diode         │
+            │   M3 ── VREF ── M1                             │ ICOPY, NCAS
+            └── PG, PCAS, G4 to startup, VREF pin    trim_mirror: 4 x 9/1.2 diode,
+                                                    per output 21 fixed + 1, 2, 4, 8
+                                                    units of 2 x 2/8, cascodes, TRIM
+                                                    switches, EN gate ── IOUT, IOUT2
+   VSS ──────────────────────────────────────────────────────────────────────────
 
-N = 1, J = 2 and K = 10, so JK = 20 and VREF is near 78 mV at 27 C. IOUT is
-I (21 + code)/28, so code 0111 gives I itself.
+N = 1, J = 2 and K = 10, so JK = 20 and VREF is near 78 mV at 27 C. IOUT and
+IOUT2 are each G I (21 + code)/28, where G is the gain of the trim mirror's
+diode against one output unit, near 1.02 at tt, 27 C, so code 0111 gives about I.
 
 Pins
 ----
@@ -63,6 +67,14 @@ Pins
    * - TRIM3 to TRIM0
      - input
      - static trim code at VSS or VDD level, TRIM3 the most significant bit
+   * - IOUT2
+     - output
+     - sinks the same current as IOUT, for a second block, from a load near
+       0.9 V
+   * - EN
+     - input
+     - enable at VSS or VDD level, active high. Tied to VDD, osaline runs
+       as if the pin did not exist
 
 Operating conditions
 --------------------
@@ -83,7 +95,8 @@ Operating conditions
      - 0
      - 70
      - C
-   * - IOUT node voltage, for IOUT within 1 % of its value at 0.9 V
+   * - IOUT and IOUT2 node voltage, for the current within 1 % of its
+       value at 0.9 V
      - 0.20
      - VDD
      - V
@@ -95,7 +108,7 @@ Operating conditions
      -
      - none
      -
-   * - TRIM pin low level, high level
+   * - TRIM and EN pin low level, high level
      - VSS
      - VDD
      - V

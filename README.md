@@ -6,24 +6,30 @@ runs straight from the node's storage capacitor, between 1.2 V and 1.8 V and fro
 0 C to 70 C. A weak-inversion pair of nfet_01v8_lvt devices sets a PTAT voltage
 VREF = phi_t ln(JK), and a self-cascode (SCM) pair converts it to current.
 Cascoded pfet_01v8_lvt mirrors close the loop and copy the current to an NMOS
-output mirror with a 4-bit trim, which sinks IOUT. A leakage start-up takes the
-loop out of its zero-current state and then turns itself off.
+output mirror with a 4-bit trim, which sinks IOUT and a second, equal current
+IOUT2. The mirror's diode is short and its output devices long and wide, so its
+gain falls with temperature and cancels the core's rise as T^0.78. A leakage
+start-up takes the loop out of its zero-current state and then turns itself
+off. EN low opens the core's supply and both outputs and leaves the injector
+armed, so osaline draws a few picoamperes and restarts within microseconds.
 
 ```
-VDD ──┬───────────────────────────────────────────────────────────────┐
-      │ core: cascoded pfet_01v8_lvt bank, master diode on the M3 branch│
-      │   I (M3)      N.I (SCM)      J.I (M4)      I (copy)   bias A/B  │
-      │   NMOS cascode  M2            M4 diode         │                │
-      │   M3 ── VREF ── M1                             │                │
-      └───┬─────────┬───────┬──────────────────────────┼────────────────┘
-          │ PG, PCAS│ G4    └── VREF pin               │ ICOPY, NCAS
-   startup: MU leaks from PCAS, MS senses G4,   trim_mirror: 28-unit diode,
-   MI pulls PG low while the loop is off         21 fixed + 1, 2, 4, 8 units,
-                                                 cascodes, TRIM switches ── IOUT
-VSS ──────────────────────────────────────────────────────────────────────
+VDD ──┬──────────────────────────────────────────────────────────────────┐
+      │ startup: MHD switches VDDC from ENB, MU leaks from PCAS, MS senses │
+      │ G4, MI pulls PG low while the loop is off, MHP/MHX/MIE/MUE for EN  │
+      └──┬── VDDC ─────────────────────────────────────────────────────────┘
+         │ core: cascoded pfet_01v8_lvt bank, master diode on the M3 branch
+         │   I (M3)      N.I (SCM)      J.I (M4)      I (copy)   bias A/B
+         │   NMOS cascode  M2            M4 diode         │
+         │   M3 ── VREF ── M1                             │ ICOPY, NCAS
+         └── PG, PCAS, G4 to startup, VREF pin    trim_mirror: 4 x 9/1.2 diode,
+                                                 per output 21 fixed + 1, 2, 4, 8
+                                                 units of 2 x 2/8, cascodes, TRIM
+                                                 switches, EN gate ── IOUT, IOUT2
+VSS ──────────────────────────────────────────────────────────────────────────
 ```
 
-N = 1, J = 2 and K = 10, so VREF is near 77 mV at 27 C. Sizes and the reasons
+N = 1, J = 2 and K = 10, so VREF is near 78 mV at 27 C. Sizes and the reasons
 for them are written beside the devices in the schematics.
 
 ## Pins
@@ -35,6 +41,11 @@ for them are written beside the devices in the schematics.
 | IOUT | output | sinks I (21 + code)/28, 5 nA at code 0111, from a load near 0.9 V |
 | VREF | output | PTAT voltage of the SCM for a gate load up to 1 pF |
 | TRIM3 to TRIM0 | input | static trim code at VSS or VDD level, TRIM3 the most significant bit |
+| IOUT2 | output | a second sink with the same code and current as IOUT |
+| EN | input | enable at VSS or VDD level, active high; tied to VDD, osaline runs as it does without the pin |
+
+The subcircuit is `.subckt osaline VDD VSS IOUT VREF TRIM3 TRIM2 TRIM1 TRIM0
+IOUT2 EN`.
 
 ## Results
 
