@@ -587,13 +587,9 @@ proc model::main {} {
     check_temperature $rows 3 $celsius model_enable.dat
     set levels [measure::column $rows 1]
     set currents [measure::column $rows 2]
-    set on [lindex $currents end]
-    set worst 0.0
-    foreach level $enable_levels share {0.1 0.5 0.9} {
-        set modelled [expr {[measure::value_at $levels $currents $level] / $on}]
-        set worst [expr {max($worst, 100.0 * abs($modelled - $share))}]
-    }
-    measure::figure enable_share_error_pct $worst
+    set crossing [first_crossing $levels $currents [expr {0.5 * [lindex $currents end]}]]
+    measure::figure model_enable_50pct_v $crossing
+    measure::figure enable_threshold_error_mv [expr {1e3 * abs($crossing - [lindex $enable_levels 1])}]
     set rows [measure::read_table [file join $folder model_noise.dat] 2]
     set model_frequencies [measure::column $rows 0]
     set model_densities [lmap value [measure::column $rows 1] {expr {1e-9 * $value}}]
