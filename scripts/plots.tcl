@@ -305,7 +305,7 @@ proc plots::paired_curves {bench table columns first second} {
 
 proc plots::iout_temperature {png} {
     variable netlist
-    set curves [paired_curves temperature temperature.dat {temp_c untrimmed_na trimmed_na} \
+    set curves [paired_curves temperature temperature.dat {temp_c untrimmed_na trimmed_na vref_mv} \
         {2 "before trim" 2} {3 "after trim" 1}]
     set lines [preamble $png "IOUT against temperature" "temperature (C)" "IOUT (nA)" [list \
         "[string totitle $netlist], at each corner's VDD." \

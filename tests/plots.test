@@ -30,10 +30,10 @@ test plots-supply {the supply table reads every row with its three columns} -bod
     list [llength $rows] [lindex $rows 1] [lindex [plots::columns $rows {0 1}] end]
 } -result {6 {1.0 3.20 71.5} {1.8 5.04}}
 
-test plots-temperature {before and after trim stay in their own columns} -body {
-    set rows [plots::read_columns [file join $cases temperature.dat] {temp_c untrimmed_na trimmed_na}]
+test plots-temperature {before and after trim and VREF stay in their own columns} -body {
+    set rows [plots::read_columns [file join $cases temperature.dat] {temp_c untrimmed_na trimmed_na vref_mv}]
     lindex $rows 0
-} -result {0 4.40 4.72}
+} -result {0 4.40 4.72 71.26}
 
 test plots-compliance {the compliance table} -body {
     set rows [plots::read_columns [file join $cases compliance.dat] {vout_v iout_na}]
