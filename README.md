@@ -50,67 +50,98 @@ IOUT2 EN`.
 ## Results
 
 Every figure in this table comes from `signoff run signoff/osaline.toml` in
-`.ci/run` on a clean clone of commit 17c98af, which simulates the extracted
+`.ci/run` on a clean clone of commit ebc64a1, which simulates the extracted
 core (capacitance only) with the schematic netlists of startup and trim_mirror
 and their estimated wire loads. All three configurations ended in SIGNOFF PASS
-there, and the whole `.ci/run` took 4 min 22 s on 8 cores and 25 CPU-minutes. Corners are tt (1.5 V,
-27 C), ss_cold (1.2 V, 0 C) and ff_hot (1.8 V, 70 C). Figures are taken before
-trim at code 0111 unless the row says after trim.
+there, with nothing pending, and the whole `.ci/run` took 5 min 13 s on 8
+cores and 28.8 CPU-minutes. Corners are tt (1.5 V, 27 C), ss_cold (1.2 V, 0 C)
+and ff_hot (1.8 V, 70 C). Figures are taken before trim at code 0111, with EN
+tied to VDD through 10 kOhm and IOUT2 loaded like IOUT, unless the row says
+otherwise.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| IOUT, before trim | 4.75 nA to 5.25 nA | 4.976 nA | tt |
-| line sensitivity, before trim | 2 %/V at most | 0.97 %/V | ss_cold |
-| line sensitivity at code 1111 | 2 %/V at most | 0.99 %/V | ss_cold |
+| IOUT, before trim | 4.75 nA to 5.25 nA | 5.050 nA | tt |
+| line sensitivity, before trim | 2 %/V at most | 0.96 %/V | ss_cold |
+| line sensitivity at code 1111 | 2 %/V at most | 0.98 %/V | ss_cold |
+| line sensitivity of IOUT2 | 2 %/V at most | 0.96 %/V | ss_cold |
 | start-up of 20 mismatch samples | all | 20 of 20 | ss_cold |
-| samples within 25 % of the mismatch-free IOUT, before trim | 19 of 20 | 20 of 20 (sigma/mean 8.1 %) | ss_cold |
-| samples within 5 % of 5 nA at their best code, after trim | 19 of 20 | 20 of 20 (worst 1.9 %) | tt |
-| distance from 5 nA at the best code, after trim | 5 % at most | 1.19 % | ff_hot |
-| t90 after a 10 us ramp | 5 ms at most | 0.123 ms | ss_cold, 1.2 V |
-| ripple over the last millisecond | 1 % at most | 8e-7 % | tt, 1.2 V |
+| samples within 25 % of the mismatch-free IOUT, before trim | 19 of 20 | 20 of 20 (sigma/mean 9.3 %) | ss_cold |
+| samples within 5 % of 5 nA at their best code, after trim | 19 of 20 | 20 of 20 (worst 2.0 %) | tt |
+| distance from 5 nA at the best code, after trim | 5 % at most | 1.36 % | ff_hot |
+| t90 after a 10 us ramp | 5 ms at most | 0.400 ms | ss_cold, 1.2 V |
+| ripple over the last millisecond | 1 % at most | 1.1e-6 % | ss_cold, 1.8 V |
 | supply power at 1.8 V | 90 nW at most | 56.0 nW | tt |
-| model against transistors, 1.2 V to 1.8 V | 3 % at most | 0.026 % | ss_cold |
-| model against transistors at 35 C, exponent fitted at 0 C and 70 C | 3 % at most | 0.50 % | ff_hot |
-| line slope fitted by the model bench | 2 %/V at most | 0.96 %/V | ss_cold |
-| temperature coefficient, after trim (stretch) | 500 ppm/C at most | 2629 ppm/C, unmet | ss_cold |
+| model against transistors, 1.2 V to 1.8 V | 3 % at most | 0.022 % | ss_cold |
+| temperature coefficient, after trim at 27 C (stretch) | 500 ppm/C at most | 306 ppm/C (218 at tt, 178 at ss_cold) | ff_hot |
+| model against transistors at 35 C, exponent fitted at 0 C and 70 C | 3 % at most | 1.77 % | ff_hot |
+| line slope fitted by the model bench | 2 %/V at most | 0.95 %/V | ss_cold |
+| model noise density at 1 Hz and 1 kHz against the transistors' | 20 % at most | 6.2 % | ss_cold |
 | VREF against phi_t ln(JK) | within 3 % | +1.36 % | ss_cold |
-| IOUT(1111)/IOUT(0000) | 36/21 within 3 % | 1.712 | ff_hot |
-| current that the start-up draws from PG once off | 20 pA at most | 3.2 pA | ff_hot |
-| change of that current from 1.2 V to 1.8 V | 2.5 pA at most | 0.78 pA | ff_hot |
-| start-up supply current | 0.5 nA at most | 0.0059 nA | ff_hot |
+| IOUT(1111)/IOUT(0000) | 36/21 within 3 % | 1.7172 | ss_cold |
+| IOUT2/IOUT at codes 0000, 0111 and 1111, no mismatch | within 2 % | 8e-7 % | ss_cold |
+| IOUT2/IOUT at those codes, each of 20 mismatch samples | within 5 % | 2.58 % | tt |
+| VDD current 20 ms after EN falls | 0.1 nA at most | 0.0075 nA | ff_hot, 1.8 V |
+| IOUT and IOUT2 20 ms after EN falls | 10 pA at most | 1.71 pA | ff_hot, 1.8 V |
+| t90 after EN rises, after 1 ms and after 100 ms of EN low | 5 ms at most | 0.0066 ms and 0.013 ms | ss_cold, 1.2 V |
+| IOUT after EN rises, against EN tied high | within 1 % | 0.019 % | ff_hot, 1.8 V |
+| restarts in ten EN cycles of 1 ms low and 4 ms high | ten | ten | every corner and supply |
+| EN held low through a 10 us and a 100 ms ramp, then raised | stays off, then starts | 0.03 % of the running IOUT, then t90 of 0.016 ms | ff_hot and ss_cold |
+| EN raised over 10 ms | within 1 % | -1.5e-5 % | tt, 1.8 V |
+| current that the start-up cell draws from PG, at its ports | 20 pA at most | 1.71 pA | ff_hot |
+| change of that current from 1.2 V to 1.8 V | 2.5 pA at most | 0.18 pA | ff_hot |
+| start-up cell supply current, at its ports | 0.5 nA at most | 0.0042 nA | ff_hot |
+| current the start-up cell pulls from PG at rest | 1 nA at least | 6970 nA | ss_cold |
+| peak of the VDD current above its mean over the second half of 20 ms | 20 pA at most | 0.01 pA | ss_cold |
 | start-up after a 100 ms ramp, a collapse to 0.4 V, from the rail state and from rest | all start | all start | every corner |
 
-The four planted faults each fail their row: one unit of M3 lost in the
-schematic and the drawing, the bit 3 switch gate on VSS, the injector drain
-open, and the gate of the NMOS cascode MNC3 tied to VDD in the schematic and
-the drawing, which raises the model's fitted line slope to 11 %/V or more.
-Only the stretch row on the temperature coefficient is unmet, and it stands
-in `signoff/pending`, which `make test` prints.
+The five planted faults each fail their row: one unit of M3 lost in the
+schematic and the drawing (IOUT 4.55 nA), the bit 3 switch gate on VSS
+(IOUT(1111)/IOUT(0000) of 1.333), the injector drain open (no start after
+the 100 ms ramp at tt), the gate of the NMOS cascode MNC3 tied to VDD in the
+schematic and the drawing (a fitted line slope of 11.3 %/V to 16.8 %/V), and
+the gates of the IOUT output switch swapped (30.6 pA at IOUT 20 ms after EN
+falls at ff_hot, 1.8 V). `signoff/pending` is empty, and `make test` prints
+it.
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics over
-the corners, the curves, the trim procedure and the use of the model.
+the corners, the curves, the trim procedure, the use of EN and the model.
 
 ### Crossed corners
 
-`signoff run signoff/crossed.toml` runs the line, settle and startup benches on
-the extracted core at sf and fs at 0 C and 70 C, ss at 70 C, and ff at 0 C and
-at 70 C with a 1.2 V start, each with the opposite res and cap corner. Every
-row holds. The worst figures are 1.09 %/V of line sensitivity (sf, 0 C),
-4.5 pA drawn from PG once off (sf, 70 C, 1.8 V), 0.98 pA of change of that
-current (sf, 70 C), +2.4 % of VREF against phi_t ln(JK) (ff, 0 C), 0.033 ms
-of t90 (sf, 0 C) and a lowest running current of 4.59 nA (fs, 0 C).
+`signoff run signoff/crossed.toml` runs the line, settle, startup, start-up
+cell and enable benches on the extracted core at sf and fs at 0 C and 70 C,
+ss at 70 C, and ff at 0 C and at 70 C with a 1.2 V start, each with the
+opposite res and cap corner. Every row holds. The worst figures are 1.09 %/V
+of line sensitivity (sf, 0 C), 3.2 pA drawn from PG by the start-up cell and
+0.38 pA of change of that current (sf, 70 C), +2.4 % of VREF against
+phi_t ln(JK) (ff, 0 C), 0.091 ms of t90 (sf, 0 C), a lowest running current of
+4.52 nA (ss, 70 C), 0.0087 nA of VDD current and 3.1 pA at IOUT 20 ms after EN
+falls (sf, 70 C, 1.8 V), and 0.014 ms of t90 after 100 ms of EN low (sf, 0 C,
+1.2 V).
 
 ### Mismatch
 
 `make sweep` ran 300 fixed-seed mismatch samples of the whole circuit on the
-extracted core, and doc/sweep.rst records them with the commands, the commit
-and the CPU time. At ss, 1.2 V, 0 C all 300 samples start, the spread of IOUT
-before trim is 6.1 % (sigma/mean) and every sample lies within 25 % of the
-mismatch-free 4.03 nA (the worst at -16.7 %). At tt, 27 C every sample trims to
-within 5 % of 5 nA (the worst at +2.0 %). At ss, 0 C only 271 of 300 samples
-(90.3 %) do, because the mismatch-free current there is 4.03 nA and the lowest
-samples lie below the 3.69 nA that code 1111 lifts to 4.75 nA. The
-specification's trim row is taken at typical, 27 C, where it holds.
+extracted core at commit 2cc7f5d, whose circuit is that of ebc64a1, and
+doc/sweep.rst records them with the commands and the CPU time. At ss, 1.2 V,
+0 C all 300 samples start, the spread of IOUT before trim is 6.8 %
+(sigma/mean) and every sample lies within 25 % of the mismatch-free 4.52 nA
+(the worst at -18.1 %). Every sample trims to within 5 % of 5 nA at tt, 27 C
+(the worst at -2.0 %) and at ss, 0 C (the worst at -4.7 %).
+
+### Temperature
+
+The core's current follows T to the power 0.78. The trim mirror cancels it:
+its diode is four short nfet_01v8_lvt devices of 9/1.2, whose threshold lies
+above that of the long 2/8 output devices, so the mirror's gain falls with
+temperature. With outputs 2 um wide the gain moves by less than 2 % between
+the corners at 27 C, so the untrimmed current stays inside the trim's reach.
+After trim at 27 C the box coefficient of IOUT from 0 C to 70 C is 218, 178
+and 306 ppm/C at tt, ss_cold and ff_hot (run above). The cancellation rests
+on the kit's binned models of short and wide devices. Note that a clock whose
+period is C VREF/IOUT now moves by about -3000 ppm/C, because VREF stays PTAT
+(the datasheet gives both coefficients).
 
 ### Layout
 
@@ -140,7 +171,7 @@ make test       # tcltest suite, then signoff run on every configuration in sign
 make layout     # build/layout/core.gds from layout/core.tcl
 make branches   # branch currents inside the core, from the schematic at each locked corner
 make model      # build/model/osaline.osdi, the Verilog-A model compiled with OpenVAF
-make characterise  # supply, compliance, temperature, VREF load and noise benches at each corner
+make characterise  # supply, compliance, temperature, VREF load, noise and EN level benches at each corner
 make sweep      # 300 mismatch samples, written to doc/sweep.rst (about 25 minutes on 8 cores)
 make plots      # doc/plots/*.png, the datasheet's curves and the layout picture (needs make sweep first)
 ```
