@@ -120,7 +120,8 @@ Every figure below names the run that produced it with one of these labels.
 The corners are tt (1.5 V, 27 C), ss_cold (1.2 V, 0 C, high R and C) and
 ff_hot (1.8 V, 70 C, low R and C). The crossed corners are sf and fs at 0 C
 and 70 C, ss at 70 C and ff at 0 C, each with the opposite R and C corner,
-and ff at 70 C started at 1.2 V.
+and ff at 70 C started at 1.2 V. Every bench ties EN to its own VDD node
+through 10 kOhm and loads IOUT and IOUT2 alike, unless it drives EN itself.
 
 .. list-table::
    :header-rows: 1
@@ -131,20 +132,20 @@ and ff at 70 C started at 1.2 V.
      - Netlist
    * - S
      - ``signoff run signoff/osaline.toml``, run by ``make test`` in
-       ``.ci/run`` on a clean clone of commit 17c98af
+       ``.ci/run`` on a clean clone of commit ebc64a1
      - extracted core, schematic start-up and trim mirror
    * - X
      - ``signoff run signoff/crossed.toml`` in the same ``.ci/run``
      - extracted core, schematic start-up and trim mirror
    * - C
      - ``make characterise``, which runs ``signoff sim signoff/osaline.toml
-       BENCH --corner C`` for the supply, compliance, temperature, vref_load
-       and noise benches at tt, ss_cold and ff_hot, on the circuit of
-       commit 17c98af
+       BENCH --corner C`` for the supply, compliance, temperature, vref_load,
+       noise and enable_level benches at tt, ss_cold and ff_hot, at commit
+       2cc7f5d, whose circuit is that of ebc64a1
      - extracted core, schematic start-up and trim mirror
    * - M
-     - ``make sweep`` at commit 6b85dc5, whose circuit is the same,
-       300 fixed-seed mismatch samples recorded in the mismatch sweep page
+     - ``make sweep`` at commit 2cc7f5d, 300 fixed-seed mismatch samples
+       recorded in the mismatch sweep page
      - extracted core, schematic start-up and trim mirror
    * - L
      - ``signoff run signoff/core.toml`` in the same ``.ci/run``
@@ -154,8 +155,9 @@ Electrical characteristics
 --------------------------
 
 Figures are taken at code 0111 and before trim unless the row says after
-trim. Min and max are the extremes over the three corners, and the crossed
-column gives the extreme over the crossed corners where run X measures it.
+trim. Min and max are the extremes over the three corners, typ is tt, and
+the crossed column gives the extreme over the crossed corners where run X
+measures it.
 
 .. list-table::
    :header-rows: 1
@@ -170,37 +172,51 @@ column gives the extreme over the crossed corners where run X measures it.
      - Run
    * - IOUT
      - corner's own supply and temperature
-     - 4.03
-     - 4.98
-     - 6.28
-     - 4.59 to 6.28
+     - 4.52
+     - 5.05
+     - 5.75
+     - 4.52 to 5.75
      - S and X, nA
+   * - IOUT2/IOUT
+     - codes 0000, 0111 and 1111, no mismatch
+     - 1.000
+     - 1.000
+     - 1.000
+     -
+     - S
    * - IOUT after trim, distance from 5 nA
      - best code, no mismatch
-     - 0.49
-     - 0.49
-     - 1.19
+     - 0.07
+     - 1.00
+     - 1.36
      -
      - S, %
    * - line sensitivity
      - endpoint slope, 1.2 V to 1.8 V, over the mean
-     - 0.64
-     - 0.81
-     - 0.97
+     - 0.63
+     - 0.80
+     - 0.96
      - 1.09 max
      - S and X, %/V
    * - line sensitivity at code 1111
      - TRIM3 high from the swept supply
-     - 0.65
+     - 0.64
      - 0.82
-     - 0.99
+     - 0.98
      - 1.10 max
      - S and X, %/V
+   * - line sensitivity of IOUT2
+     - as for IOUT
+     - 0.63
+     - 0.80
+     - 0.96
+     -
+     - S, %/V
    * - lowest supply for IOUT within 1 % of its 1.2 V value
      - supply stepped down from a running loop, 50 mV steps
-     - 0.70
      - 0.75
      - 0.80
+     - 0.85
      -
      - C, V
    * - output compliance, low end
@@ -212,16 +228,37 @@ column gives the extreme over the crossed corners where run X measures it.
      - C, V
    * - output conductance
      - IOUT node from 0.35 V to VDD
-     - 14
-     - 16
-     - 19
+     - 17
+     - 18
+     - 20
      -
      - C, pA/V
-   * - temperature coefficient, after trim
-     - box method, 0 C to 70 C, trimmed at 27 C
-     - 2534
-     - 2560
-     - 2620
+   * - temperature coefficient of IOUT, after trim
+     - box method over 0 C, 27 C and 70 C, trimmed at 27 C
+     - 178
+     - 218
+     - 306
+     -
+     - S, ppm/C
+   * - temperature coefficient of IOUT, after trim
+     - box method over nine temperatures from 0 C to 70 C
+     - 207
+     - 240
+     - 314
+     -
+     - C, ppm/C
+   * - temperature coefficient of VREF
+     - box method over nine temperatures, rising
+     - 3051
+     - 3070
+     - 3093
+     -
+     - C, ppm/C
+   * - temperature coefficient of IOUT/VREF, after trim
+     - box method over nine temperatures, falling
+     - 2947
+     - 3058
+     - 3126
      -
      - C, ppm/C
    * - VREF
@@ -234,9 +271,9 @@ column gives the extreme over the crossed corners where run X measures it.
    * - VREF against phi_t ln(20)
      - both supply ends
      - +0.8
-     -
+     - +1.0
      - +1.4
-     - +0.04 to +2.4
+     - +0.03 to +2.4
      - S and X, %
    * - IOUT change per 10 pA drawn from VREF
      - DC sink on VREF, 1 pF on VREF
@@ -246,7 +283,7 @@ column gives the extreme over the crossed corners where run X measures it.
      -
      - C, %
    * - supply current
-     - IOUT sinking from 0.9 V, not included
+     - 1.5 V, IOUT and IOUT2 sinking from 0.9 V, not included
      - 24.7
      - 31.0
      - 39.5
@@ -261,60 +298,218 @@ column gives the extreme over the crossed corners where run X measures it.
      - S, nW
    * - t90 after a 10 us ramp
      - ramp to 1.2 V
-     - 0.012
-     - 0.033
-     - 0.123
-     - 0.033 max
+     - 0.015
+     - 0.057
+     - 0.400
+     - 0.091 max
      - S and X, ms
+   * - t90 after a 10 us ramp
+     - ramp to 1.8 V
+     - 0.010
+     - 0.014
+     - 0.016
+     -
+     - S, ms
+   * - settling within 1 % after a 10 us ramp
+     - ramp to 1.2 V
+     - 0.27
+     - 0.30
+     - 0.53
+     -
+     - S, ms
+   * - settling within 1 % after a 10 us ramp
+     - ramp to 1.8 V
+     - 0.27
+     - 0.29
+     - 0.32
+     -
+     - S, ms
+   * - peak IOUT during the start-up
+     - ramp to 1.2 V
+     - 4.5
+     - 6.5
+     - 94
+     -
+     - S, nA
+   * - peak IOUT during the start-up
+     - ramp to 1.8 V
+     - 89
+     - 169
+     - 239
+     -
+     - S, nA
    * - ripple over the last millisecond
      - start-up run, 1.2 V and 1.8 V
      -
      -
-     - 8e-7
+     - 1.1e-6
      -
      - S, %
-   * - current drawn by the start-up, once off
-     - all current from VDD, PG and PCAS
-     - 0.0018
-     - 0.0026
-     - 0.0059
-     - 0.029 max
+   * - current drawn by the start-up cell
+     - EN high, all current from VDD, VDDC, PG, PCAS and G4
+     - 0.00002
+     - 0.0019
+     - 0.0042
+     - 0.028 max
      - S and X, nA
    * - output noise density at 1 Hz
      - IOUT at 0.9 V
-     - 622
-     - 686
-     - 756
+     - 721
+     - 728
+     - 728
      -
      - C, fA/rtHz
    * - output noise density at 1 kHz
      - IOUT at 0.9 V
-     - 113
-     - 124
-     - 138
+     - 125.6
+     - 127.5
+     - 127.8
      -
      - C, fA/rtHz
    * - output noise, 0.1 Hz to 1 kHz
      - integrated
-     - 3.97
-     - 4.36
-     - 4.80
+     - 4.54
+     - 4.57
+     - 4.57
      -
      - C, pA rms
 
-The output conductance is the slope of IOUT from 0.35 V to VDD, so IOUT rises
-by about 0.3 % for each volt on the IOUT node. The line sensitivity is taken
-with the IOUT node held at 0.9 V.
+The output conductance is the slope of IOUT from 0.35 V to VDD,
+so IOUT rises by about 0.35 % for each volt on the IOUT node. The line
+sensitivity is taken with the IOUT node held at 0.9 V.
+
+The peak IOUT is the start-up's overshoot just after the ramp, while the
+injector still pulls PG down. At tt, 1.8 V it lies above 10 nA from 11 us to
+66 us after the ramp begins (run S).
+The 1 % settling is set by the trim diode's gate line, which carries the
+gates of both output sets.
 
 The noise figures are estimates. ngspice has no periodic noise analysis and
 its devices are silent in transient, so the noise bench first runs a
 transient to steady state, uses its node voltages as the operating point and
 then runs .noise. The operating point agrees with the transient's IOUT within
 1e-5 %. Flicker noise dominates below a corner of about 30 Hz, above which
-the density flattens near 125 fA/rtHz at tt (run C).
+the density flattens near 127 fA/rtHz (run C).
 
 The supply current comes from the transistor runs of the model bench at each
 corner's temperature and 1.5 V (run S).
+
+Enable
+------
+
+EN high runs osaline. EN low opens the core's supply with the switch MHD in
+the start-up cell, holds the PMOS gate line PG at the switched supply, opens
+the injector's source and holds its gate at VDD, so the injector is armed for
+the next rise. Each output of the trim mirror passes through a transmission
+gate on EN, which opens with it. The core then collapses to VSS, and the
+current left is the leakage of the switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure, 20 ms after EN falls unless stated
+     - ss_cold
+     - tt
+     - ff_hot
+     - crossed
+     - Run
+   * - VDD current, 1.2 V
+     - 0.0013
+     - 0.0014
+     - 0.0046
+     -
+     - S, nA
+   * - VDD current, 1.8 V
+     - 0.0031
+     - 0.0032
+     - 0.0075
+     - 0.0087 max
+     - S and X, nA
+   * - IOUT and IOUT2, 1.2 V
+     - 0.011
+     - 0.089
+     - 1.64
+     -
+     - S, pA
+   * - IOUT and IOUT2, 1.8 V
+     - 0.082
+     - 0.16
+     - 1.71
+     - 3.1 max
+     - S and X, pA
+   * - IOUT 1 ms after EN falls, 1.8 V
+     - 0.083
+     - 0.17
+     - 1.88
+     -
+     - S, pA
+   * - t90 after EN rises, 1.2 V, after 1 ms and 100 ms of EN low
+     - 0.0066, 0.013
+     - 0.0058, 0.0099
+     - 0.0055, 0.0065
+     - 0.0073, 0.014 max
+     - S and X, ms
+   * - t90 after EN rises, 1.8 V, after 1 ms and 100 ms of EN low
+     - 0.0023, 0.0035
+     - 0.0022, 0.0031
+     - 0.0022, 0.0025
+     -
+     - S, ms
+   * - EN level that starts the loop, EN rising over 50 ms
+     - 0.466
+     - 0.569
+     - 0.689
+     -
+     - C, V
+   * - EN level that stops it, EN falling over 50 ms
+     - 0.444
+     - 0.565
+     - 0.684
+     -
+     - C, V
+   * - largest VDD current while EN sweeps between the rails
+     - 0.085
+     - 2.6
+     - 8.7
+     -
+     - C, uA
+
+After EN falls, IOUT drops to its off level within microseconds, because the
+output switches open. The trim diode's gate line still discharges through the
+diode over milliseconds, but no output sees it. After EN rises, IOUT settles
+within 0.02 % of its value with EN tied high (run S), ten EN cycles of 1 ms
+low and 4 ms high restart the loop ten times at every corner and crossing,
+and EN held low through a 10 us or a 100 ms supply ramp keeps IOUT under
+0.07 % of its running value until EN rises (runs S and X).
+
+EN switches at about 0.38 VDD, where the enable inverter turns, with up to
+22 mV of hysteresis. An EN level between the rails leaves the injector gate's
+hold MHX and the injector path partly on, so the injector overdrives the loop
+and the supply draws up to 2.6 uA at tt and 8.7 uA at ff_hot (run C,
+enable_level bench). EN must therefore be
+driven to VSS or VDD with edges faster than a few milliseconds. EN tied to
+VDD leaves every figure of the tables above as it is.
+
+Temperature
+-----------
+
+The core's current follows T to the power 0.78, because VREF is PTAT and the
+SCM's current is mu phi_t squared times a constant. The trim mirror cancels
+it. Its diode is four nfet_01v8_lvt devices of 9/1.2 under a 5/8 cascode and
+each output unit is two devices of 2/8. The short diode has a higher
+threshold than the long outputs, so the mirror's gain falls with temperature
+by about the rise of the core. With output devices 2 um wide, the gain moves
+by less than 2 % between the corners at 27 C, where 0.5 um outputs move it
+by -16 % and +18 %, so the untrimmed current stays inside the trim's reach.
+The design failures record the attempts that led there. The cancellation
+rests on the kit's binned models of short and wide devices, so silicon may
+leave a larger coefficient, which trim at 27 C does not correct.
+
+A relaxation clock whose period is C VREF/IOUT sees the ratio, not IOUT
+alone. With IOUT flat and VREF PTAT, IOUT/VREF falls by about 3000 ppm/C
+(run C), so the frequency of such a clock falls by about 20 % from 0 C to
+70 C, where it fell by about 4 % with the uncompensated IOUT.
 
 Trim
 ----
@@ -336,14 +531,16 @@ Trim
      - 1/28 of IOUT(0111), 3.57 %
      - by design
    * - IOUT(1111)/IOUT(0000), against 36/21 = 1.714
-     - 1.712
+     - 1.713 to 1.717
      - S, every corner
    * - untrimmed IOUT that trims to within 5 % of 5 nA
      - 3.69 nA to 7.0 nA
      - by design
-   * - best code with no mismatch
-     - 0111 at tt, 1011 at ss_cold, 0100 at ff_hot
-     - C, each corner at 27 C
+   * - best code with no mismatch at 27 C
+     - 0111 at tt, 1010 at ss_cold, 0100 at ff_hot
+     - C
+
+IOUT and IOUT2 share the trim code.
 
 Mismatch
 --------
@@ -359,59 +556,64 @@ Mismatch
      - 20 of 20, and 300 of 300
      - S and M
    * - sigma/mean of IOUT before trim at ss, 1.2 V, 0 C
-     - 8.1 % (20 samples), 6.1 % (300 samples)
+     - 9.3 % (20 samples), 6.8 % (300 samples)
      - S and M
    * - samples within 25 % of the mismatch-free IOUT, before trim
-     - 20 of 20, and 300 of 300 (worst -16.7 %)
+     - 20 of 20, and 300 of 300 (worst -18.1 %)
      - S and M
    * - sigma of VREF at ss, 1.2 V, 0 C
-     - 1.34 mV, 1.9 % of the mean 71.5 mV (20 samples)
+     - 1.35 mV, 1.9 % of the mean 71.5 mV (20 samples)
      - S
    * - samples within 5 % of 5 nA at tt after trim
-     - 20 of 20 (worst 1.9 %), and 300 of 300 (worst +2.0 %)
+     - 20 of 20 (worst 2.0 %), and 300 of 300 (worst -2.0 %)
      - S and M
    * - samples within 5 % of 5 nA at ss, 0 C after trim
-     - 271 of 300 (worst -13.6 % at code 1111)
+     - 300 of 300 (worst -4.7 % at code 1111)
      - M
+   * - sigma of IOUT2/IOUT at tt
+     - 1.3 % at code 0000, 1.0 % at code 0111 (20 samples)
+     - S
+   * - largest distance of IOUT2/IOUT from 1 at tt
+     - 2.6 % over codes 0000, 0111 and 1111 (20 samples)
+     - S
 
-At ss, 0 C the mismatch-free current is 4.03 nA, so a sample more than about
-8 % below it can't reach 4.75 nA at code 1111. Parts tested at a slow, cold
-corner must be trimmed at 27 C, where the specification's trim limit holds.
+The short trim diode has 43 um2 of gate, so its threshold spread adds about
+2.5 % (1 sigma) to IOUT and IOUT2 alike. IOUT2/IOUT depends only on the two
+output sets, whose units have 32 um2 each.
 
 Typical performance curves
 --------------------------
 
 Every curve is drawn by ``make plots`` (scripts/plots.tcl) from the runs that
 its footer names, on the extracted core with the schematic start-up and trim
-mirror.
+mirror, at commit 990f46e, whose circuit is that of ebc64a1.
 
 .. figure:: plots/iout_supply.png
 
-   IOUT against supply at each corner, before trim (run C, supply bench).
-   The slow, cold corner holds IOUT within 1 % of its 1.2 V value down to
-   0.8 V. Below that the cascoded branches run out of headroom.
+   IOUT against supply at each corner, before trim (supply bench). The slow,
+   cold corner holds IOUT within 1 % of its 1.2 V value down to 0.85 V. Below
+   that the cascoded branches and the supply switch run out of headroom.
 
 .. figure:: plots/iout_temperature.png
 
    IOUT against temperature at each corner, before trim and after trim at
-   27 C (run C, temperature bench). IOUT rises by about 20 % from 0 C to
-   70 C, as T to the power 0.77 to 0.80 (model fit, run S).
+   27 C (temperature bench). IOUT moves by less than 2.2 % from 0 C to 70 C
+   after trim, with a shallow minimum near 35 C.
 
 .. figure:: plots/iout_code.png
 
-   IOUT against trim code at each corner, with no mismatch (trim bench, on
-   the circuit of run S).
+   IOUT against trim code at each corner, with no mismatch (trim bench).
 
 .. figure:: plots/iout_output_voltage.png
 
-   IOUT against the voltage of the IOUT node, before trim (run C, compliance
+   IOUT against the voltage of the IOUT node, before trim (compliance
    bench). IOUT falls by more than 1 % below 0.2 V, where the output
    cascode and its units run out of headroom.
 
 .. figure:: plots/startup.png
 
    Start-up after a 10 us supply ramp to 1.2 V, before trim (settle bench).
-   IOUT reaches 90 % of its final value within 0.123 ms at the slow, cold
+   IOUT reaches 90 % of its final value within 0.40 ms at the slow, cold
    corner (run S).
 
 .. figure:: plots/iout_histogram.png
@@ -421,7 +623,7 @@ mirror.
 .. figure:: plots/model.png
 
    The Verilog-A model against the transistors, IOUT against supply, before
-   trim (model bench). The model agrees within 0.03 % from 1.2 V to 1.8 V
+   trim (model bench). The model agrees within 0.022 % from 1.2 V to 1.8 V
    (run S).
 
 .. figure:: plots/core_layout.png
@@ -447,7 +649,7 @@ sinking from about 0.9 V:
 
 A part within reach then lies within half a step (1.8 %) of 5 nA, plus the
 mirror's own error. In run S the 20 mismatch samples at tt trimmed to within
-1.9 %.
+2.0 %. IOUT2 follows the same code.
 
 TRIM pins are static. They are driven at VSS or VDD level, for example from
 fuses or a register on the same supply. A pin that sits between the rails
@@ -461,21 +663,37 @@ drive gates only, up to 1 pF. Every picoampere drawn from it adds to the SCM
 current and raises IOUT, by 0.17 % to 0.28 % for each 10 pA (run C,
 vref_load bench), so a leaky load or a diode-connected device on VREF is not
 allowed. With 1 pF on VREF the ripple of IOUT over the last millisecond of a
-10 ms run stays below 1e-6 % at every corner (run C, vref_load bench).
+10 ms run stays below 1e-6 % at every corner (run C, vref_load bench). With
+EN low VREF falls to VSS.
+
+Using EN
+~~~~~~~~
+
+Drive EN from a logic level on the same supply, or tie it to VDD. IOUT
+reaches 90 % of its final value within 0.016 ms of EN rising at every corner
+and crossing, and lies within 0.03 % of its value with EN tied high over the
+last millisecond of a 4 ms high stretch (runs S and X). The outputs sink no
+more than a few picoamperes while EN is low, so a load that needs a defined
+node voltage then must hold it itself.
 
 Simulating with the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-model/osaline.va is a behavioural model of IOUT against supply, temperature
-and code, and of VREF. It reads::
+model/osaline.va is a behavioural model of IOUT and IOUT2 against supply,
+temperature, code and EN, of their noise, and of VREF. It reads::
 
-   IOUT = i0 (T/t0)^temp_exponent (1 + line_slope (VDD - 1.5)) (21 + code)/28 h(VDD) c(V(IOUT))
+   I = i0 (T/t0)^temp_exponent (1 + line_slope (VDD - 1.5)) (21 + code)/28 h(VDD) e(EN)
+   IOUT = I c(V(IOUT)),  IOUT2 = second_ratio I c(V(IOUT2))
 
-with t0 = 300.15 K, h a logistic in VDD around headroom_knee and c a tanh
-of the IOUT node voltage over saturation_voltage. VREF is $vt ln(jk) +
-vref_offset, and VDD draws quiescent_current. The parameter defaults are the
-fit at tt. The model bench fits the same parameters at every corner from
-transistor runs and writes them to model.param in its run folder, for example
+with t0 = 300.15 K, h a logistic in VDD around headroom_knee, e a logistic
+in EN around enable_fraction VDD and c a tanh of the output node voltage over
+saturation_voltage. Each output carries white noise of power
+(white_noise_density I)^2 and flicker noise of power
+(flicker_noise_density I)^2 / f^flicker_exponent, and the two outputs' noise
+is uncorrelated. VREF is ($vt ln(jk) + vref_offset) e(EN), and VDD draws
+quiescent_current h(VDD) e(EN). The parameter defaults are a fit at tt. The
+model bench fits the same parameters at every corner from transistor runs
+and writes them to model.param in its run folder, for example
 build/signoff/osaline/spec/model/ss_cold/model.param after ``make test``.
 
 The fit at each corner, before trim, on the extracted core (run S):
@@ -489,28 +707,57 @@ The fit at each corner, before trim, on the extracted core (run S):
      - ss_cold
      - ff_hot
    * - i0, nA
-     - 4.975
-     - 4.356
-     - 5.655
+     - 5.049
+     - 4.534
+     - 5.709
    * - temp_exponent
-     - 0.784
-     - 0.803
-     - 0.773
+     - 0.012
+     - -0.001
+     - 0.040
    * - line_slope, %/V
-     - 0.80
-     - 0.96
+     - 0.79
+     - 0.95
      - 0.63
    * - largest error, 1.2 V to 1.8 V, %
-     - 0.020
-     - 0.026
+     - 0.014
+     - 0.022
      - 0.013
    * - error at 35 C, %
-     - 0.03
-     - 0.43
-     - 0.50
+     - 0.15
+     - 1.42
+     - 1.77
+   * - second_ratio
+     - 1.000
+     - 1.000
+     - 1.000
+   * - EN threshold (enable_fraction VDD), V
+     - 0.572
+     - 0.451
+     - 0.691
+   * - white noise, fA/rtHz
+     - 133.0
+     - 132.9
+     - 131.9
+   * - flicker noise at 1 Hz, fA/rtHz
+     - 718.6
+     - 714.7
+     - 711.2
+   * - flicker_exponent
+     - 1.18
+     - 1.18
+     - 1.18
+   * - noise density against the transistors, worst of 1 Hz and 1 kHz, %
+     - 4.7
+     - 6.2
+     - 3.6
 
 The error at 35 C checks the temperature law, because the exponent is fitted
-from 0 C and 70 C runs of the same process and 35 C is used by neither.
+from 0 C and 70 C runs of the same process and 35 C is used by neither. With
+the compensated mirror IOUT has a shallow minimum near 35 C, which the power
+law can't follow, so that error is larger than the error against supply.
+The noise is fitted from 0.1 Hz to 1 kHz. Above about 3 kHz the transistors'
+density falls, because the loop's gate lines filter the core's noise, and the
+model stays white.
 
 ``make model`` compiles the model with OpenVAF into
 build/model/osaline.osdi. In ngspice the compiled model is loaded before the
@@ -522,13 +769,14 @@ circuit and instantiated with an N element:
    pre_osdi build/model/osaline.osdi
    .endc
 
-   .model osaline_ss osaline i0=4.356e-9 temp_exponent=0.803 line_slope=0.00957
-   nref vdd 0 iout vref trim3 trim2 trim1 trim0 osaline_ss
+   .model osaline_ss osaline i0=4.534e-9 temp_exponent=-0.0006 line_slope=0.0095
+   nref vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en osaline_ss
 
 The model holds from 1.2 V to 1.8 V and 0 C to 70 C. Below 1.2 V it follows
-the fall of IOUT only roughly, with errors of up to 24 % at 0.5 V at the slow
-corner. It has no start-up and no noise, and its code is taken from the TRIM
-pins' voltages against VDD/2.
+the fall of IOUT only roughly, with errors of up to 90 % at 0.5 V at the slow
+corner, where the supply switch cuts the core off more sharply than the
+logistic. It has no start-up and no restart time after EN rises, and its
+code is taken from the TRIM pins' voltages against VDD/2.
 
 xschem/osaline.sym places osaline in a user's schematic. It netlists an
 instance of the osaline subcircuit and includes spice/osaline.spice. The
@@ -541,11 +789,13 @@ Verification
 
 ``make test`` runs the project's tcltest suite and then ``signoff run`` on
 signoff/osaline.toml, signoff/crossed.toml and signoff/core.toml. The first
-holds every row of the specification at tt, ss_cold and ff_hot on the
-extracted core, the second adds the crossed corners and the third checks the
-drawing (DRC, LVS and extraction). Four planted faults must each fail their
-row: one unit of M3 lost, the bit 3 switch gate on VSS, the injector drain
-open and the NMOS cascode gate tied to VDD. The last moves the model's fitted
-line slope from under 1 %/V to 11 %/V or more. The temperature coefficient
-after trim, about 2600 ppm/C, misses the specification's stretch goal of
-500 ppm/C, which would need a compensated reference.
+holds every row of the specification and the project's own rows on the
+second output, the enable, the start-up cell's port currents and the model at
+tt, ss_cold and ff_hot on the extracted core, the second adds the crossed
+corners and the third checks the drawing (DRC, LVS and extraction). Five
+planted faults must each fail their row: one unit of M3 lost, the bit 3
+switch gate on VSS, the injector drain open, the NMOS cascode gate tied to
+VDD, which moves the model's fitted line slope from under 1 %/V to 11 %/V or
+more, and the gates of the IOUT output switch swapped, which leaves 31 pA at
+IOUT with EN low at ff_hot. Every row holds in run S, the stretch row on the
+temperature coefficient included.

@@ -9,7 +9,10 @@ specification later added cases S1 to S3, and the review of the first whole
 circuit, with runs at crossed corners, added L1 to L5. The review of the
 built specification and of the plan beyond it added N1 to N3 and B1 to B4,
 and the work on them added E1, E2, T1 and M1. Results name the bench, corner
-and netlist of the run that gave them.
+and netlist of the run that gave them. "Signoff run" is `signoff run` in
+`.ci/run` on a clean clone of commit ebc64a1. The figures marked "make
+branches" come from an earlier schematic run of the same core, before the
+enable and the second output.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +31,7 @@ and netlist of the run that gave them.
      - Shares are IOUT changes that add linearly to 0.55 %, a target of
        1 %/V.
      - line bench at every corner, which prints VREF and every branch
-       current at both supply ends. Met: 0.81, 0.97 and 0.64 %/V at tt, ss_cold and ff_hot, extracted core, signoff run. The branch currents move 0.4 % to 0.6 % from 1.2 V to 1.8 V (schematic, make branches) and VREF 0.1 mV.
+       current at both supply ends. Met: 0.80, 0.96 and 0.63 %/V at tt, ss_cold and ff_hot, extracted core, signoff run. The branch currents move 0.4 % to 0.6 % from 1.2 V to 1.8 V (schematic, make branches) and VREF 0.1 mV.
    * - R2
      - At 10 um2 a device the spread before trim is 11 % to 20 % (1 sigma),
        because the pfet_01v8_lvt constant is 10.89 mV um.
@@ -37,7 +40,7 @@ and netlist of the run that gave them.
        more, VREF near 77 mV. The core schematic carries the mismatch
        table.
      - spread_mismatch and startup_mismatch (20 samples, ss_cold), and the
-       300-sample `make sweep`. Met: 20 of 20 samples start and lie within 25 %, sigma/mean 8.1 % at ss_cold and 7.0 % at tt, extracted core, signoff run. The 300-sample sweep at ss, 0 C starts every sample and gives a sigma/mean of 6.1 % with all 300 within 25 %, extracted core, make sweep.
+       300-sample `make sweep`. Met: 20 of 20 samples start and lie within 25 %, sigma/mean 9.3 % at ss_cold and 8.2 % at tt, extracted core, signoff run. The 300-sample sweep at ss, 0 C starts every sample and gives a sigma/mean of 6.8 % with all 300 within 25 %, extracted core, make sweep at 2cc7f5d.
    * - R3
      - Cascode biases fed by loop current sit at their rails in the
        zero-current state and hold every cascode off, so an injector on
@@ -67,21 +70,22 @@ and netlist of the run that gave them.
      - startup bench at every corner, whose VDD current over the second
        half of a 20 ms run peaks at most 20 pA above its mean, and the
        startup_cell bench, which reads the cell's own currents at its ports.
-       Met: the peak is 0 pA above the mean at tt, ss_cold and ff_hot, and
-       the cell draws at most 3.2 pA from PG (sf_hot) and 27 pA in all
-       (fs_hot), extracted core, signoff sim.
+       Met: the peak is at most 0.01 pA above the mean at every corner and
+       crossing, and the cell draws at most 1.7 pA from PG at the locked
+       corners, 3.2 pA at the crossings (sf, 70 C) and 0.028 nA in all
+       (fs, 70 C), extracted core, signoff run.
    * - R6
      - Restarting the loop for each of 16 codes makes about 540 runs and
        breaks the CPU budget.
      - serious
      - One start-up, then 16 codes stepped by PWL in the same transient.
-     - trim bench, and the CPU time of the whole signoff run. Met: one trim run takes about 6 CPU seconds on the extracted core (300 runs in 1683 CPU seconds, make sweep at 43332ad). The whole .ci/run, with the model bench and four faults, takes 25 CPU-minutes (4 min 22 s on 8 cores).
+     - trim bench, and the CPU time of the whole signoff run. Met: one trim run takes about 8 CPU seconds on the extracted core (300 runs in 2432 CPU seconds at tt, make sweep at 2cc7f5d). The whole .ci/run, with the model bench, the enable and start-up cell benches at every corner and crossing and five faults, takes 28.8 CPU-minutes (5 min 13 s on 8 cores).
    * - R7
      - With (20 + code)/28 a sample at -25 % can't be trimmed.
      - minor
      - (21 + code)/28 with 0111 nominal, a reach of -26 % to +40 %.
      - trim bench prints each sample's untrimmed ratio and best code.
-       Met: 20 samples at tt had untrimmed ratios of 0.86 to 1.10 and best codes 4 to 12, schematic, signoff run.
+       Met: 20 samples at tt had untrimmed ratios of 0.88 to 1.16 and best codes 3 to 11, extracted core, signoff run.
    * - R8
      - The bias branches were under-counted in the current budget.
      - minor
@@ -98,7 +102,7 @@ and netlist of the run that gave them.
      - A trim search passes at tt even if the TRIM sources never move.
      - minor
      - IOUT(1111)/IOUT(0000) must be 36/21 within 3 %.
-     - trim_span row, and the trim3_gate_grounded fault. Met: 1.712 to 1.713 at the three corners, extracted core, signoff run, and the fault fails the row.
+     - trim_span row, and the trim3_gate_grounded fault. Met: 1.713 to 1.717 at the three corners, extracted core, signoff run, and the fault fails the row at 1.333.
    * - R11
      - The same 20 samples depend on instance order.
      - minor
@@ -110,7 +114,7 @@ and netlist of the run that gave them.
      - minor
      - TRIM high comes from the bench's own VDD node through 10 kOhm.
      - line bench at code 1111 as well as 0111, and the
-       line_sensitivity_1111 row. Met: 0.82, 0.99 and 0.65 %/V at code 1111, extracted core, signoff run.
+       line_sensitivity_1111 row. Met: 0.82, 0.98 and 0.64 %/V at code 1111, extracted core, signoff run.
    * - R13
      - A cascode fault with the gate tied to the SCM gate may not move the
        line figure.
@@ -119,7 +123,7 @@ and netlist of the run that gave them.
      - the cascode_gate_on_vdd fault, which patches the schematic and the
        drawing and is aimed at the own row model_slope (2 %/V at most).
        Caught: the model bench fits 11.3 %/V to 16.8 %/V under it against
-       0.63 %/V to 0.96 %/V without it, extracted core, signoff run. The line
+       0.63 %/V to 0.95 %/V without it, extracted core, signoff run. The line
        bench reads 16.8 %/V at ss_cold under it, with D3 moving from 0.59 V
        to 1.18 V, extracted core, signoff sim. The other candidate, the output
        copy's cascode MPOC shorted, reads 2.007 %/V at ss_cold, 1.70 %/V at
@@ -139,7 +143,7 @@ and netlist of the run that gave them.
      - t90 is taken to the last entry into the 90 % band, and the own row
        settle_running holds the final IOUT to 3.69 nA or more, the least
        current the trim can bring to 5 nA.
-     - settle bench at every corner and both supplies. Met: the final IOUT is 4.03 nA to 6.28 nA at the locked corners and at least 4.59 nA at the crossings, extracted core, signoff run.
+     - settle bench at every corner and both supplies. Met: the final IOUT is 4.52 nA to 5.75 nA at the locked corners and at least 4.52 nA at the crossings, extracted core, signoff run.
    * - S2
      - The VREF pin has no limit, so a top level that wires it to the
        M3/M4 gate net (near 0.3 V) passes every row.
@@ -156,10 +160,11 @@ and netlist of the run that gave them.
        transistors at a third temperature within 3 %.
      - the model bench at every corner, which fits the exponent from 0 C
        and 70 C runs of the corner's process, and the own row
-       model_temperature_law at 35 C. Met: the model is within 0.03 %,
-       0.43 % and 0.50 % of the transistors at 35 C at tt, ss_cold and
-       ff_hot, with fitted exponents of 0.78 to 0.80, extracted core,
-       signoff run.
+       model_temperature_law at 35 C. Met: the model is within 0.15 %,
+       1.42 % and 1.77 % of the transistors at 35 C at tt, ss_cold and
+       ff_hot, extracted core, signoff run. The fitted exponents are -0.001
+       to 0.040 now that the trim mirror cancels the core's T^0.78, and the
+       error at 35 C is the bow of IOUT, which has a shallow minimum there.
    * - L1
      - At fs, 70 C the start-up takes 64 pA from PG at 1.2 V and 88 pA at
        1.8 V, and line sensitivity reads 1.92 %/V.
@@ -168,9 +173,9 @@ and netlist of the run that gave them.
        gate drive of only 0.27 V. Its source moved to PCAS, a PMOS diode drop
        below VDD, so its leakage no longer joins the loop current.
      - signoff/crossed.toml with the own injector and line rows at every
-       crossing. Met: at fs, 70 C the start-up takes 1.4 pA from PG at 1.2 V
-       and 2.0 pA at 1.8 V, MU takes 20 pA to 25 pA from PCAS, and line
-       sensitivity is 0.59 %/V, extracted core, signoff run. The worst
+       crossing. Met: at fs, 70 C the start-up cell takes 0.37 pA from PG at
+       1.2 V and 0.42 pA at 1.8 V, MU takes 21 pA to 25 pA from PCAS, and line
+       sensitivity is 0.58 %/V, extracted core, signoff run. The worst
        crossing reads 1.09 %/V (sf, 0 C).
    * - L2
      - The master's cascode MPMC has 50 mV of VSD at fs, 70 C, 1.2 V and
@@ -183,7 +188,7 @@ and netlist of the run that gave them.
      - line bench at every crossing, which prints master_vsd and
        cascode_vsd, and make branches. Met: MPMC has 49 mV at fs, 70 C and
        109 mV at ff, 70 C, 1.2 V, the master 217 mV and 226 mV, and line
-       sensitivity there is 0.59 %/V and 0.64 %/V, extracted core, signoff
+       sensitivity there is 0.58 %/V and 0.63 %/V, extracted core, signoff
        run.
    * - L3
      - Device probes and inner net names of the core void every run once
@@ -199,11 +204,12 @@ and netlist of the run that gave them.
      - Mismatch-free IOUT is 4.02 nA at ss_cold, so a low sample trims only
        to about -10 % there.
      - minor
-     - None in the circuit. The locked trim_mismatch row is at tt.
+     - None at first. The temperature compensation of T1 later lifted the
+       mismatch-free IOUT at ss_cold to 4.52 nA.
      - make sweep, which trims 300 samples at tt and at ss, 0 C. Recorded:
-       300 of 300 trim to within 5 % at tt (worst +2.0 %), and 271 of 300
-       (90.3 %) at ss, 0 C, where the worst sample reaches -13.6 % at code
-       1111, extracted core, make sweep.
+       271 of 300 trimmed to within 5 % at ss, 0 C before T1. Now 300 of
+       300 trim to within 5 % at tt (worst -2.0 %) and at ss, 0 C (worst
+       -4.7 % at code 1111), extracted core, make sweep at 2cc7f5d.
    * - L5
      - Every connection in the schematics is a net label.
      - minor
@@ -221,14 +227,21 @@ and netlist of the run that gave them.
      - The settle bench prints the time to settle within 1 % and the peak
        IOUT, and the datasheet gives both at every corner and both supply
        ends.
-     - settle bench at every corner, 1.2 V and 1.8 V. Recorded: TBD_N1
+     - settle bench at every corner, 1.2 V and 1.8 V. Recorded: t90 of 0.015 ms to 0.40 ms at 1.2 V and 0.010 ms to
+       0.016 ms at 1.8 V, settling within 1 % after 0.27 ms to 0.53 ms, and a
+       peak IOUT of 4.5 nA to 94 nA at 1.2 V and 89 nA to 239 nA at 1.8 V,
+       extracted core, signoff run. The datasheet gives each corner.
    * - N2
      - The later oscillator's period is C VREF/I, so the coefficient of IOUT
        alone does not describe it.
      - minor
      - The temperature bench prints the box coefficient of VREF and of the
        trimmed IOUT over VREF, and the datasheet gives them beside IOUT's.
-     - temperature bench at every corner. Recorded: TBD_N2
+     - temperature bench at every corner. Recorded: IOUT after trim 207 to 314 ppm/C, VREF 3051 to
+       3093 ppm/C rising, IOUT/VREF 2947 to 3126 ppm/C falling, extracted
+       core, make characterise at 2cc7f5d. With IOUT compensated (T1), a
+       clock whose period is C VREF/IOUT moves as 1/T, where it moved as
+       T^-0.22 before. The datasheet states both.
    * - N3
      - The model has no noise and no enable, so a clock simulated with it
        sees a noiseless current that never stops.
@@ -238,7 +251,10 @@ and netlist of the run that gave them.
        taken from a transient, and on the model, and fits the noise, the
        EN threshold and IOUT2/IOUT at every corner.
      - own row model_noise, the model's density at 1 Hz and 1 kHz within
-       20 % of the transistors'. Met: TBD_N3
+       20 % of the transistors'. Met: 4.7 %, 6.2 % and 3.6 % at tt, ss_cold and ff_hot, with a
+       white floor near 132 fA/rtHz, 711 to 719 fA/rtHz of flicker noise at
+       1 Hz and an exponent of 1.18, extracted core, signoff run. The model's
+       EN threshold is 0.376 VDD to 0.384 VDD.
    * - B1
      - With EN low, an injector gate held at VSS lets MU drain PCAS, about
        0.3 nA at fs, 70 C, three times the 0.1 nA off-state limit.
@@ -247,14 +263,19 @@ and netlist of the run that gave them.
        source (MIE) and MU's source (MUE), so MU has VDD on one side and an
        open switch on the other.
      - enable bench at every corner and crossing, VDD current 20 ms after
-       EN falls, at 1.2 V and 1.8 V. Met: TBD_B1
+       EN falls, at 1.2 V and 1.8 V. Met: at most 0.0075 nA at the locked corners (ff_hot,
+       1.8 V) and 0.0087 nA at the crossings (sf, 70 C, 1.8 V), extracted
+       core, signoff run, once E1 was fixed.
    * - B2
      - After a long EN low nothing restarts the loop.
      - serious
      - The arrangement of B1 leaves the injector gate at VDD, so it fires
        at every EN rise.
      - enable bench, t90 after 100 ms and after 1 ms of EN low, at 1.2 V and
-       1.8 V, at every corner and crossing. Met: TBD_B2
+       1.8 V, at every corner and crossing. Met: t90 after 100 ms of EN low at most 0.013 ms (ss_cold,
+       1.2 V) and 0.014 ms at the crossings (sf, 0 C, 1.2 V), after 1 ms low
+       at most 0.0066 ms and 0.0073 ms, and ten restarts in ten cycles
+       everywhere, extracted core, signoff run.
    * - B3
      - The start-up's budget is read from device probes, which leave out
        an enable device on PG and void the runs once startup is drawn.
@@ -265,7 +286,11 @@ and netlist of the run that gave them.
        pfet_01v8 of 0.42/2.
      - startup_pg_current, startup_pg_change, startup_supply and
        startup_rest_pull at every corner and crossing, and
-       startup_supply_peak at the loop. Met: TBD_B3
+       startup_supply_peak at the loop. Met: at most 1.7 pA from PG at the locked corners and
+       3.2 pA at the crossings (sf, 70 C), 0.18 pA and 0.38 pA of change,
+       0.0042 nA and 0.028 nA in all, at least 6.1 uA pulled from PG at rest,
+       and a VDD peak of 0.01 pA above its mean, extracted core, signoff
+       run.
    * - B4
      - The trim gate line discharges only through its diode, so IOUT is
        still near 70 pA 1 ms after EN falls.
@@ -273,7 +298,10 @@ and netlist of the run that gave them.
      - The off-state figures are taken 20 ms after EN falls, and the
        enable bench prints the decay. The output switches of E1 now cut
        IOUT at the falling edge.
-     - enable bench. Met: TBD_B4
+     - enable bench. Met: IOUT 1 ms, 5 ms and 20 ms after EN falls is 1.88,
+       1.76 and 1.71 pA at ff_hot, 1.8 V and under 0.2 pA at tt, so the
+       10 pA limit holds from the first millisecond, extracted core, signoff
+       run.
    * - E1
      - The off-state budget of B1 left out the core. Each pfet_01v8_lvt
        copy passes 17 pA (ff, 70 C) to 64 pA (fs, 70 C) with its gate at
@@ -289,14 +317,18 @@ and netlist of the run that gave them.
        one nfet", "Output switch well on VDD").
      - enable_off_supply, enable_off_iout and enable_off_iout2 at every
        corner and crossing, and the output_switch_gate_swapped fault. Met:
-       TBD_E1
+       0.0075 nA and 1.71 pA at the locked corners
+       (ff_hot, 1.8 V), 0.0087 nA and 3.1 pA at the crossings (sf, 70 C,
+       1.8 V), and the fault leaves 30.6 pA at IOUT at ff_hot, 1.8 V,
+       extracted core, signoff run. The supply switch raises the lowest
+       working supply at ss_cold from 0.80 V to 0.85 V (make characterise).
    * - E2
      - IOUT2 doubles the gate load of the trim diode, which the review
        called small for the start-up time.
      - minor
      - None needed. The wide output devices of T1 raise the load again.
      - settle_time at every corner. Met: t90 at ss_cold, 1.2 V rose from
-       0.123 ms to 0.237 ms with IOUT2 and to TBD_E2 ms with the wide
+       0.123 ms to 0.237 ms with IOUT2 and to 0.40 ms with the wide
        outputs, against 5 ms.
    * - T1
      - The plan found that a threshold-offset mirror spreads the untrimmed
@@ -311,7 +343,10 @@ and netlist of the run that gave them.
        outputs"). The cancellation rests on the kit's binned models of short
        and wide nfet_01v8_lvt devices, which silicon may not follow.
      - tempco at tt, ss_cold and ff_hot, with trim_corners, current_typical
-       and line_sensitivity. Met: TBD_T1
+       and line_sensitivity. Met: 218, 178 and 306 ppm/C after trim at 27 C at
+       tt, ss_cold and ff_hot, trim_corners at most 1.36 %, current_typical
+       5.050 nA and line sensitivity at most 0.96 %/V, and every other row
+       holds, extracted core, signoff run. Three attempts were dropped first.
    * - M1
      - The short diode has 43 um2 of gate, against 280 um2 before, so its
        threshold spread adds about 2.5 % (1 sigma) to IOUT and IOUT2 alike.
@@ -319,4 +354,7 @@ and netlist of the run that gave them.
      - None. The output units grow from 10 um2 to 32 um2, which narrows
        IOUT2/IOUT, and the spread stays inside the rows.
      - spread_mismatch, trim_mismatch and iout2_ratio_mismatch (20 samples),
-       and make sweep. Recorded: TBD_M1
+       and make sweep. Recorded: sigma/mean of IOUT before trim at ss, 0 C
+       of 6.8 % over 300 samples (6.1 % before), all 300 trimmed to within
+       5 % at tt and at ss, 0 C (make sweep at 2cc7f5d), and IOUT2/IOUT
+       within 2.6 % in all 20 samples at tt (signoff run).

@@ -7,22 +7,22 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
     electrical VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN;
 
     // defaults from the model bench at tt on the extracted core, before trim
-    parameter real i0 = 4.975e-9 from (0:inf);
-    parameter real temp_exponent = 0.784;
-    parameter real line_slope = 0.0080;
-    parameter real headroom_knee = 0.544 from (0:inf);
-    parameter real headroom_softness = 0.044 from (0:inf);
+    parameter real i0 = 5.049e-9 from (0:inf);
+    parameter real temp_exponent = 0.012;
+    parameter real line_slope = 0.0079;
+    parameter real headroom_knee = 0.733 from (0:inf);
+    parameter real headroom_softness = 0.057 from (0:inf);
     parameter real saturation_voltage = 0.1 from (0:inf);
     parameter real trim_softness = 0.02 from (0:inf);
     parameter real second_ratio = 1.0 from (0:inf);
-    parameter real enable_fraction = 0.37 from (0:1);
-    parameter real enable_softness = 0.001 from (0:inf);
+    parameter real enable_fraction = 0.381 from (0:1);
+    parameter real enable_softness = 0.2e-3 from (0:inf);
     parameter real jk = 20 from (1:inf);
     parameter real vref_offset = 0.85e-3;
-    parameter real quiescent_current = 31e-9 from [0:inf);
-    parameter real white_noise_density = 2.5e-5 from [0:inf);
-    parameter real flicker_noise_density = 1.3e-4 from [0:inf);
-    parameter real flicker_exponent = 1.0 from (0:3);
+    parameter real quiescent_current = 30.95e-9 from [0:inf);
+    parameter real white_noise_density = 2.63e-5 from [0:inf);
+    parameter real flicker_noise_density = 1.42e-4 from [0:inf);
+    parameter real flicker_exponent = 1.18 from (0:3);
 
     localparam real t0 = 300.15;
     localparam real nominal_supply = 1.5;
@@ -55,7 +55,7 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
         I(IOUT2, VSS) <+ white_noise(pow(white_noise_density * second_ratio * current, 2), "white2");
         I(IOUT2, VSS) <+ flicker_noise(pow(flicker_noise_density * second_ratio * current, 2), flicker_exponent, "flicker2");
 
-        V(VREF, VSS) <+ $vt * ln(jk) + vref_offset;
+        V(VREF, VSS) <+ ($vt * ln(jk) + vref_offset) * enable;
 
         I(VDD, VSS) <+ quiescent_current * headroom * enable;
     end
