@@ -381,8 +381,6 @@ sensitivity is taken with the IOUT node held at 0.9 V.
 The peak IOUT is the start-up's overshoot just after the ramp, while the
 injector still pulls PG down. At tt, 1.8 V it lies above 10 nA from 11 us to
 66 us after the ramp begins (run S).
-The 1 % settling is set by the trim diode's gate line, which carries the
-gates of both output sets.
 
 The noise figures are estimates. ngspice has no periodic noise analysis and
 its devices are silent in transient, so the noise bench first runs a
@@ -487,9 +485,9 @@ EN switches at about 0.38 VDD, where the enable inverter turns, with up to
 22 mV of hysteresis. An EN level between the rails leaves the injector gate's
 hold MHX and the injector path partly on, so the injector overdrives the loop
 and the supply draws up to 2.6 uA at tt and 8.7 uA at ff_hot (run C,
-enable_level bench). EN must therefore be
-driven to VSS or VDD with edges faster than a few milliseconds. EN tied to
-VDD leaves every figure of the tables above as it is.
+enable_level bench). EN must therefore be driven to VSS or VDD and must not
+dwell between them. A rise over 10 ms still starts the loop cleanly (runs S
+and X). EN tied to VDD leaves every figure of the tables above as it is.
 
 Temperature
 -----------

@@ -31,8 +31,7 @@ C {lab_pin.sym} 120 -330 0 1 {name=l24 lab=PCAS}
 C {lab_pin.sym} 80 -300 0 0 {name=l25 lab=ENB}
 C {lab_pin.sym} 120 -300 0 1 {name=l26 lab=VDD}
 T {standard VT 0.42/1, opens MU's source while EN is low,
-so MU can't feed the collapsed core from x
-0.1 pA with VDD on one side and PCAS low on the other} 140 -320 0 0 0.2 0.2 {}
+so MU can't feed the collapsed core from x} 140 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 -160 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 120 -160 0 1 {name=l3 lab=VDD}
 T {gate at VDD, source on PCAS
@@ -117,5 +116,5 @@ N 920 30 920 70 {}
 C {lab_pin.sym} 920 50 0 1 {name=l35 lab=ENB}
 N 880 0 880 100 {}
 C {lab_pin.sym} 880 50 0 0 {name=l36 lab=EN}
-T {standard VT 0.42/1, 1.7 pA from VDD at ff, 70 C with EN low
-EN between the rails draws through both devices} 940 80 0 0 0.2 0.2 {}
+T {standard VT 0.42/1, the size of MIE, about 1.7 pA from VDD
+at ff, 70 C with EN low} 940 80 0 0 0.2 0.2 {}

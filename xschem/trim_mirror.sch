@@ -39,7 +39,8 @@ N 2280 -220 2420 -220 {}
 N 2420 -220 2480 -220 {}
 C {lab_pin.sym} 2480 -220 0 1 {name=l104 lab=IOUT}
 T {a third off device in the stack while EN is low
-21 units at VGS = 0 leak 13 pA at ff, 70 C, 1.3 pA behind it
+the units at VGS = 0 leak 31 pA into IOUT at ff, 70 C, 1.8 V
+through a closed switch, 1.7 pA through an open one
 the pfet carries the output from 0.9 V up, the nfet below
 so sum follows IOUT at every supply
 the pfet's well sits on IOUT, because a well on VDD
@@ -64,7 +65,7 @@ C {lab_pin.sym} 120 140 0 1 {name=l8 lab=VSS}
 N 120 170 120 220 {}
 T {4 x 9/1.2, L = 1.2 sets the threshold offset,
 W = 9 centres IOUT at tt
-43 um2, 2.5 % (1 sigma) common to both outputs} 210 180 0 0 0.2 0.2 {}
+43 um2, about 2.5 % (1 sigma) common to both outputs} 210 180 0 0 0.2 0.2 {}
 T {fixed, 21 units} 520 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 20 0 0 {name=MCF L=8 W=10.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 520 -10 520 -160 {}
