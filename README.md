@@ -57,7 +57,9 @@ there, with nothing pending, and the whole `.ci/run` took 5 min 13 s on 8
 cores and 28.8 CPU-minutes. Corners are tt (1.5 V, 27 C), ss_cold (1.2 V, 0 C)
 and ff_hot (1.8 V, 70 C). Figures are taken before trim at code 0111, with EN
 tied to VDD through 10 kOhm and IOUT2 loaded like IOUT, unless the row says
-otherwise.
+otherwise. `.ci/run` on a clean clone of 5b629c6, after the documents and the
+model bench's EN threshold figure had changed, gave the same values in all
+three configurations, in 6 min 20 s and 34.9 CPU-minutes.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
