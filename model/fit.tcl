@@ -209,17 +209,13 @@ proc model::headroom_fit {supplies currents nominal_current line_slope} {
 
 # time at which a rising signal first reaches level, between samples
 proc model::first_crossing {times values level} {
-    set previous_time [lindex $times 0]
-    set previous [lindex $values 0]
-    if {$previous >= $level} {
+    if {[lindex $values 0] >= $level} {
         error "signal starts at or above $level"
     }
-    foreach t [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$value >= $level} {
-            return [expr {$previous_time + ($level - $previous) * ($t - $previous_time) / double($value - $previous)}]
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] >= $level} {
+            return [measure::crossing_after $times $values [expr {$index - 1}] $level]
         }
-        set previous_time $t
-        set previous $value
     }
     error "signal never reaches $level"
 }

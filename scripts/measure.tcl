@@ -215,13 +215,16 @@ proc measure::settle_time {times values level start} {
     if {$below == [llength $values] - 1} {
         error "signal ends below $level"
     }
-    set after [expr {$below + 1}]
-    set t0 [lindex $times $below]
-    set t1 [lindex $times $after]
-    set v0 [lindex $values $below]
+    return [expr {[crossing_after $times $values $below $level] - $start}]
+}
+
+# time between sample index and the next at which the signal passes level
+proc measure::crossing_after {times values index level} {
+    set after [expr {$index + 1}]
+    set t0 [lindex $times $index]
+    set v0 [lindex $values $index]
     set v1 [lindex $values $after]
-    set crossing [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-    return [expr {$crossing - $start}]
+    return [expr {$t0 + ($level - $v0) * ([lindex $times $after] - $t0) / double($v1 - $v0)}]
 }
 
 # time after start from which the signal stays within tolerance of final, both ways
@@ -240,14 +243,8 @@ proc measure::band_settle_time {times values final tolerance start} {
     if {$outside == [llength $values] - 1} {
         error "signal ends outside the band"
     }
-    set after [expr {$outside + 1}]
-    set t0 [lindex $times $outside]
-    set t1 [lindex $times $after]
-    set v0 [lindex $values $outside]
-    set v1 [lindex $values $after]
-    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
-    set crossing [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-    return [expr {$crossing - $start}]
+    set edge [expr {[lindex $values $outside] > $final ? $final + $band : $final - $band}]
+    return [expr {[crossing_after $times $values $outside $edge] - $start}]
 }
 
 proc measure::peak_to_peak {times values from to} {
