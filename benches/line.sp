@@ -24,9 +24,7 @@ set wr_singlescale
 * i(vload) then alternates by tens of percent from one step to the next
 option method=gear
 
-save v(vdd) i(vload) v(vref) v(temp) v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3) v(xdut.pcas)
-
-save i(vload2)
+save v(vdd) i(vload) i(vload2) v(vref) v(temp) v(xdut.xcore.am) v(xdut.pg) v(xdut.xcore.d3) v(xdut.pcas)
 
 * code 0111
 tran 5u 12m
