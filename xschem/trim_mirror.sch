@@ -22,14 +22,14 @@ C {iopin.sym} -160 -90 0 1 {name=p6 lab=TRIM2}
 C {iopin.sym} -160 -60 0 1 {name=p7 lab=TRIM1}
 C {iopin.sym} -160 -30 0 1 {name=p8 lab=TRIM0}
 C {iopin.sym} -160 0 0 1 {name=p9 lab=IOUT2}
-C {iopin.sym} -160 30 0 1 {name=p10 lab=EN}
+C {iopin.sym} -160 30 0 1 {name=p10 lab=ENI}
 C {iopin.sym} -160 60 0 1 {name=p11 lab=ENB}
 N 520 -160 2120 -160 {}
 C {lab_pin.sym} 2120 -160 0 1 {name=l1 lab=sum}
 T {output switch} 2280 -280 0 0 0.3 0.3 {}
 N 2120 -160 2280 -160 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 -190 0 0 {name=MSN L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 -190 0 0 {name=l100 lab=EN}
+C {lab_pin.sym} 2240 -190 0 0 {name=l100 lab=ENI}
 C {lab_pin.sym} 2280 -190 0 1 {name=l101 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -190 0 0 {name=MSP L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -190 0 0 {name=l102 lab=ENB}
@@ -158,22 +158,6 @@ N 2120 170 2120 220 {}
 T {switches 0.42/4 for low leakage, 1.5 pA off at ff, 70 C
 at 1.2 V they run saturated with c3 near 0.69 V,
 so they add a second cascode} 1010 -220 0 0 0.2 0.2 {}
-T {wire estimates} 2520 -250 0 0 0.3 0.3 {}
-C {capa.sym} 2520 140 0 0 {name=CW1 m=1 value=150f}
-C {lab_pin.sym} 2520 110 0 0 {name=l46 lab=ICOPY}
-C {lab_pin.sym} 2520 170 0 0 {name=l47 lab=VSS}
-C {capa.sym} 2620 140 0 0 {name=CW2 m=1 value=30f}
-C {lab_pin.sym} 2620 110 0 0 {name=l48 lab=sum}
-C {lab_pin.sym} 2620 170 0 0 {name=l49 lab=VSS}
-C {capa.sym} 2720 140 0 0 {name=CW3 m=1 value=50f}
-C {lab_pin.sym} 2720 110 0 0 {name=l50 lab=NCAS}
-C {lab_pin.sym} 2720 170 0 0 {name=l51 lab=VSS}
-C {capa.sym} 2820 140 0 0 {name=CW4 m=1 value=20f}
-C {lab_pin.sym} 2820 110 0 0 {name=l52 lab=ud}
-C {lab_pin.sym} 2820 170 0 0 {name=l53 lab=VSS}
-C {capa.sym} 2920 140 0 0 {name=CW5 m=1 value=20f}
-C {lab_pin.sym} 2920 110 0 0 {name=l54 lab=uf}
-C {lab_pin.sym} 2920 170 0 0 {name=l55 lab=VSS}
 T {IOUT2 output} 120 310 0 0 0.3 0.3 {}
 N 120 220 120 780 {}
 N 120 780 2120 780 {}
@@ -181,7 +165,7 @@ N 520 400 2120 400 {}
 C {lab_pin.sym} 2120 400 0 1 {name=l93 lab=sum2}
 N 2120 400 2280 400 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 370 0 0 {name=MSN2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 370 0 0 {name=l105 lab=EN}
+C {lab_pin.sym} 2240 370 0 0 {name=l105 lab=ENI}
 C {lab_pin.sym} 2280 370 0 1 {name=l106 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 370 0 0 {name=MSP2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 370 0 0 {name=l107 lab=ENB}
@@ -283,18 +267,3 @@ T {a copy of the IOUT set, device for device, on the same ICOPY, NCAS and TRIM l
 with 32 um2 units IOUT2/IOUT spreads by about 1.3 % (1 sigma) at code 0000,
 where 21 units meet 21
 keep both sets alike, so the layout can interleave them around the diode} 120 820 0 0 0.2 0.2 {}
-C {capa.sym} 3020 140 0 0 {name=CW6 m=1 value=30f}
-C {lab_pin.sym} 3020 110 0 0 {name=l94 lab=sum2}
-C {lab_pin.sym} 3020 170 0 0 {name=l95 lab=VSS}
-C {capa.sym} 3120 140 0 0 {name=CW7 m=1 value=20f}
-C {lab_pin.sym} 3120 110 0 0 {name=l96 lab=uf2}
-C {lab_pin.sym} 3120 170 0 0 {name=l97 lab=VSS}
-T {ICOPY runs past 144 output devices of 2 um and NCAS
-past both cascode rows, so CW1 and CW3
-are scaled from the one-output lengths} 2520 220 0 0 0.2 0.2 {}
-C {capa.sym} 3220 140 0 0 {name=CW8 m=1 value=10f}
-C {lab_pin.sym} 3220 110 0 0 {name=l110 lab=IOUT}
-C {lab_pin.sym} 3220 170 0 0 {name=l111 lab=VSS}
-C {capa.sym} 3320 140 0 0 {name=CW9 m=1 value=10f}
-C {lab_pin.sym} 3320 110 0 0 {name=l112 lab=IOUT2}
-C {lab_pin.sym} 3320 170 0 0 {name=l113 lab=VSS}
