@@ -17,7 +17,7 @@ rt1 trim1 vdd 10k
 rt0 trim0 vdd 10k
 
 * the same cell alone, its ports on sources
-xcell cvdd 0 cg4 cpg cpcas cen cvddc cenb startup
+xcell cvdd 0 cg4 cpg cpcas cen cvddc cenb ceni startup
 vcvdd cvdd 0 0
 vcvddc cvddc 0 0
 vcg4 cg4 0 0

@@ -414,6 +414,28 @@ proc measure::high_stretches {times signal supply} {
     return $stretches
 }
 
+# time of the last sample before a crossing at which the signal still lay at
+# or beyond level, on the side it came from; an edge that began before the
+# run fails
+proc measure::edge_start {times values crossing level} {
+    set count [llength $times]
+    set index -1
+    for {set i 0} {$i < $count && [lindex $times $i] < $crossing} {incr i} {
+        set index $i
+    }
+    if {$index < 0} {
+        error "crossing at $crossing lies before the run"
+    }
+    set rising [expr {[value_at $times $values $crossing] > $level}]
+    for {set i $index} {$i >= 0} {incr i -1} {
+        set value [lindex $values $i]
+        if {($rising && $value <= $level) || (!$rising && $value >= $level)} {
+            return [lindex $times $i]
+        }
+    }
+    error "the edge that crosses at $crossing starts before the run"
+}
+
 # the value of largest magnitude, with its sign
 proc measure::worst_magnitude {values} {
     if {[llength $values] == 0} {

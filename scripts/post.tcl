@@ -115,8 +115,8 @@ proc post::enable {} {
         error "IOUT ends at $reference A with EN tied high, so the loop is not running"
     }
     measure::figure reference_iout_na [expr {1e9 * $reference}]
-    measure::figure reference_supply_na \
-        [expr {1e9 * [measure::window_mean $time [measure::column $rows 3] [expr {$end - 1e-3}] $end]}]
+    set running [measure::window_mean $time [measure::column $rows 3] [expr {$end - 1e-3}] $end]
+    measure::figure reference_supply_na [expr {1e9 * $running}]
 
     set rows [measure::read_table [data enable.dat] 6]
     set time [measure::column $rows 0]
@@ -186,6 +186,26 @@ proc post::enable {} {
         measure::figure t90_short_ms [expr {1e3 * [tcl::mathfunc::max {*}$times]}]
     }
 
+    # supply charge above the running current and the IOUT peak in the first
+    # millisecond after each rise, the worst of the ten cycles and after 100 ms low
+    set charges {}
+    set peaks {}
+    for {set index 1} {$index <= 11} {incr index} {
+        set rise [lindex $low($index) 1]
+        set charge [expr {1e-3 * ([measure::window_mean $time $current $rise [expr {$rise + 1e-3}]] - $running)}]
+        lassign [measure::window_samples $time $iout $rise [expr {$rise + 1e-3}]] times values
+        set peak [tcl::mathfunc::max {*}$values]
+        if {$index == 11} {
+            measure::figure restart_charge_long_pc [expr {1e12 * $charge}]
+            measure::figure restart_peak_long_na [expr {1e9 * $peak}]
+        } else {
+            lappend charges $charge
+            lappend peaks $peak
+        }
+    }
+    measure::figure restart_charge_short_pc [expr {1e12 * [tcl::mathfunc::max {*}$charges]}]
+    measure::figure restart_peak_short_na [expr {1e9 * [tcl::mathfunc::max {*}$peaks]}]
+
     # 100 ms low: decay, off state 20 ms after the fall, and the restart
     lassign $low(11) from to
     foreach delay {1 5 20} {
@@ -199,6 +219,77 @@ proc post::enable {} {
     measure::figure off_iout2_pa [expr {1e12 * [measure::window_mean $time $iout2 $from $to]}]
     if {$restarted(11)} {
         measure::figure t90_long_ms [expr {1e3 * $t90(11)}]
+    }
+}
+
+# EN swept from VSS to VDD and back; the switching points are where ENI
+# crosses half the supply, and the supply ramp counts as one
+proc post::enable_level {} {
+    set rows [measure::read_table [data enable_level.dat] 7]
+    set time [measure::column $rows 0]
+    set supply [measure::column $rows 1]
+    set enable [measure::column $rows 2]
+    set eni [measure::column $rows 3]
+    set iout [measure::column $rows 4]
+    set iout2 [measure::column $rows 5]
+    set current [measure::column $rows 6]
+
+    # ENI is undefined while the supply ramps, so its switching is read from
+    # the end of the ramp's window on
+    set ramp [measure::ramp_start $time $supply]
+    set first [lsearch -bisect -real $time [expr {$ramp + 1e-3}]]
+    set stretches [measure::high_stretches [lrange $time $first end] \
+        [lrange $eni $first end] [lrange $supply $first end]]
+    if {[llength $stretches] != 1} {
+        error "ENI switches high [llength $stretches] times instead of once"
+    }
+    lassign [lindex $stretches 0] rise fall
+    set vdd [measure::value_at $time $supply $rise]
+    set on [expr {[measure::value_at $time $enable $rise] / $vdd}]
+    set off [expr {[measure::value_at $time $enable $fall] / $vdd}]
+    measure::figure en_on_v [expr {$on * $vdd}]
+    measure::figure en_off_v [expr {$off * $vdd}]
+    measure::figure en_on_fraction $on
+    measure::figure en_off_fraction $off
+    measure::figure hysteresis_fraction [expr {$on - $off}]
+
+    # running outputs at the top of the sweep, where EN sits at VDD
+    set top [lindex $time [lsearch -exact $enable [tcl::mathfunc::max {*}$enable]]]
+    foreach name {iout iout2} {
+        set running($name) [measure::window_mean $time [set $name] [expr {$top - 5e-4}] [expr {$top + 5e-4}]]
+        if {$running($name) < 1e-9} {
+            error "$name is $running($name) A with EN at VDD, so the loop is not running"
+        }
+        measure::figure ${name}_running_na [expr {1e9 * $running($name)}]
+    }
+
+    # ENI's edge takes about a microsecond and the output gates couple its
+    # first millivolts into IOUT, so each window opens where ENI moves 0.1 %
+    # of the supply off its rail
+    set starts [list $ramp \
+        [measure::edge_start $time $eni $rise [expr {0.001 * $vdd}]] \
+        [measure::edge_start $time $eni $fall [expr {0.999 * $vdd}]]]
+    set peak {}
+    set errors(iout) {}
+    set errors(iout2) {}
+    foreach t $time present $current out $iout out2 $iout2 {
+        set settled 1
+        foreach start $starts {
+            if {$t >= $start && $t < $start + 1e-3} {
+                set settled 0
+            }
+        }
+        if {!$settled} continue
+        lappend peak $present
+        foreach name {iout iout2} value [list $out $out2] {
+            if {abs($value) > 10e-12} {
+                lappend errors($name) [expr {100.0 * ($value / $running($name) - 1.0)}]
+            }
+        }
+    }
+    measure::figure supply_peak_ua [expr {1e6 * [tcl::mathfunc::max {*}$peak]}]
+    foreach name {iout iout2} {
+        measure::figure ${name}_error_pct [measure::worst_magnitude $errors($name)]
     }
 }
 
@@ -221,8 +312,8 @@ proc post::vref {} {
 }
 
 set bench [lindex $argv 0]
-if {$argc != 1 || $bench ni {line settle tempco vref enable}} {
-    puts stderr "usage: tclsh scripts/post.tcl line|settle|tempco|vref|enable"
+if {$argc != 1 || $bench ni {line settle tempco vref enable enable_level}} {
+    puts stderr "usage: tclsh scripts/post.tcl line|settle|tempco|vref|enable|enable_level"
     exit 2
 }
 if {[catch {post::$bench} message]} {

@@ -1,6 +1,6 @@
 * osaline top level
 .subckt osaline VDD VSS IOUT VREF TRIM3 TRIM2 TRIM1 TRIM0 IOUT2 EN
 xcore vddc VSS VREF pg g4 ncas icopy pcas core
-xstart VDD VSS g4 pg pcas EN vddc enb startup
-xtrim VSS icopy ncas IOUT TRIM3 TRIM2 TRIM1 TRIM0 IOUT2 EN enb trim_mirror
+xstart VDD VSS g4 pg pcas EN vddc enb eni startup
+xtrim VSS icopy ncas IOUT TRIM3 TRIM2 TRIM1 TRIM0 IOUT2 eni enb trim_mirror
 .ends
