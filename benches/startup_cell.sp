@@ -1,4 +1,8 @@
 osaline start-up cell bench
+* the cell's own configuration lists startup alone, so the other cells come
+* in here; where a cell is listed, signoff drops its copy
+.include $ROOT/build/netlist/core.spice
+.include $ROOT/build/netlist/trim_mirror.spice
 .include $ROOT/spice/osaline.spice
 
 * the whole loop, run at 1.2 V and then at 1.8 V for its port voltages
