@@ -22,7 +22,6 @@ namespace eval model {
     variable enable_start 1e-3
     variable enable_rise 10e-3
     variable enable_hold 1e-3
-    variable enable_floor 1e-4
     variable noise_band {0.1 1e3}
     variable noise_checks {1.0 1e3}
     variable exponents {0.5 2.0 0.01}
@@ -220,14 +219,14 @@ proc model::first_crossing {times values level} {
     error "signal never reaches $level"
 }
 
-# EN levels at which IOUT first reaches 10 %, 50 % and 90 % of its final
-# value while EN rises slowly (rows of time, supply, EN and IOUT)
-proc model::enable_levels {rows width} {
+# EN levels at which IOUT crosses half its value at the top of the sweep,
+# first while EN rises slowly and then while it falls (rows of time, supply,
+# EN and IOUT); the fall starts at top, after a hold of width
+proc model::enable_thresholds {rows top width} {
     set times [measure::column $rows 0]
     set enables [measure::column $rows 2]
     set currents [measure::column $rows 3]
-    set end [lindex $times end]
-    set final [measure::window_mean $times $currents [expr {$end - $width}] $end]
+    set final [measure::window_mean $times $currents [expr {$top - $width}] $top]
     if {$final <= 0} {
         error "no current once EN is high: $final"
     }
@@ -239,27 +238,23 @@ proc model::enable_levels {rows width} {
             break
         }
     }
-    set levels {}
-    foreach share {0.1 0.5 0.9} {
-        set time [first_crossing $times $currents [expr {$share * $final}]]
-        lappend levels [measure::value_at $times $enables $time]
-    }
-    return $levels
+    set rise [first_crossing $times $currents [expr {0.5 * $final}]]
+    set first [lsearch -bisect -real $times $top]
+    set fall [first_crossing [lrange $times $first end] \
+        [lmap current [lrange $currents $first end] {expr {-$current}}] [expr {-0.5 * $final}]]
+    return [list [measure::value_at $times $enables $rise] [measure::value_at $times $enables $fall]]
 }
 
-# the 50 % level as a share of the supply, and the softness of the model's
-# logistic from the 10 % to 90 % span. A loop that snaps on within one step of
-# the ramp gives no span, so the softness has a floor.
-proc model::enable_fit {levels supply floor} {
-    lassign $levels low middle high
-    if {!($low <= $middle && $middle <= $high)} {
-        error "EN levels do not rise with the current: $levels"
-    }
+# rising and falling thresholds as shares of the supply
+proc model::enable_fit {thresholds supply} {
+    lassign $thresholds rising falling
     if {$supply <= 0} {
         error "no supply to take a share of: $supply"
     }
-    set softness [expr {($high - $low) / (2.0 * log(9.0))}]
-    return [list [expr {$middle / $supply}] [expr {max($softness, $floor)}]]
+    if {$falling > $rising} {
+        error "EN turns off at $falling V, above where it turned on at $rising V"
+    }
+    return [list [expr {$rising / $supply}] [expr {$falling / $supply}]]
 }
 
 # white and flicker power densities and flicker exponent, least squares on the
@@ -471,7 +466,6 @@ proc model::main {} {
     variable enable_start
     variable enable_rise
     variable enable_hold
-    variable enable_floor
     variable noise_band
     variable noise_checks
     variable exponents
@@ -492,7 +486,10 @@ proc model::main {} {
 
     # transistors
     lassign [staircase $supply [concat $line_levels $low_levels]] points stop
-    set enable_end [expr {$enable_start + $enable_rise}]
+    set enable_top [expr {$enable_start + $enable_rise + $enable_hold}]
+    set enable_bottom [expr {$enable_top + $enable_rise}]
+    set enable_points [list 0 0 $enable_start 0 [expr {$enable_top - $enable_hold}] $supply \
+        $enable_top $supply $enable_bottom 0]
     render [file join $root benches model transistors.sp] [file join $folder transistors.sp] [list \
         {$SIGNOFF_HEADER} [measure::environment SIGNOFF_HEADER] \
         {$SIGNOFF_NETLIST} [measure::environment SIGNOFF_NETLIST] \
@@ -503,11 +500,11 @@ proc model::main {} {
         {$TEMPERATURES} $temperatures \
         {$CELSIUS} $celsius \
         {$LEVEL} $supply \
-        {$ENABLE_STOP} [expr {$enable_end + $enable_hold}] \
-        {$ENABLE} [pwl_text [list 0 0 $enable_start 0 $enable_end $supply]]]
+        {$ENABLE_STOP} [expr {$enable_bottom + $enable_hold}] \
+        {$ENABLE} [pwl_text $enable_points]]
     simulate $folder transistors.sp
     set results [transistor_results $folder $supply $celsius]
-    set enable_levels [enable_levels [dict get $results enable] $enable_hold]
+    set thresholds [enable_thresholds [dict get $results enable] $enable_top $enable_hold]
 
     # noise of the transistors, from an operating point set by a transient
     set noise [characterise::noise]
@@ -518,9 +515,9 @@ proc model::main {} {
 
     # fit
     set params [fit $results $celsius]
-    lassign [enable_fit $enable_levels $supply $enable_floor] fraction softness
-    dict set params enable_fraction $fraction
-    dict set params enable_softness $softness
+    lassign [enable_fit $thresholds $supply] rising falling
+    dict set params enable_rising $rising
+    dict set params enable_falling $falling
     lassign [noise_fit $frequencies $densities $noise_band $exponents] white flicker exponent
     dict set params white_noise_density [expr {sqrt($white) / $operating_current}]
     dict set params flicker_noise_density [expr {sqrt($flicker) / $operating_current}]
@@ -534,7 +531,9 @@ proc model::main {} {
         {$TEMPERATURES} $runs \
         {$SWEEP} $sweep \
         {$CELSIUS} $celsius \
-        {$LEVEL} $supply]
+        {$LEVEL} $supply \
+        {$ENABLE_STOP} [expr {$enable_bottom + $enable_hold}] \
+        {$ENABLE} [pwl_text $enable_points]]
     simulate $folder model.sp
     set sweeps [model_results $folder $runs]
 
@@ -576,16 +575,16 @@ proc model::main {} {
     set first [at_supply [dict get $sweeps $celsius] $supply 2]
     measure::figure second_ratio [dict get $params second_ratio]
     measure::figure second_error_pct [error_pct [expr {[dict get $params second_ratio] * $first}] $second]
-    foreach level $enable_levels share {10 50 90} {
-        measure::figure enable_${share}pct_v $level
+    set rows [measure::read_table [file join $folder model_enable.dat] 5]
+    check_temperature $rows 4 $celsius model_enable.dat
+    set modelled [enable_thresholds [lmap row $rows {lrange $row 0 3}] $enable_top $enable_hold]
+    set worst 0.0
+    foreach edge {rising falling} transistor $thresholds model $modelled {
+        measure::figure enable_${edge}_v $transistor
+        measure::figure model_enable_${edge}_v $model
+        set worst [expr {max($worst, abs($model - $transistor))}]
     }
-    set rows [measure::read_table [file join $folder model_enable.dat] 4]
-    check_temperature $rows 3 $celsius model_enable.dat
-    set levels [measure::column $rows 1]
-    set currents [measure::column $rows 2]
-    set crossing [first_crossing $levels $currents [expr {0.5 * [lindex $currents end]}]]
-    measure::figure model_enable_50pct_v $crossing
-    measure::figure enable_threshold_error_mv [expr {1e3 * abs($crossing - [lindex $enable_levels 1])}]
+    measure::figure enable_threshold_error_mv [expr {1e3 * $worst}]
     set rows [measure::read_table [file join $folder model_noise.dat] 2]
     set model_frequencies [measure::column $rows 0]
     set model_densities [lmap value [measure::column $rows 1] {expr {1e-9 * $value}}]

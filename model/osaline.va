@@ -15,8 +15,10 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
     parameter real saturation_voltage = 0.1 from (0:inf);
     parameter real trim_softness = 0.02 from (0:inf);
     parameter real second_ratio = 1.0 from (0:inf);
-    parameter real enable_fraction = 0.381 from (0:1);
-    parameter real enable_softness = 0.2e-3 from (0:inf);
+    parameter real enable_rising = 0.637 from (0:1);
+    parameter real enable_falling = 0.401 from (0:1);
+    parameter real enable_softness = 0.1e-3 from (0:inf);
+    parameter real enable_delay = 1e-6 from (0:inf);
     parameter real jk = 20 from (1:inf);
     parameter real vref_offset = 0.85e-3;
     parameter real quiescent_current = 30.95e-9 from [0:inf);
@@ -27,7 +29,10 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
     localparam real t0 = 300.15;
     localparam real nominal_supply = 1.5;
 
-    real supply, half, code, thermal, line, headroom, enable, current;
+    // input stage state, 0 off and 1 on
+    electrical enabled;
+
+    real supply, half, code, thermal, line, headroom, threshold, enable, current;
 
     analog begin
         supply = V(VDD, VSS);
@@ -43,8 +48,12 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
         line = 1 + line_slope * (supply - nominal_supply);
         // logistic in the supply, written as tanh so that it cannot overflow
         headroom = 0.5 * (1 + tanh((supply - headroom_knee) / (2 * headroom_softness)));
-        // the loop runs once EN rises past a share of the supply, as the enable inverter does
-        enable = 0.5 * (1 + tanh((V(EN, VSS) - enable_fraction * supply) / (2 * enable_softness)));
+        // Schmitt input: the state sets its own threshold, so it holds between
+        // the falling and the rising share of the supply
+        threshold = supply * (enable_rising - (enable_rising - enable_falling) * V(enabled));
+        I(enabled) <+ V(enabled) - 0.5 * (1 + tanh((V(EN, VSS) - threshold) / (2 * enable_softness)));
+        I(enabled) <+ ddt(enable_delay * V(enabled));
+        enable = V(enabled);
         current = i0 * thermal * line * (21 + code) / 28 * headroom * enable;
 
         // outputs

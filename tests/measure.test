@@ -301,6 +301,18 @@ test high_stretches-start {a signal high from the start opens a stretch there} -
     measure::high_stretches {0 1 2} {1.2 0 0} {1.2 1.2 1.2}
 } -result {{0 0.5}}
 
+test edge_start-rising {the last sample at or under the level before a rising crossing} -body {
+    measure::edge_start {0 1 2 3 4 5} {0 0.001 0.002 0.4 1.2 1.2} 3.5 0.0015
+} -result 1
+
+test edge_start-falling {the last sample at or over the level before a falling crossing} -body {
+    measure::edge_start {0 1 2 3 4 5} {1.2 1.2 1.1995 0.9 0 0} 3.5 1.199
+} -result 2
+
+test edge_start-early {an edge under way from the first sample fails} -body {
+    measure::edge_start {0 1 2 3} {0.3 0.5 0.9 1.2} 1.5 0.001
+} -returnCodes error -match glob -result {*starts before the run}
+
 test value_at-between {a value between samples is interpolated} -body {
     list [measure::value_at {0 1 2} {0 10 30} 1.5] [measure::value_at {0 1 2} {0 10 30} 0]
 } -result {20.0 0}

@@ -68,10 +68,16 @@ proc known_runs {path supply celsius {columns 7}} {
     }
     write_rows [file join $path staircase.dat] $rows
     set rows {}
-    set stop [expr {$model::enable_start + $model::enable_rise + $model::enable_hold}]
+    set top [expr {$model::enable_start + $model::enable_rise + $model::enable_hold}]
+    set stop [expr {$top + $model::enable_rise + $model::enable_hold}]
     for {set t 0.0} {$t <= $stop + 1e-12} {set t [expr {$t + 5e-6}]} {
-        set enable [expr {$supply * min(1.0, max(0.0, ($t - $model::enable_start) / $model::enable_rise))}]
-        set on [model::headroom $enable [expr {$supply - 0.5}] 0.02]
+        if {$t < $top} {
+            set enable [expr {$supply * min(1.0, max(0.0, ($t - $model::enable_start) / $model::enable_rise))}]
+            set on [expr {$enable >= 0.6 * $supply}]
+        } else {
+            set enable [expr {$supply * max(0.0, 1.0 - ($t - $top) / $model::enable_rise)}]
+            set on [expr {$enable > 0.4 * $supply}]
+        }
         lappend rows [list $t $supply $enable [expr {$on * [known_current $supply $celsius]}] $celsius]
     }
     write_rows [file join $path enable.dat] $rows
@@ -285,40 +291,38 @@ test first_crossing-never {a signal that never reaches the level fails} -body {
     model::first_crossing {0 1} {0 0.5} 1
 } -returnCodes error -result {signal never reaches 1}
 
-test enable_levels-known {10, 50 and 90 % of a logistic 0.5 V below a 1.5 V supply} -body {
+test enable_thresholds-known {a Schmitt input that turns on at 0.6 and off at 0.4 of a 1.5 V supply} -body {
     set path [known_runs [folder enable] 1.5 27]
     set results [model::transistor_results $path 1.5 27]
-    lassign [model::enable_levels [dict get $results enable] $model::enable_hold] low middle high
-    set span [expr {2 * 0.02 * log(3.0)}]
-    list [near $low [expr {1.0 - $span}] 1e-3] [near $middle 1.0 1e-4] [near $high [expr {1.0 + $span}] 1e-3]
-} -result {1 1 1}
-
-test enable_fit-known {share of the supply and softness of the logistic} -body {
-    set span [expr {2 * 0.02 * log(3.0)}]
-    lassign [model::enable_fit [list [expr {1.0 - $span}] 1.0 [expr {1.0 + $span}]] 1.5 0.001] fraction softness
-    list [near $fraction [expr {1.0 / 1.5}]] [near $softness 0.02]
+    set top [expr {$model::enable_start + $model::enable_rise + $model::enable_hold}]
+    lassign [model::enable_thresholds [dict get $results enable] $top $model::enable_hold] rising falling
+    list [near $rising 0.9 1e-3] [near $falling 0.6 1e-3]
 } -result {1 1}
 
-test enable_fit-floor {a loop that snaps on gets the floor as its softness} -body {
-    lassign [model::enable_fit {0.6 0.6 0.6} 1.8 0.001] fraction softness
-    list [near $fraction [expr {0.6 / 1.8}]] [near $softness 0.001]
+test enable_fit-known {thresholds as shares of the supply} -body {
+    lassign [model::enable_fit {0.9 0.6} 1.5] rising falling
+    list [near $rising 0.6] [near $falling 0.4]
 } -result {1 1}
 
 test enable_fit-supply {no supply fails} -body {
-    model::enable_fit {0.6 0.6 0.6} 0 0.001
+    model::enable_fit {0.9 0.6} 0
 } -returnCodes error -match glob -result {no supply*}
 
-test enable_fit-order {levels that fall as the current rises fail} -body {
-    model::enable_fit {1.1 1.0 0.9} 1.5 0.005
-} -returnCodes error -match glob -result {EN levels do not rise*}
+test enable_fit-order {a falling threshold above the rising one fails} -body {
+    model::enable_fit {0.6 0.9} 1.5
+} -returnCodes error -match glob -result {EN turns off at 0.9 V, above*}
 
-test enable_levels-early {a loop that runs with EN low fails} -body {
-    model::enable_levels {{0 1.5 0 0} {1 1.5 0 5e-9} {2 1.5 0.5 5e-9} {3 1.5 1.5 5e-9}} 1
+test enable_thresholds-early {a loop that runs with EN low fails} -body {
+    model::enable_thresholds {{0 1.5 0 0} {1 1.5 0 5e-9} {2 1.5 0.5 5e-9} {3 1.5 1.5 5e-9} {4 1.5 0 0}} 3 1
 } -returnCodes error -match glob -result {IOUT runs before EN rises*}
 
-test enable_levels-dead {no current once EN is high fails} -body {
-    model::enable_levels {{0 1.5 0 0} {1 1.5 1.5 0} {2 1.5 1.5 0}} 1
+test enable_thresholds-dead {no current once EN is high fails} -body {
+    model::enable_thresholds {{0 1.5 0 0} {1 1.5 1.5 0} {2 1.5 1.5 0} {3 1.5 0 0}} 2 1
 } -returnCodes error -match glob -result {no current once EN is high*}
+
+test enable_thresholds-stuck {a loop that never turns off fails} -body {
+    model::enable_thresholds {{0 1.5 0 0} {1 1.5 0.75 0} {2 1.5 1.5 5e-9} {3 1.5 1.5 5e-9} {4 1.5 0 5e-9}} 3 1
+} -returnCodes error -match glob -result {signal never reaches*}
 
 # noise
 

@@ -336,6 +336,38 @@ test post-enable-never-off {a loop that EN never stops shows no restarts and a h
         [format %.1f [dict get $values off_iout_pa]] [regexp {t90_\w+ =} $output]
 } -result {0 0 100.0 5000.0 0}
 
+# supply and IOUT raised in the first millisecond after chosen rises
+proc restart_rows {raises} {
+    set rows {}
+    foreach row [enable_rows {}] {
+        set ms [expr {round([lindex $row 0] * 1e5) / 100.0}]
+        foreach {from to column value} $raises {
+            if {$ms > $from && $ms <= $to} {
+                lset row $column $value
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+test post-enable-restart {charge above the running supply and IOUT peak after a rise} -body {
+    set rows [restart_rows {35 35.5 5 40e-9 55 55.5 5 36e-9 174 175 5 50e-9 45.15 45.2 3 20e-9 174.45 174.5 3 30e-9}]
+    set path [enable_folder enable_restart {} $rows]
+    lassign [run_post enable $path] status output
+    set values [figures $output]
+    list $status [format %.2f [dict get $values restart_charge_short_pc]] \
+        [format %.2f [dict get $values restart_charge_long_pc]] \
+        [format %.2f [dict get $values restart_peak_short_na]] [format %.2f [dict get $values restart_peak_long_na]]
+} -result {0 5.00 19.50 20.00 30.00}
+
+test post-enable-restart-order {the larger restart charge wins whichever rise comes first} -body {
+    set rows [restart_rows {35 35.5 5 36e-9 55 55.5 5 40e-9}]
+    set path [enable_folder enable_restart_order {} $rows]
+    lassign [run_post enable $path] status output
+    list $status [format %.2f [dict get [figures $output] restart_charge_short_pc]]
+} -result {0 5.00}
+
 test post-enable-stretches {a run with a missing EN edge fails} -body {
     set rows [enable_rows {}]
     set path [enable_folder enable_edges {} [lrange $rows 0 5000]]
@@ -356,6 +388,97 @@ test post-enable-tied {a tied run whose loop never started fails} -body {
 
 test post-enable-missing {a folder without the enable data fails} -body {
     lassign [run_post enable [folder enable_empty]] status output
+    list $status [string match {*no such table*} $output]
+} -result {1 1}
+
+# enable level: EN swept 0 to 1.2 V from 1 ms to 51 ms and back by 101 ms,
+# ENI high from 31.05 ms to 81.0 ms, so its crossings lie at 31.025 ms and
+# 81.025 ms, where EN is 0.6005 and 0.3995 of the supply
+
+proc level_rows {overrides} {
+    set rows {}
+    for {set i 0} {$i <= 2040} {incr i} {
+        set ms [expr {$i * 0.05}]
+        set vdd [expr {$i ? 1.2 : 0.0}]
+        if {$ms <= 1} {
+            set en 0.0
+        } elseif {$ms <= 51} {
+            set en [expr {1.2 * ($ms - 1) / 50.0}]
+        } else {
+            set en [expr {max(0.0, 1.2 * (101 - $ms) / 50.0)}]
+        }
+        set eni [expr {$ms >= 31.04 && $ms < 81.01 ? 1.2 : 0.0}]
+        set on [expr {$ms >= 31.04 && $ms < 81.51}]
+        set iout [expr {$on ? 5e-9 : 1e-12}]
+        set supply [expr {$on ? 30e-9 : 0.05e-9}]
+        set row [list [expr {$ms * 1e-3}] $vdd $en $eni $iout $iout $supply]
+        foreach {at column value} $overrides {
+            if {abs($ms - $at) < 1e-6} {
+                lset row $column $value
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc level_folder {name overrides} {
+    set path [folder $name]
+    write_rows [file join $path enable_level.dat] [level_rows $overrides]
+    return $path
+}
+
+# spikes inside the windows after the ramp, the rise and the fall, which must not count
+set level_spikes {0.5 6 5e-6 31.5 6 2e-6 31.5 4 7e-9 81.5 6 2e-6 81.5 5 1e-9}
+
+test post-enable-level {thresholds, hysteresis and the worst supply and output errors outside the windows} -body {
+    set path [level_folder level [concat $level_spikes {50 6 0.4e-6 60 4 5.03e-9 70 4 4.98e-9 40 5 4.97e-9 45 5 5.02e-9 90 4 8e-12}]]
+    lassign [run_post enable_level $path] status output
+    set values [figures $output]
+    list $status [format %.4f [dict get $values en_on_fraction]] [format %.4f [dict get $values en_off_fraction]] \
+        [format %.4f [dict get $values hysteresis_fraction]] [format %.3f [dict get $values supply_peak_ua]] \
+        [format %.2f [dict get $values iout_error_pct]] [format %.2f [dict get $values iout2_error_pct]] \
+        [format %.2f [dict get $values iout_running_na]]
+} -result {0 0.6005 0.3995 0.2010 0.400 0.60 -0.60 5.00}
+
+test post-enable-level-order {the worst output error wins whichever instant comes first} -body {
+    set path [level_folder level_order [concat $level_spikes {60 4 4.98e-9 70 4 5.03e-9 40 5 5.02e-9 45 5 4.97e-9}]]
+    lassign [run_post enable_level $path] status output
+    set values [figures $output]
+    list $status [format %.2f [dict get $values iout_error_pct]] [format %.2f [dict get $values iout2_error_pct]]
+} -result {0 0.60 -0.60}
+
+test post-enable-level-half {an output left half on after the fall window reads -50 %} -body {
+    set path [level_folder level_half {95 4 2.5e-9}]
+    lassign [run_post enable_level $path] status output
+    list $status [format %.1f [dict get [figures $output] iout_error_pct]]
+} -result {0 -50.0}
+
+test post-enable-level-leak {11 pA while off counts as a wrong state} -body {
+    set path [level_folder level_leak {20 5 11e-12}]
+    lassign [run_post enable_level $path] status output
+    list $status [format %.2f [dict get [figures $output] iout2_error_pct]]
+} -result {0 -99.78}
+
+test post-enable-level-chatter {ENI that switches twice fails} -body {
+    set path [level_folder level_chatter {60 3 0.0}]
+    lassign [run_post enable_level $path] status output
+    list $status [string match {*switches high 2 times*} $output]
+} -result {1 1}
+
+test post-enable-level-stopped {a loop that does not run with EN at VDD fails} -body {
+    set rows {}
+    foreach row [level_rows {}] {
+        lappend rows [lreplace $row 4 5 1e-12 1e-12]
+    }
+    set path [folder level_stopped]
+    write_rows [file join $path enable_level.dat] $rows
+    lassign [run_post enable_level $path] status output
+    list $status [string match {*not running*} $output]
+} -result {1 1}
+
+test post-enable-level-missing {a folder without the enable level data fails} -body {
+    lassign [run_post enable_level [folder level_empty]] status output
     list $status [string match {*no such table*} $output]
 } -result {1 1}
 

@@ -4,7 +4,7 @@ osaline model bench, Verilog-A model
 + line_slope={osaline_line_slope} headroom_knee={osaline_headroom_knee}
 + headroom_softness={osaline_headroom_softness} vref_offset={osaline_vref_offset}
 + quiescent_current={osaline_quiescent_current} second_ratio={osaline_second_ratio}
-+ enable_fraction={osaline_enable_fraction} enable_softness={osaline_enable_softness}
++ enable_rising={osaline_enable_rising} enable_falling={osaline_enable_falling}
 + white_noise_density={osaline_white_noise_density}
 + flicker_noise_density={osaline_flicker_noise_density}
 + flicker_exponent={osaline_flicker_exponent}
@@ -16,7 +16,7 @@ rload load iout 10k
 vload2 load2 0 0.9
 rload2 load2 iout2 10k
 ren en vdd 10k
-venable enable 0 0
+venable enable 0 pwl($ENABLE)
 renable en enable 1T
 rt3 trim3 0 10k
 rt2 trim2 vdd 10k
@@ -48,12 +48,14 @@ foreach celsius $TEMPERATURES
   wrdata model_{$celsius}.dat v(vdd) iout supply_current v(vref) v(temp) iout2
 end
 
-* EN swept at the corner's supply and temperature
+* EN raised slowly and lowered again at the corner's supply and temperature;
+* steps of 1 us, because the input state regenerates within microseconds and
+* longer steps let it linger past its threshold
 option temp=$CELSIUS
 alter ren 1T
 alter renable 10k
-dc venable 0 $LEVEL 0.0002
+tran 1u $ENABLE_STOP
 let iout = -i(vload)
-wrdata model_enable.dat v(en) iout v(temp)
+wrdata model_enable.dat v(vdd) v(en) iout v(temp)
 .endc
 .end

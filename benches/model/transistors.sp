@@ -41,7 +41,7 @@ foreach celsius $TEMPERATURES
   wrdata temperature_{$celsius}.dat v(vdd) iout v(temp)
 end
 
-* EN raised slowly at the corner's supply and temperature
+* EN raised slowly and lowered again at the corner's supply and temperature
 option temp=$CELSIUS
 alter @vdd[pwl] = [ 0 0 10u $LEVEL ]
 alter ren 1T
