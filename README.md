@@ -165,12 +165,29 @@ wiring capacitance, and holds the extracted core's VREF within +0.93 % to
 via between the output copy stack and its cascode, and LVS finds the open.
 The picture is made from the built GDS by `make plots`.
 
+The trim mirror is drawn by `layout/trim_mirror.tcl` in the same way. Its 144
+output devices of 2/8 form one array of eight rows of 18, with a dummy at each
+end of every row. The units of IOUT and IOUT2 alternate along each row in ABBA
+order, and the two devices of every unit lie point-symmetric about the array's
+centre, so every bit group of both outputs has its centroid there. The
+diode's four 9/1.2 devices form a row of their own through the middle of the
+array. The cascodes, the trim switches and the output gates sit in rows above
+it, and each output gate's pfet has its own n-well tapped to its output. A p+
+tap ring on VSS surrounds the cell, and tap strips under the routing channels
+keep every n-diffusion within 15 um of a tap. `signoff run
+signoff/trim_mirror.toml` finds zero DRC errors, an LVS match of 171 devices,
+a cell of 20569 um2 and 1355 fF of extracted wiring capacitance. With the
+schematic core and start-up around it and no mismatch, the extracted cell
+holds IOUT2/IOUT within 0.0001 % of 1 at codes 0000, 0111 and 1111 at the
+three corners. A planted fault there puts the source of IOUT2's fixed cascode
+on IOUT's fixed units, and LVS finds it.
+
 ## Use
 
 ```
 make            # netlists, layout, then the dc bench at tt: IOUT, VREF and supply power
 make test       # tcltest suite, then signoff run on every configuration in signoff/
-make layout     # build/layout/core.gds from layout/core.tcl
+make layout     # build/layout/core.gds and trim_mirror.gds from the scripts in layout/
 make branches   # branch currents inside the core, from the schematic at each locked corner
 make model      # build/model/osaline.osdi, the Verilog-A model compiled with OpenVAF
 make characterise  # supply, compliance, temperature, VREF load, noise and EN level benches at each corner
@@ -193,10 +210,10 @@ line counts the project's own tests as `N passed, N failed`.
 |---|---|
 | xschem/ | leaf schematics (core, startup, trim_mirror) and osaline.sym, the top level's symbol |
 | spice/ | osaline.spice, the top level |
-| layout/ | core.tcl, the Magic script that draws the core |
+| layout/ | core.tcl and trim_mirror.tcl, the Magic scripts that draw the core and the trim mirror |
 | model/ | osaline.va, the Verilog-A model, and fit.tcl, the model bench that fits and compares it |
 | benches/ | ngspice decks, one bench a file, and benches/model/ with the model bench's deck templates |
 | scripts/ | Tcl measurements that turn simulator output into figures, the sweep, the plots and the layout picture |
-| signoff/ | osaline.toml, the locked osaline.limits.toml, core.toml, crossed.toml, pending |
+| signoff/ | osaline.toml, the locked osaline.limits.toml, core.toml, trim_mirror.toml, crossed.toml, pending |
 | tests/ | tcltest files, tests/cases/ with their tables, tests/faults/ with the planted faults |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, sweep.rst, plots/ |
