@@ -1,4 +1,8 @@
 osaline trim bench
+* the trim mirror's own configuration lists it alone, so the other cells come
+* in here; where a cell is listed, signoff drops its copy
+.include $ROOT/build/netlist/core.spice
+.include $ROOT/build/netlist/startup.spice
 .include $ROOT/spice/osaline.spice
 .include $ROOT/benches/fixture.spi
 
