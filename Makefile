@@ -7,7 +7,7 @@ CELLS := core startup trim_mirror
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist layout model plots characterise branches sweep test unit signoff pending clean
+.PHONY: all netlist layout model plots characterise branches sweep sweep_temperature test unit signoff pending clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -68,7 +68,7 @@ $(PLOTS:%=doc/plots/%.png): doc/plots/%.png: $(NETLISTS) build/layout/core.gds s
 doc/plots/iout_histogram.png: doc/sweep.rst
 
 # datasheet figures that no row holds, at each locked corner
-CHARACTERISE := supply compliance temperature vref_load noise enable_level
+CHARACTERISE := supply compliance temperature vref_load noise
 characterise: netlist layout
 	@for bench in $(CHARACTERISE); do for corner in $(CORNERS); do \
 	  signoff sim signoff/osaline.toml $$bench --corner $$corner --samples 0 --out build/characterise/$${bench}_$$corner \
@@ -78,6 +78,10 @@ characterise: netlist layout
 # 300 mismatch samples, recorded in doc/sweep.rst; not part of CI
 sweep: netlist layout
 	$(TCLSH) scripts/sweep.tcl doc/sweep.rst
+
+# temperature coefficient of the first 20 samples at tt and ss_cold, into the same page
+sweep_temperature: netlist layout
+	$(TCLSH) scripts/sweep.tcl --temperature doc/sweep.rst
 
 unit:
 	@mkdir -p build/tests

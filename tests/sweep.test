@@ -73,5 +73,42 @@ test sweep-figures-missing {a missing log fails} -body {
     sweep::figures [file join $scratch nothing run.log]
 } -returnCodes error -match glob -result {no such file*}
 
+# temperature part
+
+test sweep-temperature-rows {each sample's coefficient and code at both corners} -body {
+    set runs [dict create \
+        tt {2 {tc_trimmed_ppm_per_c 410.4 best_code 8.0} 1 {tc_trimmed_ppm_per_c 219.6 best_code 7.0}} \
+        ss_cold {1 {tc_trimmed_ppm_per_c 178.2 best_code 9.0} 2 {tc_trimmed_ppm_per_c 598.6 best_code 10.0}}]
+    sweep::temperature_rows {tt ss_cold} $runs
+} -result {{1 220 0111 178 1001} {2 410 1000 599 1010}}
+
+test sweep-temperature-rows-missing {a sample without its run at the second corner fails} -body {
+    sweep::temperature_rows {tt ss_cold} {tt {1 {tc_trimmed_ppm_per_c 200 best_code 7}} ss_cold {}}
+} -returnCodes error -result {sample 1 has no run at ss_cold}
+
+test sweep-temperature-summary {range, mean and the count above the limit} -body {
+    set result [sweep::temperature_summary {1 {t 636.0} 2 {t 219.0} 3 {t 500.0} 4 {t 501.0}} t 500]
+    lmap value $result {format %.1f $value}
+} -result {219.0 636.0 464.0 2.0}
+
+test sweep-parts {the two parts of a page, each from its own heading} -body {
+    set page [file join $scratch page.rst]
+    write_log $page {Mismatch sweep ============== {} {head text} {} {Start-up and spread before trim} ----- {} {start text} {} {Temperature coefficient over mismatch} ----- {} {temperature text}}
+    lassign [sweep::parts $page] mismatch temperature
+    list [lindex [split $mismatch \n] 0] [lindex [split $mismatch \n] end] \
+        [lindex [split $temperature \n] 0] [lindex [split $temperature \n] end]
+} -result {{Start-up and spread before trim} {start text} {Temperature coefficient over mismatch} {temperature text}}
+
+test sweep-parts-one {a page with the mismatch part alone keeps it and has no temperature part} -body {
+    set page [file join $scratch page_one.rst]
+    write_log $page {Mismatch sweep ============== {} {Start-up and spread before trim} ----- {} {start text}}
+    lassign [sweep::parts $page] mismatch temperature
+    list [lindex [split $mismatch \n] end] $temperature
+} -result {{start text} {}}
+
+test sweep-parts-none {no page yet gives two empty parts} -body {
+    sweep::parts [file join $scratch no_page.rst]
+} -result {{} {}}
+
 file delete -force $scratch
 cleanupTests
