@@ -23,15 +23,15 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/startup.gds
 
-# magic reports its own drc count in build/layout/core.log
-build/layout/core.gds: layout/core.tcl
+# magic reports its own drc count in build/layout/CELL.log
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
-	  || { cat build/layout/core.log; exit 1; }
-	@grep "drc errors" build/layout/core.log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	@grep "drc errors" build/layout/$*.log
 	@test -s $@
 
 model: build/model/osaline.osdi
