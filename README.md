@@ -165,12 +165,26 @@ wiring capacitance, and holds the extracted core's VREF within +0.93 % to
 via between the output copy stack and its cascode, and LVS finds the open.
 The picture is made from the built GDS by `make plots`.
 
+The start-up cell is drawn by `layout/startup.tcl` in the same way. Its nfets
+sit in one substrate ring along the bottom of the cell and its pfets in one
+n-well ring above them. The three Schmitt stacks of each type run west to east
+as rows of four 0.42/15 units on shared diffusion, with EN entering on the west
+edge. The buffers follow, and the injector, the holds and the sense stack sit
+at the east end, next to the core. MU and MHD are turned so that their 10 um
+strips run along the top of the well, where MHD joins the VDD strap over the
+ring and a VDDC strap leads to the east edge. VDD and EN are on the west edge,
+VDDC, PCAS, PG and G4 on the east edge, ENI and ENB on the south edge, and VSS
+on the substrate ring. `signoff run signoff/startup.toml` finds zero DRC
+errors, an LVS match of its 37 devices, a cell of 95 um by 14.4 um and 237 fF
+of extracted wiring capacitance, and holds the PG current of the drawn cell
+between 0.007 pA and 1.71 pA at the three corners.
+
 ## Use
 
 ```
 make            # netlists, layout, then the dc bench at tt: IOUT, VREF and supply power
 make test       # tcltest suite, then signoff run on every configuration in signoff/
-make layout     # build/layout/core.gds from layout/core.tcl
+make layout     # build/layout/core.gds and startup.gds from layout/core.tcl and startup.tcl
 make branches   # branch currents inside the core, from the schematic at each locked corner
 make model      # build/model/osaline.osdi, the Verilog-A model compiled with OpenVAF
 make characterise  # supply, compliance, temperature, VREF load, noise and EN level benches at each corner
@@ -193,10 +207,10 @@ line counts the project's own tests as `N passed, N failed`.
 |---|---|
 | xschem/ | leaf schematics (core, startup, trim_mirror) and osaline.sym, the top level's symbol |
 | spice/ | osaline.spice, the top level |
-| layout/ | core.tcl, the Magic script that draws the core |
+| layout/ | core.tcl and startup.tcl, the Magic scripts that draw the core and the start-up cell |
 | model/ | osaline.va, the Verilog-A model, and fit.tcl, the model bench that fits and compares it |
 | benches/ | ngspice decks, one bench a file, and benches/model/ with the model bench's deck templates |
 | scripts/ | Tcl measurements that turn simulator output into figures, the sweep, the plots and the layout picture |
-| signoff/ | osaline.toml, the locked osaline.limits.toml, core.toml, crossed.toml, pending |
+| signoff/ | osaline.toml, the locked osaline.limits.toml, core.toml, startup.toml, crossed.toml, pending |
 | tests/ | tcltest files, tests/cases/ with their tables, tests/faults/ with the planted faults |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, sweep.rst, plots/ |
