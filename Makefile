@@ -23,9 +23,9 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
-layout: build/layout/core.gds build/layout/trim_mirror.gds
+layout: build/layout/core.gds build/layout/startup.gds build/layout/trim_mirror.gds
 
-# magic reports its own drc count in build/layout/NAME.log
+# magic reports its own drc count in build/layout/CELL.log
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
