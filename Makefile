@@ -48,15 +48,15 @@ branches: netlist
 
 # committed pictures, remade from the built layout and the benches
 PLOTS := iout_code startup iout_supply iout_temperature iout_output_voltage model iout_histogram
-plots: doc/plots/core_layout.png $(PLOTS:%=doc/plots/%.png)
+plots: $(CELLS:%=doc/plots/%_layout.png) $(PLOTS:%=doc/plots/%.png)
 
-doc/plots/core_layout.png: build/layout/core.gds scripts/flat_cif.tcl scripts/layout_png.tcl
+doc/plots/%_layout.png: build/layout/%.gds scripts/flat_cif.tcl scripts/layout_png.tcl
 	@mkdir -p doc/plots
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/flat_cif.tcl > build/layout/flat.log 2>&1 \
-	  || { cat build/layout/flat.log; exit 1; }
-	$(TCLSH) scripts/layout_png.tcl build/layout/core_flat.cif \
+	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/flat_cif.tcl > build/layout/$*_flat.log 2>&1 \
+	  || { cat build/layout/$*_flat.log; exit 1; }
+	$(TCLSH) scripts/layout_png.tcl build/layout/$*_flat.cif \
 	  $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
-	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ "osaline core as drawn in Magic"
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ "osaline $(subst _, ,$*) as drawn in Magic"
 
 # each curve runs its bench at the three corners at once, so the pictures are
 # made one at a time; the histogram needs the output of make sweep

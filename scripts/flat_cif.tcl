@@ -1,6 +1,7 @@
-gds read build/layout/core.gds
-load core
-flatten core_flat
-load core_flat
-cif write build/layout/core_flat
+set cell $env(CELL)
+gds read build/layout/$cell.gds
+load $cell
+flatten ${cell}_flat
+load ${cell}_flat
+cif write build/layout/${cell}_flat
 quit -noprompt
