@@ -148,9 +148,10 @@ proc sweep::row {cells} {
     return "   * - [join $cells "\n     - "]"
 }
 
-proc sweep::commit {} {
+# the page itself is left out, because the other part may have just rewritten it
+proc sweep::commit {page} {
     set commit [string trim [exec git rev-parse --short HEAD]]
-    if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
+    if {[string trim [exec git status --porcelain --untracked-files=no -- . ":!$page"]] ne ""} {
         append commit " with uncommitted changes"
     }
     return $commit
@@ -196,7 +197,7 @@ proc sweep::write_page {page mismatch temperature} {
 proc sweep::main {page} {
     variable samples
     variable target_na
-    set commit [commit]
+    set commit [commit $page]
 
     lassign [simulate mc_start ss_cold build/sweep/mc_start ""] start_command start_cpu
     lassign [simulate trim tt build/sweep/trim_tt ""] trim_tt_command trim_tt_cpu
@@ -296,7 +297,7 @@ proc sweep::temperature_main {page} {
     variable temperature_samples
     variable temperature_limit
     variable temperature_heading
-    set commit [commit]
+    set commit [commit $page]
     set corners {tt ss_cold}
     set runs [dict create]
     set commands {}
