@@ -26,7 +26,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 layout: build/layout/core.gds build/layout/startup.gds build/layout/trim_mirror.gds
 
 # magic reports its own drc count in build/layout/CELL.log
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \

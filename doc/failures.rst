@@ -344,3 +344,97 @@ MCD made it worse, 710 to 770 ppm/C. MCD was narrowed to 5/8, which holds the
 diode drain 30 mV to 70 mV below the output drains at every corner, and the
 diode devices were widened from 8.75 um to 9 um to centre IOUT. That circuit
 is the trim mirror as built, with 217, 179 and 306 ppm/C in these runs.
+
+Schmitt input with short stacks
+-------------------------------
+
+The first cut of the enable's input stage was a six-transistor Schmitt
+trigger of single 0.42/4 devices, with 0.42/1 buffers. It was run alone as a
+schematic in ngspice (runs not kept) on a 1.2 V and a 1.8 V supply with EN
+swept over 50 ms each way, at the locked corners and the crossings. Its
+thresholds lay between 0.35 VDD and 0.71 VDD with 0.15 VDD to 0.26 VDD of
+hysteresis, but the supply peaked at 12 uA at tt, 1.8 V and 14 uA at ff,
+70 C, 1.8 V. Near each threshold the current flows from VDD through the
+feedback nfet or pfet and the input devices, which are all in strong
+inversion there. Each of the six devices became a stack of four 0.42/15
+units, and the buffers became 0.42/4. In the same runs the supply then
+peaked at 0.7 uA outside the first millisecond after each switching, and the
+thresholds moved by 25 mV or less.
+
+Schmitt units longer than the model bins
+----------------------------------------
+
+Single 0.42/20 units failed the transient's operating point at ss (singular
+matrix at the lower input nfet), and an nfet_01v8 or pfet_01v8 longer than
+20 um has no model at all ("Error on line" in the model file). The stacks use
+0.42/15 units, which run at every corner.
+
+Output coupling at the EN switching point
+-----------------------------------------
+
+The EN level bench first opened its 1 ms window where ENI crosses half the
+supply. ENI's edge takes about a microsecond, and the output gates couple its
+start into IOUT, so at fs, 0 C, 1.8 V IOUT read -14 pA half a microsecond
+before the crossing (a -100 % state error), and at ff, 70 C, 1.8 V it read
++0.8 % with ENI still within 1 % of the supply. The window now opens where
+ENI moves 0.1 % of the supply off its rail, which is the start of the edge.
+In the same runs the largest error outside the windows fell to 0.12 %.
+
+ENI undefined during the supply ramp
+------------------------------------
+
+At sf and ff, 0 C, ENI rose to half of a 0.5 V supply for a few microseconds
+of the 10 us ramp, with EN held low, because every device of the input stage
+is off at that supply. The EN level bench read it as a second switching and
+failed. The loop does not start there (the enable bench's held-off case stays
+under 0.03 % of the running current), so the bench reads ENI's switching only
+after the 1 ms window that follows the supply ramp.
+
+Model state lingering past its threshold
+----------------------------------------
+
+The model's Schmitt input is a state node whose own value moves its
+threshold. Run with the 10 us steps of the model bench's other transients,
+the state stayed on for 30 us after EN fell through its threshold and IOUT
+even rose by 1.4 % before it snapped off, so the model's falling threshold
+read 5.5 mV low against the transistors at tt. The EN run now takes steps of
+1 us, and the model's tanh softness was cut from 1 mV to 0.1 mV, which
+leaves both thresholds within 2 mV of the transistors' (model bench, tt).
+
+Integer widths in the trim mirror's drawing
+-------------------------------------------
+
+The first drawing placed MC1, MC1_2 and MCD 0.5 um above their row, and their
+drain wiring came within 0.14 um of their gate contacts, four metal1 spacing
+errors. Tcl's `$w / 2` is an integer division when the width is written as 1
+or 5. The script divides by 2.0.
+
+N-diffusion far from a substrate tap
+------------------------------------
+
+The first drawing of the trim mirror tapped the substrate only in its outer
+ring, about 180 um across, and signoff's full Magic rules found 252 n-diffusion
+regions more than 15 um from a p+ tap (LU.2), which Magic's default check in
+the build does not run. A p+ tap strip on local interconnect now runs under
+every routing channel, tied to the ring.
+
+A layout fault that also broke DRC
+----------------------------------
+
+The first layout fault planted in the trim mirror renamed one of IOUT2's bit
+nets in the script's net map. It emptied that net's metal3 spine down to a
+single via whose pad lies under the minimum area, so the faulted drawing
+failed DRC as well as LVS. The fault now moves the source of IOUT2's fixed
+cascode onto IOUT's fixed units, which fails LVS alone.
+
+Generator offsets in the start-up cell
+--------------------------------------
+
+The start-up cell shares diffusion between the units of each stack, so every
+unit's strip positions had to be exact. The pfet's drain strip lies l + 0.615 um
+from its box edge, not l + 0.645 um as first assumed, and the diffusion moves
+by 0.19 um (pfet) or 0.31 um (nfet) with the side of the gate contact. Both
+were read from a generated device dumped with KLayout before anything was
+drawn, and the script's placement holds them. Magic's p+ implant also reaches
+0.125 um past the substrate ring, which left the pins inside the outline until
+the ring was drawn 0.125 um in from the edge.

@@ -1,23 +1,4 @@
-# drawing in um, where a coordinate may be an expression of the caller's variables
-proc rect {layer args} {
-    box values {*}[lmap v $args {format %.3fum [uplevel 1 [list expr $v]]}]
-    paint $layer
-}
-
-# via1 is wider than the device strips, so every cut carries its own metal pads
-proc via {layer x y} {
-    set x [uplevel 1 [list expr $x]]
-    set y [uplevel 1 [list expr $y]]
-    lassign [dict get {
-        via1 {0.13 0.16 0.13 metal1 metal2}
-        via2 {0.2 0.2 0.14 metal2 metal3}
-        via3 {0.25 0.25 0.16 metal3 metal4}
-    } $layer] pad_x pad_y half lower upper
-    rect $lower [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]
-    rect $upper [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 proc draw_pmos_bank {} {
     set stacks {MPM MP1 MP4A MP4B MPO}
@@ -678,10 +659,4 @@ lassign [lindex [dict get $ptat D3] 0] layer x1 y1 x2 y2
 rect metal2 $ptat_x+$x1 $y1 $ptat_x+$x2 $y2
 label D3 c metal2
 
-select top cell
-drc check
-drc catchup
-puts "core: [drc list count total] drc errors"
-file mkdir build/layout
-gds write build/layout/core.gds
-quit -noprompt
+finish core

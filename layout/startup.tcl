@@ -1,20 +1,4 @@
-# drawing in um, where a coordinate may be an expression of the caller's variables
-proc rect {layer args} {
-    box values {*}[lmap v $args {format %.3fum [uplevel 1 [list expr $v]]}]
-    paint $layer
-}
-
-proc via {layer x y} {
-    set x [uplevel 1 [list expr $x]]
-    set y [uplevel 1 [list expr $y]]
-    lassign [dict get {
-        via1 {0.13 0.16 0.13 metal1 metal2}
-        via2 {0.2 0.2 0.14 metal2 metal3}
-    } $layer] pad_x pad_y half lower upper
-    rect $lower $x-$pad_x $y-$pad_y $x+$pad_x $y+$pad_y
-    rect $upper $x-$pad_x $y-$pad_y $x+$pad_x $y+$pad_y
-    rect $layer $x-$half $y-$half $x+$half $y+$half
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # a kit transistor of width 0.42 placed by its source strip x and the bottom of
 # its diffusion, with its gate contact above or below the channel
@@ -58,12 +42,6 @@ proc ring {tap contact x1 y1 x2 y2} {
         foreach layer [list $tap locali metal1] {rect $layer $a $b $c $d}
         foreach layer [list $contact mcon] {rect $layer $a+0.165 $b+0.165 $c-0.165 $d-0.165}
     }
-}
-
-proc pin {net layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make
 }
 
 load startup
@@ -269,10 +247,4 @@ box values 2um 0.125um 4um 0.625um
 label VSS c metal1
 port make
 
-select top cell
-drc check
-drc catchup
-puts "startup: [drc list count total] drc errors"
-file mkdir build/layout
-gds write build/layout/startup.gds
-quit -noprompt
+finish startup

@@ -1,21 +1,4 @@
-# drawing in um, where a coordinate may be an expression of the caller's variables
-proc rect {layer args} {
-    box values {*}[lmap v $args {format %.3fum [uplevel 1 [list expr $v]]}]
-    paint $layer
-}
-
-# via1 is wider than the device strips, so every cut carries its own metal pads
-proc via {layer x y} {
-    set x [uplevel 1 [list expr $x]]
-    set y [uplevel 1 [list expr $y]]
-    lassign [dict get {
-        via1 {0.13 0.16 0.13 metal1 metal2}
-        via2 {0.2 0.2 0.14 metal2 metal3}
-    } $layer] pad_x pad_y half lower upper
-    rect $lower [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]
-    rect $upper [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # one generated device with its origin at x y, gate contact on top only
 proc device {type name x y w l} {
@@ -43,12 +26,6 @@ proc track {y x1 x2} {
 proc tap {x1 y1 x2 y2} {
     foreach layer {psd locali} {rect $layer $x1 $y1 $x2 $y2}
     rect psc $x1+0.215 $y1+0.215 $x2-0.215 $y2-0.215
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 load trim_mirror
@@ -310,10 +287,4 @@ foreach side [list "0 0 $width $ring" "0 $height-$ring $width $height" \
 }
 pin VSS metal1 10.0 0 12.0 $ring
 
-select top cell
-drc check
-drc catchup
-puts "trim_mirror: [drc list count total] drc errors"
-file mkdir build/layout
-gds write build/layout/trim_mirror.gds
-quit -noprompt
+finish trim_mirror
