@@ -6,7 +6,7 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
     input TRIM3, TRIM2, TRIM1, TRIM0, EN;
     electrical VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN;
 
-    // defaults from the model bench at tt on the extracted core, before trim
+    // defaults from the model bench at tt on the three extracted cells, before trim
     parameter real i0 = 5.049e-9 from (0:inf);
     parameter real temp_exponent = 0.012;
     parameter real line_slope = 0.0079;
