@@ -683,9 +683,12 @@ temperature, code and EN, of their noise, and of VREF. It reads::
    I = i0 (T/t0)^temp_exponent (1 + line_slope (VDD - 1.5)) (21 + code)/28 h(VDD) e(EN)
    IOUT = I c(V(IOUT)),  IOUT2 = second_ratio I c(V(IOUT2))
 
-with t0 = 300.15 K, h a logistic in VDD around headroom_knee, e a logistic
-in EN around enable_fraction VDD and c a tanh of the output node voltage over
-saturation_voltage. Each output carries white noise of power
+with t0 = 300.15 K, h a logistic in VDD around headroom_knee, e the state
+of the enable's Schmitt input and c a tanh of the output node voltage over
+saturation_voltage. The state e is an internal node that settles within
+enable_delay on a logistic of EN against its own threshold, VDD
+(enable_rising - (enable_rising - enable_falling) e), so it turns on as EN
+rises past enable_rising VDD and off as EN falls past enable_falling VDD. Each output carries white noise of power
 (white_noise_density I)^2 and flicker noise of power
 (flicker_noise_density I)^2 / f^flicker_exponent, and the two outputs' noise
 is uncorrelated. VREF is ($vt ln(jk) + vref_offset) e(EN), and VDD draws
@@ -774,7 +777,9 @@ The model holds from 1.2 V to 1.8 V and 0 C to 70 C. Below 1.2 V it follows
 the fall of IOUT only roughly, with errors of up to 90 % at 0.5 V at the slow
 corner, where the supply switch cuts the core off more sharply than the
 logistic. It has no start-up and no restart time after EN rises, and its
-code is taken from the TRIM pins' voltages against VDD/2.
+code is taken from the TRIM pins' voltages against VDD/2. The enable state
+regenerates within microseconds, so a transient that must place its switching
+within a millivolt of EN needs time steps of about 1 us there.
 
 xschem/osaline.sym places osaline in a user's schematic. It netlists an
 instance of the osaline subcircuit and includes spice/osaline.spice. The
