@@ -185,8 +185,8 @@ proc sweep::write_page {page mismatch temperature} {
         "\`make sweep_temperature\` and is not edited by hand. Each part names the" \
         "commit and netlists it was run on. Neither sweep is part of CI." ""
     foreach part [list $mismatch $temperature] {
-        if {$part ne ""} {
-            lappend lines $part ""
+        if {[string trim $part] ne ""} {
+            lappend lines [string trim $part] ""
         }
     }
     set channel [open $page w]
