@@ -11,7 +11,7 @@ namespace eval plots {
     variable largest_bytes 200000
     variable spread_limit 0.25
     variable bin_step 0.025
-    variable netlist "extracted core with schematic start-up and trim mirror"
+    variable netlist "core, start-up and trim mirror as extracted from their layouts"
     variable names {iout_supply iout_temperature iout_code iout_output_voltage startup iout_histogram model}
 }
 
