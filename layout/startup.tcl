@@ -30,7 +30,8 @@ proc riser {x y1 y2} {
 # Units of a stack overlap on their shared strip, so the chain needs no metal.
 # Returns the east strip.
 proc stack {name type l x y side} {
-    foreach k {0 1 2 3} {
+    global units
+    for {set k 0} {$k < $units} {incr k} {
         set x [mos ${name}_$k $type $l $x $y $side]
     }
     return $x
@@ -46,8 +47,12 @@ proc ring {tap contact x1 y1 x2 y2} {
 
 load startup
 
-# outline, nfets below and pfets above
-set width 95.0
+# outline, nfets below and pfets above; every position east of the stacks
+# is taken from their east end
+set units 2
+set x0 2.2
+set east [expr {$x0 + $units * (15 + 0.29)}]
+set width [expr {$east + 31.64}]
 set p_top 6.4
 set well_bottom 7.4
 set well_top 14.4
@@ -68,8 +73,7 @@ set n_ring_low [expr {$well_bottom + 0.55}]
 set n_ring_high [expr {$well_top - 0.55}]
 
 # schmitt stacks, upper and lower at the west end
-set x0 2.2
-set east [stack MIP1 pfet_01v8_lvt 15 $x0 $q1 above]
+stack MIP1 pfet_01v8_lvt 15 $x0 $q1 above
 stack MIP2 pfet_01v8_lvt 15 $x0 $q2 above
 stack MFP pfet_01v8 15 $x0 $q3 above
 stack MFN nfet_01v8 15 $x0 $r1 below
@@ -93,9 +97,9 @@ foreach rows [list $p_rows $n_rows] {
 }
 
 # east ends: rails, jumpers across the rings, schmitt spine
-set vss_x 64.4
-set vdd_x 65.2
-set schmitt_x 66.0
+set vss_x [expr {$east + 1.04}]
+set vdd_x [expr {$east + 1.84}]
+set schmitt_x [expr {$east + 2.64}]
 rect metal1 $east-0.115 $n_ring_low $east+0.115 $q1
 rect metal1 $east-0.115 $r3+0.42 $east+0.115 $p_ring_high
 foreach {x row ring} [list $vss_x $q3+0.21 $p_ring_high $vdd_x $r1+0.21 $n_ring_low] {
@@ -115,7 +119,7 @@ foreach y [list [gate_y pfet $q3 above] [gate_y nfet $r1 below]] {
 riser $schmitt_x [gate_y nfet $r1 below] [gate_y pfet $q3 above]
 
 # buffers, each pair on one supply strip
-set eni_x 67.0
+set eni_x [expr {$east + 3.64}]
 set rail_x [expr {$eni_x + 4.29}]
 set enb_x [expr {$rail_x + 4.29}]
 mos MBP pfet_01v8 4 $eni_x $q1 above
@@ -134,9 +138,9 @@ riser $rail_x $p_ring_low $r2+0.21
 via via1 $rail_x $p_ring_low
 
 # holds, MU's source switch and MHP, by their drains
-set x_net 78.7
-set mu_net 79.7
-set pg_x 82.0
+set x_net [expr {$east + 15.34}]
+set mu_net [expr {$east + 16.34}]
+set pg_x [expr {$east + 18.64}]
 set vdd_hold_x [expr {$x_net - 1.29}]
 mos MHX pfet_01v8 1 $vdd_hold_x $q1 below
 set pcas_x [mos MUE pfet_01v8 1 $mu_net $q1 above]
@@ -146,7 +150,7 @@ riser $vdd_hold_x $n_ring_low $q1+0.21
 via via1 $vdd_hold_x $n_ring_low
 
 # ENI and ENB lines along the row
-set mhd_x 83.3
+set mhd_x [expr {$east + 19.94}]
 set mhd_gate [expr {$mhd_x + 0.18}]
 set eni_y [gate_y pfet $q1 below]
 set enb_y [gate_y pfet $q1 above]
@@ -157,7 +161,7 @@ rect metal1 $enb_x-0.115 $q1+0.42 $enb_x+0.115 $enb_y
 
 # MU and MHD turned so that their strips run east-west, gate contact west
 set row_y 11.9
-set mu_x 72.0
+set mu_x [expr {$east + 8.64}]
 foreach {name type x} [list MU pfet_01v8_lvt $mu_x MHD pfet_01v8 $mhd_x] {
     box values ${x}um ${row_y}um ${x}um ${row_y}um
     magic::gencell sky130::sky130_fd_pr__$type $name w 10 l 0.5 nf 1 m 1 guard 0 full_metal 1 topc 1 botc 0
@@ -173,7 +177,7 @@ rect metal1 $mhd_x+0.5 $row_y+1.23 $mhd_x+10.5 $ring_top
 rect metal1 $mhd_gate-0.115 $enb_y $mhd_gate+0.115 $row_y+0.49
 
 # sense stack and injector
-set mie_x 76.8
+set mie_x [expr {$east + 13.44}]
 set mi_x [mos MIE nfet_01v8 1 $mie_x $r3 below]
 set pg_low [mos MI nfet_01v8 1 $mi_x $r3 above]
 set ms_x [mos MS_1 nfet_01v8_lvt 5 $x_net $r1 above]

@@ -15,8 +15,8 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
     parameter real saturation_voltage = 0.1 from (0:inf);
     parameter real trim_softness = 0.02 from (0:inf);
     parameter real second_ratio = 1.0 from (0:inf);
-    parameter real enable_rising = 0.656 from (0:1);
-    parameter real enable_falling = 0.419 from (0:1);
+    parameter real enable_rising = 0.652 from (0:1);
+    parameter real enable_falling = 0.424 from (0:1);
     parameter real enable_softness = 0.1e-3 from (0:inf);
     parameter real enable_delay = 1e-6 from (0:inf);
     parameter real jk = 20 from (1:inf);

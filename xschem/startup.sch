@@ -103,136 +103,87 @@ T {standard VT 10/0.5, 0.1 mV drop while the loop runs
 at 1.2 V, 14 mV at 0.85 V (ss, 0 C), where 1/0.5 dropped 150 mV
 2 pA off at fs, 70 C, 1.8 V; the core's wells sit on VDDC} 940 -180 0 0 0.2 0.2 {}
 T {enable input} 1400 -380 0 0 0.3 0.3 {}
-T {Schmitt trigger of 0.42/15 stacks, 4 units each, so EN between the rails
-draws at most 0.35 uA (ff, 70 C, 1.8 V) at the threshold
+T {Schmitt trigger of 0.42/15 stacks, 2 units each, so EN between the rails
+draws at most about 0.6 uA (1.8 V) at the threshold
 lvt input pfets lift the lower threshold at ss, 0 C, 1.2 V to 0.41 VDD,
 where a standard-VT stage switches in weak inversion near 0.2 VDD
 every device at VGS = 0 with EN low is standard VT} 1460 -340 0 0 0.2 0.2 {}
 T {feedback pair sets the hysteresis,
 0.16 to 0.26 VDD over the corners} 1700 -20 0 0 0.2 0.2 {}
 T {0.42/4 buffers, so the crowbar while the
-Schmitt flips stays near 0.3 uA; ENI and ENB
+Schmitt flips stays small; ENI and ENB
 drive every enable device at rail level} 1880 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -240 0 0 {name=MIP1[3] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -240 0 0 {name=MIP1[1] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -240 0 0 {name=l201 lab=EN}
 C {lab_pin.sym} 1420 -240 0 1 {name=l202 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -160 0 0 {name=MIP1[2] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -160 0 0 {name=MIP1[0] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -160 0 0 {name=l203 lab=EN}
 C {lab_pin.sym} 1420 -160 0 1 {name=l204 lab=VDD}
 N 1420 -210 1420 -190 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -80 0 0 {name=MIP1[1] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -80 0 0 {name=MIP2[1] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -80 0 0 {name=l205 lab=EN}
 C {lab_pin.sym} 1420 -80 0 1 {name=l206 lab=VDD}
 N 1420 -130 1420 -110 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MIP1[0] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MIP2[0] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l207 lab=EN}
 C {lab_pin.sym} 1420 0 0 1 {name=l208 lab=VDD}
 N 1420 -50 1420 -30 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 80 0 0 {name=MIP2[3] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 80 0 0 {name=MIN2[1] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 80 0 0 {name=l209 lab=EN}
-C {lab_pin.sym} 1420 80 0 1 {name=l210 lab=VDD}
+C {lab_pin.sym} 1420 80 0 1 {name=l210 lab=VSS}
 N 1420 30 1420 50 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 160 0 0 {name=MIP2[2] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 160 0 0 {name=MIN2[0] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 160 0 0 {name=l211 lab=EN}
-C {lab_pin.sym} 1420 160 0 1 {name=l212 lab=VDD}
+C {lab_pin.sym} 1420 160 0 1 {name=l212 lab=VSS}
 N 1420 110 1420 130 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 240 0 0 {name=MIP2[1] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=MIN1[1] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 240 0 0 {name=l213 lab=EN}
-C {lab_pin.sym} 1420 240 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 1420 240 0 1 {name=l214 lab=VSS}
 N 1420 190 1420 210 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 320 0 0 {name=MIP2[0] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MIN1[0] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 320 0 0 {name=l215 lab=EN}
-C {lab_pin.sym} 1420 320 0 1 {name=l216 lab=VDD}
+C {lab_pin.sym} 1420 320 0 1 {name=l216 lab=VSS}
 N 1420 270 1420 290 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MIN2[3] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 400 0 0 {name=l217 lab=EN}
-C {lab_pin.sym} 1420 400 0 1 {name=l218 lab=VSS}
-N 1420 350 1420 370 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 480 0 0 {name=MIN2[2] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 480 0 0 {name=l219 lab=EN}
-C {lab_pin.sym} 1420 480 0 1 {name=l220 lab=VSS}
-N 1420 430 1420 450 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 560 0 0 {name=MIN2[1] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 560 0 0 {name=l221 lab=EN}
-C {lab_pin.sym} 1420 560 0 1 {name=l222 lab=VSS}
-N 1420 510 1420 530 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=MIN2[0] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 640 0 0 {name=l223 lab=EN}
-C {lab_pin.sym} 1420 640 0 1 {name=l224 lab=VSS}
-N 1420 590 1420 610 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 720 0 0 {name=MIN1[3] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 720 0 0 {name=l225 lab=EN}
-C {lab_pin.sym} 1420 720 0 1 {name=l226 lab=VSS}
-N 1420 670 1420 690 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MIN1[2] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 800 0 0 {name=l227 lab=EN}
-C {lab_pin.sym} 1420 800 0 1 {name=l228 lab=VSS}
-N 1420 750 1420 770 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 880 0 0 {name=MIN1[1] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 880 0 0 {name=l229 lab=EN}
-C {lab_pin.sym} 1420 880 0 1 {name=l230 lab=VSS}
-N 1420 830 1420 850 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 960 0 0 {name=MIN1[0] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 960 0 0 {name=l231 lab=EN}
-C {lab_pin.sym} 1420 960 0 1 {name=l232 lab=VSS}
-N 1420 910 1420 930 {}
-C {lab_pin.sym} 1420 -270 0 1 {name=l233 lab=VDD}
-C {lab_pin.sym} 1420 990 0 1 {name=l234 lab=VSS}
-C {lab_pin.sym} 1420 40 0 1 {name=l235 lab=upper}
-C {lab_pin.sym} 1420 360 0 1 {name=l236 lab=schmitt}
-C {lab_pin.sym} 1420 680 0 1 {name=l237 lab=lower}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 80 0 0 {name=MFP[3] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 80 0 0 {name=l238 lab=schmitt}
-C {lab_pin.sym} 1660 80 0 1 {name=l239 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 160 0 0 {name=MFP[2] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 160 0 0 {name=l240 lab=schmitt}
-C {lab_pin.sym} 1660 160 0 1 {name=l241 lab=VDD}
-N 1660 110 1660 130 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 240 0 0 {name=MFP[1] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 240 0 0 {name=l242 lab=schmitt}
-C {lab_pin.sym} 1660 240 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 1420 -270 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 1420 350 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} 1420 -120 0 1 {name=l219 lab=upper}
+C {lab_pin.sym} 1420 40 0 1 {name=l220 lab=schmitt}
+C {lab_pin.sym} 1420 200 0 1 {name=l221 lab=lower}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -80 0 0 {name=MFP[1] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -80 0 0 {name=l222 lab=schmitt}
+C {lab_pin.sym} 1660 -80 0 1 {name=l223 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=MFP[0] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 0 0 0 {name=l224 lab=schmitt}
+C {lab_pin.sym} 1660 0 0 1 {name=l225 lab=VDD}
+N 1660 -50 1660 -30 {}
+C {lab_pin.sym} 1660 -110 0 1 {name=l226 lab=upper}
+C {lab_pin.sym} 1660 30 0 1 {name=l227 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 160 0 0 {name=MFN[1] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 160 0 0 {name=l228 lab=schmitt}
+C {lab_pin.sym} 1660 160 0 1 {name=l229 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 240 0 0 {name=MFN[0] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 240 0 0 {name=l230 lab=schmitt}
+C {lab_pin.sym} 1660 240 0 1 {name=l231 lab=VSS}
 N 1660 190 1660 210 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 320 0 0 {name=MFP[0] L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 320 0 0 {name=l244 lab=schmitt}
-C {lab_pin.sym} 1660 320 0 1 {name=l245 lab=VDD}
-N 1660 270 1660 290 {}
-C {lab_pin.sym} 1660 50 0 1 {name=l246 lab=upper}
-C {lab_pin.sym} 1660 350 0 1 {name=l247 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 560 0 0 {name=MFN[3] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 560 0 0 {name=l248 lab=schmitt}
-C {lab_pin.sym} 1660 560 0 1 {name=l249 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 640 0 0 {name=MFN[2] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 640 0 0 {name=l250 lab=schmitt}
-C {lab_pin.sym} 1660 640 0 1 {name=l251 lab=VSS}
-N 1660 590 1660 610 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 720 0 0 {name=MFN[1] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 720 0 0 {name=l252 lab=schmitt}
-C {lab_pin.sym} 1660 720 0 1 {name=l253 lab=VSS}
-N 1660 670 1660 690 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 800 0 0 {name=MFN[0] L=15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 800 0 0 {name=l254 lab=schmitt}
-C {lab_pin.sym} 1660 800 0 1 {name=l255 lab=VSS}
-N 1660 750 1660 770 {}
-C {lab_pin.sym} 1660 530 0 1 {name=l256 lab=VDD}
-C {lab_pin.sym} 1660 830 0 1 {name=l257 lab=lower}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 240 0 0 {name=MBP L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 320 0 0 {name=MBN L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 210 0 1 {name=l258 lab=VDD}
-C {lab_pin.sym} 1900 240 0 1 {name=l259 lab=VDD}
-C {lab_pin.sym} 1900 320 0 1 {name=l260 lab=VSS}
-C {lab_pin.sym} 1900 350 0 1 {name=l261 lab=VSS}
-N 1900 270 1900 290 {}
-N 1860 240 1860 320 {}
-C {lab_pin.sym} 1860 280 0 0 {name=l262 lab=schmitt}
-C {lab_pin.sym} 1900 280 0 1 {name=l263 lab=ENI}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 240 0 0 {name=MPV L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 320 0 0 {name=MNV L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 210 0 1 {name=l264 lab=VDD}
-C {lab_pin.sym} 2100 240 0 1 {name=l265 lab=VDD}
-C {lab_pin.sym} 2100 320 0 1 {name=l266 lab=VSS}
-C {lab_pin.sym} 2100 350 0 1 {name=l267 lab=VSS}
-N 2100 270 2100 290 {}
-N 2060 240 2060 320 {}
-C {lab_pin.sym} 2060 280 0 0 {name=l268 lab=ENI}
-C {lab_pin.sym} 2100 280 0 1 {name=l269 lab=ENB}
-
+C {lab_pin.sym} 1660 130 0 1 {name=l232 lab=VDD}
+C {lab_pin.sym} 1660 270 0 1 {name=l233 lab=lower}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=MBP L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 80 0 0 {name=MBN L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 1 {name=l234 lab=VDD}
+C {lab_pin.sym} 1900 0 0 1 {name=l235 lab=VDD}
+C {lab_pin.sym} 1900 80 0 1 {name=l236 lab=VSS}
+C {lab_pin.sym} 1900 110 0 1 {name=l237 lab=VSS}
+N 1900 30 1900 50 {}
+N 1860 0 1860 80 {}
+C {lab_pin.sym} 1860 40 0 0 {name=l238 lab=schmitt}
+C {lab_pin.sym} 1900 40 0 1 {name=l239 lab=ENI}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 0 0 0 {name=MPV L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 80 0 0 {name=MNV L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 1 {name=l240 lab=VDD}
+C {lab_pin.sym} 2100 0 0 1 {name=l241 lab=VDD}
+C {lab_pin.sym} 2100 80 0 1 {name=l242 lab=VSS}
+C {lab_pin.sym} 2100 110 0 1 {name=l243 lab=VSS}
+N 2100 30 2100 50 {}
+N 2060 0 2060 80 {}
+C {lab_pin.sym} 2060 40 0 0 {name=l244 lab=ENI}
+C {lab_pin.sym} 2100 40 0 1 {name=l245 lab=ENB}
