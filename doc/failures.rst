@@ -361,6 +361,21 @@ units, and the buffers became 0.42/4. In the same runs the supply then
 peaked at 0.7 uA outside the first millisecond after each switching, and the
 thresholds moved by 25 mV or less.
 
+Schmitt stacks that slowed every bench
+--------------------------------------
+
+With four-unit stacks every loop bench ran two to four times longer than
+before the input stage. The enable bench at ff_hot, 1.8 V took 117 s against
+27 s (signoff sim, one job), and a whole `.ci/run` took 41 min and 189
+CPU-minutes. Each unit of a stack that is off leaves a node between two
+leaking devices, whose voltage Newton's method finds only in about ten
+iterations a time step where the rest of the circuit needs four. Neither
+gmin, abstol, itl4 nor a shunt conductance changed the count. The stacks
+became two 0.42/15 units each. The enable bench then took 37 s, while the
+supply during the EN sweep peaks at 0.61 uA instead of 0.30 uA (ff, 0 C,
+1.8 V), and the thresholds and hysteresis moved by under 0.01 VDD
+(enable_level bench, signoff sim).
+
 Schmitt units longer than the model bins
 ----------------------------------------
 
