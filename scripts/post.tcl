@@ -222,17 +222,12 @@ proc post::enable {} {
     }
 }
 
-# EN swept from VSS to VDD and back; the switching points are where ENI
-# crosses half the supply, and the supply ramp counts as one
+# EN swept from VSS to VDD and back; the thresholds are read where ENI
+# crosses half the supply
 proc post::enable_level {} {
     set rows [measure::read_table [data enable_level.dat] 7]
-    set time [measure::column $rows 0]
-    set supply [measure::column $rows 1]
-    set enable [measure::column $rows 2]
-    set eni [measure::column $rows 3]
-    set iout [measure::column $rows 4]
-    set iout2 [measure::column $rows 5]
-    set current [measure::column $rows 6]
+    lassign [lmap index {0 1 2 3 4 5 6} {measure::column $rows $index}] \
+        time supply enable eni iout iout2 current
 
     # ENI is undefined while the supply ramps, so its switching is read from
     # the end of the ramp's window on
