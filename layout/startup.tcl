@@ -72,22 +72,25 @@ set p_ring_high [expr {$p_top - 0.25}]
 set n_ring_low [expr {$well_bottom + 0.55}]
 set n_ring_high [expr {$well_top - 0.55}]
 
-# schmitt stacks, upper and lower at the west end
+# Schmitt stacks, upper and lower at the west end. The feedback row sits
+# between the two input rows of its type, because the midpoints of two stacks
+# that are off together, side by side, couple through a few attofarads, and
+# ngspice then crawls through every supply step.
 stack MIP1 pfet_01v8_lvt 15 $x0 $q1 above
-stack MIP2 pfet_01v8_lvt 15 $x0 $q2 above
-stack MFP pfet_01v8 15 $x0 $q3 above
-stack MFN nfet_01v8 15 $x0 $r1 below
-stack MIN2 nfet_01v8 15 $x0 $r2 below
+stack MFP pfet_01v8 15 $x0 $q2 above
+stack MIP2 pfet_01v8_lvt 15 $x0 $q3 above
+stack MIN2 nfet_01v8 15 $x0 $r1 below
+stack MFN nfet_01v8 15 $x0 $r2 below
 stack MIN1 nfet_01v8 15 $x0 $r3 below
 
 # EN gates to the west spine
 set en_x 1.4
-foreach {type y side} [list pfet $q1 above pfet $q2 above nfet $r2 below nfet $r3 below] {
+foreach {type y side} [list pfet $q1 above pfet $q3 above nfet $r1 below nfet $r3 below] {
     set y [gate_y $type $y $side]
     bar $en_x-0.13 $east-0.165 $y
     via via1 $en_x $y
 }
-riser $en_x [gate_y nfet $r2 below] [gate_y pfet $q2 above]
+riser $en_x [gate_y nfet $r1 below] [gate_y pfet $q3 above]
 pin EN metal2 0 6.65 $en_x 7.15
 
 # upper and lower
@@ -102,21 +105,21 @@ set vdd_x [expr {$east + 1.84}]
 set schmitt_x [expr {$east + 2.64}]
 rect metal1 $east-0.115 $n_ring_low $east+0.115 $q1
 rect metal1 $east-0.115 $r3+0.42 $east+0.115 $p_ring_high
-foreach {x row ring} [list $vss_x $q3+0.21 $p_ring_high $vdd_x $r1+0.21 $n_ring_low] {
+foreach {x row ring} [list $vss_x $q2+0.21 $p_ring_high $vdd_x $r2+0.21 $n_ring_low] {
     bar $east $x $row
     via via1 $x $row
     via via1 $x $ring
     riser $x $row $ring
 }
-foreach y [list $q2+0.21 $r2+0.21] {
+foreach y [list $q3+0.21 $r1+0.21] {
     bar $east $schmitt_x $y
     via via1 $schmitt_x $y
 }
-foreach y [list [gate_y pfet $q3 above] [gate_y nfet $r1 below]] {
+foreach y [list [gate_y pfet $q2 above] [gate_y nfet $r2 below]] {
     bar $x0+0.165 $schmitt_x $y
     via via1 $schmitt_x $y
 }
-riser $schmitt_x [gate_y nfet $r1 below] [gate_y pfet $q3 above]
+riser $schmitt_x $r1+0.21 $q3+0.21
 
 # buffers, each pair on one supply strip
 set eni_x [expr {$east + 3.64}]
