@@ -453,3 +453,18 @@ were read from a generated device dumped with KLayout before anything was
 drawn, and the script's placement holds them. Magic's p+ implant also reaches
 0.125 um past the substrate ring, which left the pins inside the outline until
 the ring was drawn 0.125 um in from the edge.
+
+Coupled midpoints of two stacks that are off together
+-----------------------------------------------------
+
+With two-unit stacks the first drawing of the start-up cell placed the
+Schmitt rows as MIP1, MIP2 and MFP above and MFN, MIN2 and MIN1 below. The
+shared midpoint strips of MIP1 and MIP2, both off while EN is high, lay side
+by side and coupled through 3.4 aF, and so did those of MIN2 and MIN1. With
+that cap between two floating nodes, ngspice needed about 26 Newton
+iterations a time step after the supply step of the start-up cell bench at
+ss, 70 C, and the run had not finished after 30 minutes in `.ci/run`. The
+schematic, or the extraction with only those few caps removed, ran in 26 s to
+38 s. Each feedback row now sits between the two input rows of its type, and
+a feedback stack is never off while the input stacks beside it are, so the
+same run takes 25 s (signoff sim, crossed ss_hot).
