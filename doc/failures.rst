@@ -465,6 +465,7 @@ that cap between two floating nodes, ngspice needed about 26 Newton
 iterations a time step after the supply step of the start-up cell bench at
 ss, 70 C, and the run had not finished after 30 minutes in `.ci/run`. The
 schematic, or the extraction with only those few caps removed, ran in 26 s to
-38 s. Each feedback row now sits between the two input rows of its type, and
-a feedback stack is never off while the input stacks beside it are, so the
-same run takes 25 s (signoff sim, crossed ss_hot).
+38 s. Each feedback row now sits between the two input rows of its type. The
+feedback stack conducts whenever the input stacks beside it are off, so no
+two neighbouring midpoints float together, and the same run takes 25 s
+(signoff sim, crossed ss_hot).
