@@ -10,13 +10,17 @@ output mirror with a 4-bit trim, which sinks IOUT and a second, equal current
 IOUT2. The mirror's diode is short and its output devices long and wide, so its
 gain falls with temperature and cancels the core's rise as T^0.78. A leakage
 start-up takes the loop out of its zero-current state and then turns itself
-off. EN low opens the core's supply and both outputs and leaves the injector
-armed, so osaline draws a few picoamperes and restarts within microseconds.
+off. EN reaches the circuit only through a Schmitt-trigger input stage, whose
+rail-level outputs ENI and ENB drive every enable device. EN low opens the
+core's supply and both outputs and leaves the injector armed, so osaline
+draws a few picoamperes and restarts within microseconds. All three cells are
+drawn in Magic, and every bench simulates their extractions.
 
 ```
 VDD ──┬──────────────────────────────────────────────────────────────────┐
-      │ startup: MHD switches VDDC from ENB, MU leaks from PCAS, MS senses │
-      │ G4, MI pulls PG low while the loop is off, MHP/MHX/MIE/MUE for EN  │
+      │ startup: Schmitt input EN -> ENI, ENB; MHD switches VDDC from ENB, │
+      │ MU leaks from PCAS, MS senses G4, MI pulls PG low while the loop   │
+      │ is off, MHP/MHX/MIE/MUE hold it off while ENI is low               │
       └──┬── VDDC ─────────────────────────────────────────────────────────┘
          │ core: cascoded pfet_01v8_lvt bank, master diode on the M3 branch
          │   I (M3)      N.I (SCM)      J.I (M4)      I (copy)   bias A/B
@@ -25,7 +29,7 @@ VDD ──┬──────────────────────�
          └── PG, PCAS, G4 to startup, VREF pin    trim_mirror: 4 x 9/1.2 diode,
                                                  per output 21 fixed + 1, 2, 4, 8
                                                  units of 2 x 2/8, cascodes, TRIM
-                                                 switches, EN gate ── IOUT, IOUT2
+                                                 switches, ENI gate ── IOUT, IOUT2
 VSS ──────────────────────────────────────────────────────────────────────────
 ```
 
@@ -42,7 +46,7 @@ for them are written beside the devices in the schematics.
 | VREF | output | PTAT voltage of the SCM for a gate load up to 1 pF |
 | TRIM3 to TRIM0 | input | static trim code at VSS or VDD level, TRIM3 the most significant bit |
 | IOUT2 | output | a second sink with the same code and current as IOUT |
-| EN | input | enable at VSS or VDD level, active high; tied to VDD, osaline runs as it does without the pin |
+| EN | input | enable, active high, into a Schmitt trigger that switches near 0.64 VDD rising and 0.42 VDD falling; tied to VDD, osaline runs as it does without the pin |
 
 The subcircuit is `.subckt osaline VDD VSS IOUT VREF TRIM3 TRIM2 TRIM1 TRIM0
 IOUT2 EN`.
@@ -204,9 +208,10 @@ make test       # tcltest suite, then signoff run on every configuration in sign
 make layout     # build/layout/core.gds, startup.gds and trim_mirror.gds from the scripts in layout/
 make branches   # branch currents inside the core, from the schematic at each locked corner
 make model      # build/model/osaline.osdi, the Verilog-A model compiled with OpenVAF
-make characterise  # supply, compliance, temperature, VREF load, noise and EN level benches at each corner
-make sweep      # 300 mismatch samples, written to doc/sweep.rst (about 25 minutes on 8 cores)
-make plots      # doc/plots/*.png, the datasheet's curves and the layout picture (needs make sweep first)
+make characterise  # supply, compliance, temperature, VREF load and noise benches at each corner
+make sweep      # 300 mismatch samples, written to doc/sweep.rst
+make sweep_temperature  # temperature coefficient of 20 mismatch samples at tt and ss_cold, into doc/sweep.rst
+make plots      # doc/plots/*.png, the datasheet's curves and the cells' pictures (needs make sweep first)
 ```
 
 The project needs the `signoff` command of this machine, ngspice, xschem,
@@ -224,7 +229,7 @@ line counts the project's own tests as `N passed, N failed`.
 |---|---|
 | xschem/ | leaf schematics (core, startup, trim_mirror) and osaline.sym, the top level's symbol |
 | spice/ | osaline.spice, the top level |
-| layout/ | core.tcl, startup.tcl and trim_mirror.tcl, the Magic scripts that draw the three cells |
+| layout/ | core.tcl, startup.tcl and trim_mirror.tcl, the Magic scripts that draw the three cells, and draw.tcl, the drawing procedures they share |
 | model/ | osaline.va, the Verilog-A model, and fit.tcl, the model bench that fits and compares it |
 | benches/ | ngspice decks, one bench a file, and benches/model/ with the model bench's deck templates |
 | scripts/ | Tcl measurements that turn simulator output into figures, the sweep, the plots and the layout picture |
