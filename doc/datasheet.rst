@@ -11,12 +11,12 @@ NMOS output mirror with a 4-bit trim, which sinks IOUT and an equal second
 current IOUT2. The mirror's diode is a short device and its outputs are long
 and wide, so its gain falls with temperature and cancels the core's rise. A
 leakage start-up takes the loop out of its zero-current state and then turns
-itself off. With EN low the start-up cell opens the core's supply and the
-trim mirror opens both outputs.
+itself off. EN enters through a Schmitt-trigger input stage; with EN low the
+start-up cell opens the core's supply and the trim mirror opens both outputs.
 
-Only 1.8 V devices are used. The core is drawn in Magic. Every figure below
-comes from the capacitance extraction of the core with the schematic netlists
-of the start-up and the trim mirror, unless it says otherwise.
+Only 1.8 V devices are used. All three cells, the core, the start-up and the
+trim mirror, are drawn in Magic. Every figure below comes from the
+capacitance extraction of all three cells, unless it says otherwise.
 
 Block diagram
 -------------
@@ -24,8 +24,9 @@ Block diagram
 ::
 
    VDD ──┬──────────────────────────────────────────────────────────────────┐
-         │ startup: MHD switches VDDC from ENB, MU leaks from PCAS, MS senses │
-         │ G4, MI pulls PG low while the loop is off, MHP/MHX/MIE/MUE for EN  │
+         │ startup: Schmitt input EN -> ENI, ENB; MHD switches VDDC from ENB, │
+         │ MU leaks from PCAS, MS senses G4, MI pulls PG low while the loop   │
+         │ is off, MHP/MHX/MIE/MUE hold it off while ENI is low               │
          └──┬── VDDC ─────────────────────────────────────────────────────────┘
             │ core: cascoded pfet_01v8_lvt bank, master diode on the M3 branch
             │   I (M3)      N.I (SCM)      J.I (M4)      I (copy)   bias A/B
@@ -34,7 +35,7 @@ Block diagram
             └── PG, PCAS, G4 to startup, VREF pin    trim_mirror: 4 x 9/1.2 diode,
                                                     per output 21 fixed + 1, 2, 4, 8
                                                     units of 2 x 2/8, cascodes, TRIM
-                                                    switches, EN gate ── IOUT, IOUT2
+                                                    switches, ENI gate ── IOUT, IOUT2
    VSS ──────────────────────────────────────────────────────────────────────────
 
 N = 1, J = 2 and K = 10, so JK = 20 and VREF is near 78 mV at 27 C. IOUT and
@@ -73,8 +74,9 @@ Pins
        0.9 V
    * - EN
      - input
-     - enable at VSS or VDD level, active high. Tied to VDD, osaline runs
-       as if the pin did not exist
+     - enable, active high, into a Schmitt-trigger input stage; low below
+       0.35 VDD, high above 0.70 VDD, with 0.15 VDD of hysteresis or more.
+       Tied to VDD, osaline runs as if the pin did not exist
 
 Operating conditions
 --------------------
@@ -108,8 +110,16 @@ Operating conditions
      -
      - none
      -
-   * - TRIM and EN pin low level, high level
+   * - TRIM pin low level, high level
      - VSS
+     - VDD
+     - V
+   * - EN pin level read as low, at every corner and crossing
+     - VSS
+     - 0.35 VDD
+     - V
+   * - EN pin level read as high, at every corner and crossing
+     - 0.70 VDD
      - VDD
      - V
 
@@ -132,24 +142,29 @@ through 10 kOhm and loads IOUT and IOUT2 alike, unless it drives EN itself.
      - Netlist
    * - S
      - ``signoff run signoff/osaline.toml``, run by ``make test`` in
-       ``.ci/run`` on a clean clone of commit ebc64a1
-     - extracted core, schematic start-up and trim mirror
+       ``.ci/run`` on a clean clone of commit 20fce0f
+     - extracted core, start-up and trim mirror
    * - X
      - ``signoff run signoff/crossed.toml`` in the same ``.ci/run``
-     - extracted core, schematic start-up and trim mirror
+     - extracted core, start-up and trim mirror
    * - C
      - ``make characterise``, which runs ``signoff sim signoff/osaline.toml
-       BENCH --corner C`` for the supply, compliance, temperature, vref_load,
-       noise and enable_level benches at tt, ss_cold and ff_hot, at commit
-       2cc7f5d, whose circuit is that of ebc64a1
-     - extracted core, schematic start-up and trim mirror
+       BENCH --corner C`` for the supply, compliance, temperature, vref_load
+       and noise benches at tt, ss_cold and ff_hot, at commit 20fce0f
+     - extracted core, start-up and trim mirror
    * - M
-     - ``make sweep`` at commit 2cc7f5d, 300 fixed-seed mismatch samples
+     - ``make sweep`` at commit 20fce0f, 300 fixed-seed mismatch samples
        recorded in the mismatch sweep page
-     - extracted core, schematic start-up and trim mirror
+     - extracted core, start-up and trim mirror
+   * - T
+     - ``make sweep_temperature`` at commit 20fce0f, the temperature bench
+       on the first 20 fixed-seed mismatch samples at tt and ss_cold,
+       recorded in the same page
+     - extracted core, start-up and trim mirror
    * - L
-     - ``signoff run signoff/core.toml`` in the same ``.ci/run``
-     - extracted core alone
+     - ``signoff run signoff/core.toml``, ``signoff/startup.toml`` and
+       ``signoff/trim_mirror.toml`` in the same ``.ci/run``
+     - each drawn cell alone
 
 Electrical characteristics
 --------------------------
@@ -186,7 +201,7 @@ measures it.
      - S
    * - IOUT after trim, distance from 5 nA
      - best code, no mismatch
-     - 0.07
+     - 0.02
      - 1.00
      - 1.36
      -
@@ -235,16 +250,16 @@ measures it.
      - C, pA/V
    * - temperature coefficient of IOUT, after trim
      - box method over 0 C, 27 C and 70 C, trimmed at 27 C
-     - 178
+     - 183
      - 218
-     - 306
+     - 303
      -
      - S, ppm/C
    * - temperature coefficient of IOUT, after trim
      - box method over nine temperatures from 0 C to 70 C
-     - 207
+     - 215
      - 240
-     - 314
+     - 312
      -
      - C, ppm/C
    * - temperature coefficient of VREF
@@ -256,9 +271,9 @@ measures it.
      - C, ppm/C
    * - temperature coefficient of IOUT/VREF, after trim
      - box method over nine temperatures, falling
-     - 2947
+     - 2953
      - 3058
-     - 3126
+     - 3137
      -
      - C, ppm/C
    * - VREF
@@ -299,58 +314,58 @@ measures it.
    * - t90 after a 10 us ramp
      - ramp to 1.2 V
      - 0.015
-     - 0.057
-     - 0.400
-     - 0.091 max
+     - 0.025
+     - 0.052
+     - 0.039 max
      - S and X, ms
    * - t90 after a 10 us ramp
      - ramp to 1.8 V
      - 0.010
-     - 0.014
-     - 0.016
+     - 0.012
+     - 0.013
      -
      - S, ms
    * - settling within 1 % after a 10 us ramp
      - ramp to 1.2 V
-     - 0.27
-     - 0.30
-     - 0.53
+     - 0.29
+     - 0.31
+     - 0.33
      -
      - S, ms
    * - settling within 1 % after a 10 us ramp
      - ramp to 1.8 V
-     - 0.27
-     - 0.29
-     - 0.32
+     - 0.28
+     - 0.30
+     - 0.33
      -
      - S, ms
    * - peak IOUT during the start-up
      - ramp to 1.2 V
-     - 4.5
-     - 6.5
+     - 34
+     - 46
      - 94
      -
      - S, nA
    * - peak IOUT during the start-up
      - ramp to 1.8 V
-     - 89
-     - 169
-     - 239
+     - 108
+     - 144
+     - 250
      -
      - S, nA
    * - ripple over the last millisecond
      - start-up run, 1.2 V and 1.8 V
      -
      -
-     - 1.1e-6
+     - 1.7e-6
      -
      - S, %
    * - current drawn by the start-up cell
      - EN high, all current from VDD, VDDC, PG, PCAS and G4
-     - 0.00002
-     - 0.0019
-     - 0.0042
-     - 0.028 max
+     - 0.00004
+     - 0.0016
+     - 0.016
+     - 0.063 max
      - S and X, nA
    * - output noise density at 1 Hz
      - IOUT at 0.9 V
@@ -361,9 +376,9 @@ measures it.
      - C, fA/rtHz
    * - output noise density at 1 kHz
      - IOUT at 0.9 V
-     - 125.6
-     - 127.5
-     - 127.8
+     - 124.8
+     - 126.8
+     - 127.2
      -
      - C, fA/rtHz
    * - output noise, 0.1 Hz to 1 kHz
@@ -395,12 +410,17 @@ corner's temperature and 1.5 V (run S).
 Enable
 ------
 
-EN high runs osaline. EN low opens the core's supply with the switch MHD in
-the start-up cell, holds the PMOS gate line PG at the switched supply, opens
-the injector's source and holds its gate at VDD, so the injector is armed for
+EN reaches the circuit only through a Schmitt-trigger input stage in the
+start-up cell: two input stages of two 0.42/15 units each on either side,
+low-VT pfets and standard-VT nfets, with a feedback stack of the same size
+from the middle node of each side to the opposite rail, and two inverters of
+0.42/4 that give ENI and its complement ENB at rail level.
+ENI and ENB drive every enable device. ENI low opens the core's supply with
+the switch MHD, holds the PMOS gate line PG at the switched supply, opens the
+injector's source and holds its gate at VDD, so the injector is armed for
 the next rise. Each output of the trim mirror passes through a transmission
-gate on EN, which opens with it. The core then collapses to VSS, and the
-current left is the leakage of the switches.
+gate on ENI and ENB, which opens with them. The core then collapses to VSS,
+and the current left is the leakage of the switches.
 
 .. list-table::
    :header-rows: 1
@@ -415,14 +435,14 @@ current left is the leakage of the switches.
    * - VDD current, 1.2 V
      - 0.0013
      - 0.0014
-     - 0.0046
+     - 0.0043
      -
      - S, nA
    * - VDD current, 1.8 V
-     - 0.0031
-     - 0.0032
-     - 0.0075
-     - 0.0087 max
+     - 0.0059
+     - 0.0041
+     - 0.0078
+     - 0.0083 max
      - S and X, nA
    * - IOUT and IOUT2, 1.2 V
      - 0.011
@@ -439,55 +459,132 @@ current left is the leakage of the switches.
    * - IOUT 1 ms after EN falls, 1.8 V
      - 0.083
      - 0.17
-     - 1.88
+     - 1.97
      -
      - S, pA
    * - t90 after EN rises, 1.2 V, after 1 ms and 100 ms of EN low
-     - 0.0066, 0.013
-     - 0.0058, 0.0099
-     - 0.0055, 0.0065
-     - 0.0073, 0.014 max
+     - 0.0081, 0.0175
+     - 0.0071, 0.0124
+     - 0.0066, 0.0080
+     - 0.0088, 0.0193 max
      - S and X, ms
    * - t90 after EN rises, 1.8 V, after 1 ms and 100 ms of EN low
-     - 0.0023, 0.0035
-     - 0.0022, 0.0031
-     - 0.0022, 0.0025
+     - 0.0029, 0.0043
+     - 0.0028, 0.0039
+     - 0.0026, 0.0028
      -
      - S, ms
-   * - EN level that starts the loop, EN rising over 50 ms
-     - 0.466
-     - 0.569
-     - 0.689
-     -
-     - C, V
-   * - EN level that stops it, EN falling over 50 ms
-     - 0.444
-     - 0.565
-     - 0.684
-     -
-     - C, V
-   * - largest VDD current while EN sweeps between the rails
-     - 0.085
-     - 2.6
-     - 8.7
-     -
-     - C, uA
+   * - supply charge above the running current in the first 1 ms after EN
+       rises, 1.2 V, after 1 ms and 100 ms of EN low
+     - 12.1, 12.6
+     - 13.3, 13.9
+     - 14.8, 15.2
+     - 10.9 to 16.1
+     - S and X, pC
+   * - the same, 1.8 V
+     - 21.0, 21.8
+     - 22.5, 22.9
+     - 24.2, 24.5
+     - 20.0 to 25.6
+     - S and X, pC
+   * - peak IOUT in that millisecond, 1.2 V, after 1 ms and 100 ms of EN low
+     - 271, 151
+     - 251, 226
+     - 614, 613
+     - 130 to 884
+     - S and X, nA
+   * - the same, 1.8 V
+     - 1073, 815
+     - 1105, 894
+     - 1068, 1027
+     - 776 to 1296
+     - S and X, nA
 
 After EN falls, IOUT drops to its off level within microseconds, because the
 output switches open. The trim diode's gate line still discharges through the
 diode over milliseconds, but no output sees it. After EN rises, IOUT settles
-within 0.02 % of its value with EN tied high (run S), ten EN cycles of 1 ms
+within 0.001 % of its value with EN tied high (run S), ten EN cycles of 1 ms
 low and 4 ms high restart the loop ten times at every corner and crossing,
 and EN held low through a 10 us or a 100 ms supply ramp keeps IOUT under
-0.07 % of its running value until EN rises (runs S and X).
+0.07 % of its running value until EN rises (runs S and X). A restart costs
+the supply 11 pC to 26 pC above its running current, 0.36 ms to 0.88 ms
+of it, and IOUT overshoots to as much as 1.3 uA for a few microseconds while
+the injector pulls PG down. A power manager that cycles EN should count that
+charge.
 
-EN switches at about 0.38 VDD, where the enable inverter turns, with up to
-22 mV of hysteresis. An EN level between the rails leaves the injector gate's
-hold MHX and the injector path partly on, so the injector overdrives the loop
-and the supply draws up to 2.6 uA at tt and 8.7 uA at ff_hot (run C,
-enable_level bench). EN must therefore be driven to VSS or VDD and must not
-dwell between them. A rise over 10 ms still starts the loop cleanly (runs S
-and X). EN tied to VDD leaves every figure of the tables above as it is.
+The input stage switches at these levels, as fractions of VDD, with EN swept
+from VSS to VDD and back over 50 ms each way at code 1111 (EN level bench,
+runs S and X). The supply peak is the whole supply current during the sweep,
+running loop included, outside the first 1 ms after each switching point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 17 17 14 20
+
+   * - Corner
+     - VDD
+     - Rising
+     - Falling
+     - Hysteresis
+     - Supply peak, uA
+   * - tt
+     - 1.2 V
+     - 0.661 (0.794 V)
+     - 0.464 (0.557 V)
+     - 0.197
+     - 0.091
+   * - tt
+     - 1.8 V
+     - 0.636 (1.145 V)
+     - 0.402 (0.724 V)
+     - 0.234
+     - 0.477
+   * - ss_cold
+     - 1.2 V
+     - 0.652 (0.783 V)
+     - 0.414 (0.497 V)
+     - 0.238
+     - 0.060
+   * - ss_cold
+     - 1.8 V
+     - 0.635 (1.143 V)
+     - 0.377 (0.679 V)
+     - 0.258
+     - 0.414
+   * - ff_hot
+     - 1.2 V
+     - 0.665 (0.798 V)
+     - 0.498 (0.598 V)
+     - 0.166
+     - 0.122
+   * - ff_hot
+     - 1.8 V
+     - 0.629 (1.132 V)
+     - 0.422 (0.760 V)
+     - 0.207
+     - 0.499
+   * - crossed
+     - 1.2 V
+     - 0.621 to 0.700
+     - 0.383 to 0.540
+     - 0.155 to 0.240
+     - 0.066 to 0.123
+   * - crossed
+     - 1.8 V
+     - 0.614 to 0.657
+     - 0.355 to 0.447
+     - 0.202 to 0.262
+     - 0.357 to 0.607
+
+Throughout the sweep IOUT and IOUT2 stay within 0.08 % of their running
+values while the input stage is on, and under 10 pA while it is off, at
+every corner and crossing (runs S and X). The lowest falling threshold is at
+sf, 0 C, 1.8 V and the highest rising one at fs, 0 C, 1.2 V, so EN is safely
+low below 0.35 VDD and high above 0.70 VDD. Before the input stage, an EN
+level between the rails held the injector partly on and the supply drew up
+to 8.7 uA at ff_hot (make characterise at 2cc7f5d). A rise over 10 ms starts
+the loop cleanly (runs S and X). EN tied to VDD leaves every figure of the
+tables above as it is.
 
 Temperature
 -----------
@@ -504,10 +601,40 @@ The design failures record the attempts that led there. The cancellation
 rests on the kit's binned models of short and wide devices, so silicon may
 leave a larger coefficient, which trim at 27 C does not correct.
 
+The coefficient also spreads with mismatch, because VREF's offset (sigma
+1.35 mV on 71.5 mV at ss, 0 C, run S) moves the core's temperature law,
+which trim at one temperature does not correct. Over the first 20
+fixed-seed mismatch samples, each trimmed at 27 C (run T):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - lowest, ppm/C
+     - highest, ppm/C
+     - mean, ppm/C
+     - above the 500 ppm/C of the stretch row
+   * - tt, 1.5 V
+     - 231
+     - 570
+     - 369
+     - 2 of 20
+   * - ss_cold, 1.2 V
+     - 212
+     - 547
+     - 366
+     - 2 of 20
+
+The stretch row itself is judged at the locked corners without mismatch,
+where it holds (run S).
+
 A relaxation clock whose period is C VREF/IOUT sees the ratio, not IOUT
 alone. With IOUT flat and VREF PTAT, IOUT/VREF falls by about 3000 ppm/C
 (run C), so the frequency of such a clock falls by about 20 % from 0 C to
-70 C, where it fell by about 4 % with the uncompensated IOUT.
+70 C. An output that tracked VREF, such as the uncompensated current, would
+hold it within 4 % to 5 %: IOUT/VREF then moves by about -700 ppm/C by the
+T^0.78 law and by about -500 ppm/C over the measured box.
 
 Trim
 ----
@@ -554,10 +681,10 @@ Mismatch
      - 20 of 20, and 300 of 300
      - S and M
    * - sigma/mean of IOUT before trim at ss, 1.2 V, 0 C
-     - 9.3 % (20 samples), 6.8 % (300 samples)
+     - 8.6 % (20 samples), 6.6 % (300 samples)
      - S and M
    * - samples within 25 % of the mismatch-free IOUT, before trim
-     - 20 of 20, and 300 of 300 (worst -18.1 %)
+     - 20 of 20 (-13.1 % to +15.5 %), and 300 of 300 (worst -18.1 %)
      - S and M
    * - sigma of VREF at ss, 1.2 V, 0 C
      - 1.35 mV, 1.9 % of the mean 71.5 mV (20 samples)
@@ -566,13 +693,14 @@ Mismatch
      - 20 of 20 (worst 2.0 %), and 300 of 300 (worst -2.0 %)
      - S and M
    * - samples within 5 % of 5 nA at ss, 0 C after trim
-     - 300 of 300 (worst -4.7 % at code 1111)
+     - 300 of 300 (worst -4.8 % at code 1111)
      - M
    * - sigma of IOUT2/IOUT at tt
-     - 1.3 % at code 0000, 1.0 % at code 0111 (20 samples)
+     - 0.77 % at code 0000, 0.79 % at code 0111, 0.74 % at code 1111
+       (20 samples)
      - S
    * - largest distance of IOUT2/IOUT from 1 at tt
-     - 2.6 % over codes 0000, 0111 and 1111 (20 samples)
+     - 2.0 % over codes 0000, 0111 and 1111 (20 samples)
      - S
 
 The short trim diode has 43 um2 of gate, so its threshold spread adds about
@@ -583,8 +711,8 @@ Typical performance curves
 --------------------------
 
 Every curve is drawn by ``make plots`` (scripts/plots.tcl) from the runs that
-its footer names, on the extracted core with the schematic start-up and trim
-mirror, at commit 990f46e, whose circuit is that of ebc64a1.
+its footer names, on the three extracted cells, at commit 09ac930, whose
+circuit and drawings are those of 20fce0f.
 
 .. figure:: plots/iout_supply.png
 
@@ -611,8 +739,10 @@ mirror, at commit 990f46e, whose circuit is that of ebc64a1.
 .. figure:: plots/startup.png
 
    Start-up after a 10 us supply ramp to 1.2 V, before trim (settle bench).
-   IOUT reaches 90 % of its final value within 0.40 ms at the slow, cold
-   corner (run S).
+   IOUT reaches 90 % of its final value within 0.052 ms at the slow, cold
+   corner (run S). The Schmitt input holds the injector armed until the ramp
+   passes about 0.9 V, so it fires at nearly full supply and IOUT overshoots
+   to 34 nA there before it settles.
 
 .. figure:: plots/iout_histogram.png
 
@@ -629,6 +759,56 @@ mirror, at commit 990f46e, whose circuit is that of ebc64a1.
    The core as drawn in Magic, 188 um by 54 um (10125 um2, with 865 fF of
    extracted wiring capacitance, run L). PMOS bank at the bottom left, PTAT
    pair at the bottom right, SCM pair at the top.
+
+.. figure:: plots/startup_layout.png
+
+   The start-up cell as drawn in Magic, 64.4 um by 14.4 um (928 um2, with
+   162 fF of extracted wiring capacitance, run L). Schmitt stacks at the west
+   end, nfets below and pfets above, then the buffers, and the injector, the
+   holds, the sense stack and the supply switch MHD at the east end.
+
+.. figure:: plots/trim_mirror_layout.png
+
+   The trim mirror as drawn in Magic, 202 um by 102 um (20569 um2, with
+   1355 fF of extracted wiring capacitance, run L). The array of 144 output
+   devices with the diode row through its middle, and the cascodes, trim
+   switches and output gates in rows above it.
+
+The three cells and their areas, each from its own configuration in run L,
+where each has zero DRC errors and an LVS match:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 20 18
+
+   * - Cell
+     - Size
+     - Area, um2
+     - Wiring capacitance, fF
+     - Devices matched
+   * - core
+     - 188 um by 54 um
+     - 10125
+     - 865
+     - 73
+   * - startup
+     - 64.4 um by 14.4 um
+     - 928
+     - 162
+     - 25
+   * - trim_mirror
+     - 202 um by 102 um
+     - 20569
+     - 1355
+     - 171
+   * - all three
+     -
+     - 31621
+     - 2382
+     -
+
+The cells are not yet placed in one macro, so the total is the sum of the
+cells alone, without straps or rings.
 
 Application
 -----------
@@ -667,12 +847,17 @@ EN low VREF falls to VSS.
 Using EN
 ~~~~~~~~
 
-Drive EN from a logic level on the same supply, or tie it to VDD. IOUT
-reaches 90 % of its final value within 0.016 ms of EN rising at every corner
-and crossing, and lies within 0.03 % of its value with EN tied high over the
-last millisecond of a 4 ms high stretch (runs S and X). The outputs sink no
-more than a few picoamperes while EN is low, so a load that needs a defined
-node voltage then must hold it itself.
+Drive EN from a signal on the same supply, or tie it to VDD. The input stage
+reads EN as low below 0.35 VDD and as high above 0.70 VDD, with at least
+0.15 VDD of hysteresis, so a slow edge from a supervisor or an RC delay
+switches osaline once; while EN dwells between the rails the supply stays
+under 0.61 uA (runs S and X). IOUT reaches 90 % of its final value within
+0.022 ms of EN rising at every corner and crossing, and lies within 0.001 %
+of its value with EN tied high over the last millisecond of a 4 ms high
+stretch (runs S and X). Each rise costs 11 pC to 26 pC of supply charge above
+the running current. The outputs sink no more than a few picoamperes while
+EN is low, so a load that needs a defined node voltage then must hold it
+itself.
 
 Simulating with the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -697,7 +882,7 @@ model bench fits the same parameters at every corner from transistor runs
 and writes them to model.param in its run folder, for example
 build/signoff/osaline/spec/model/ss_cold/model.param after ``make test``.
 
-The fit at each corner, before trim, on the extracted core (run S):
+The fit at each corner, before trim, on the three extracted cells (run S):
 
 .. list-table::
    :header-rows: 1
@@ -731,26 +916,34 @@ The fit at each corner, before trim, on the extracted core (run S):
      - 1.000
      - 1.000
      - 1.000
-   * - EN threshold (enable_fraction VDD), V
-     - 0.572
-     - 0.451
-     - 0.691
+   * - enable_rising, fraction of VDD
+     - 0.651
+     - 0.665
+     - 0.632
+   * - enable_falling, fraction of VDD
+     - 0.424
+     - 0.406
+     - 0.421
+   * - model's EN thresholds against the transistors', largest, mV
+     - 0.79
+     - 0.68
+     - 0.72
    * - white noise, fA/rtHz
-     - 133.0
-     - 132.9
-     - 131.9
+     - 132.8
+     - 132.7
+     - 131.7
    * - flicker noise at 1 Hz, fA/rtHz
-     - 718.6
-     - 714.7
-     - 711.2
+     - 718.7
+     - 714.9
+     - 711.3
    * - flicker_exponent
      - 1.18
      - 1.18
      - 1.18
    * - noise density against the transistors, worst of 1 Hz and 1 kHz, %
-     - 4.7
-     - 6.2
-     - 3.6
+     - 5.2
+     - 6.8
+     - 4.0
 
 The error at 35 C checks the temperature law, because the exponent is fitted
 from 0 C and 70 C runs of the same process and 35 C is used by neither. With
@@ -791,14 +984,21 @@ Verification
 ------------
 
 ``make test`` runs the project's tcltest suite and then ``signoff run`` on
-signoff/osaline.toml, signoff/crossed.toml and signoff/core.toml. The first
-holds every row of the specification and the project's own rows on the
-second output, the enable, the start-up cell's port currents and the model at
-tt, ss_cold and ff_hot on the extracted core, the second adds the crossed
-corners and the third checks the drawing (DRC, LVS and extraction). Five
-planted faults must each fail their row: one unit of M3 lost, the bit 3
+signoff/osaline.toml, signoff/crossed.toml, signoff/core.toml,
+signoff/startup.toml and signoff/trim_mirror.toml. The first holds every row
+of the specification and the project's own rows on the second output, the
+enable, the EN input stage, the start-up cell's port currents and the model
+at tt, ss_cold and ff_hot on the three extracted cells, and the second adds
+the crossed corners. The last three check each drawn cell on its own (DRC,
+LVS and extraction) with one row on its extraction: VREF against
+phi_t ln(JK) for the core, the current drawn from PG for the start-up cell,
+and IOUT2/IOUT at three codes for the trim mirror. Seven planted faults must
+each fail their row or check: one unit of M3 lost (IOUT 4.55 nA), the bit 3
 switch gate on VSS, the injector drain open, the NMOS cascode gate tied to
 VDD, which moves the model's fitted line slope from under 1 %/V to 11 %/V or
-more, and the gates of the IOUT output switch swapped, which leaves 31 pA at
-IOUT with EN low at ff_hot. Every row holds in run S, the stretch row on the
-temperature coefficient included.
+more, and the gate of the IOUT output switch's pfet on ENI instead of ENB,
+which leaves 30 pA at IOUT with EN low at ff_hot, in osaline.toml; a via
+dropped in the core's drawing, and the source of IOUT2's fixed cascode drawn
+on IOUT's fixed units in the trim mirror, each found by LVS. Every row
+holds in runs S, X and L, the stretch row on the temperature coefficient
+included, and signoff/pending is empty.

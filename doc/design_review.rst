@@ -8,11 +8,16 @@ and the test or run that covers it. A second reading of the plan and the
 specification later added cases S1 to S3, and the review of the first whole
 circuit, with runs at crossed corners, added L1 to L5. The review of the
 built specification and of the plan beyond it added N1 to N3 and B1 to B4,
-and the work on them added E1, E2, T1 and M1. Results name the bench, corner
-and netlist of the run that gave them. "Signoff run" is `signoff run` in
-`.ci/run` on a clean clone of commit ebc64a1. The figures marked "make
-branches" come from an earlier schematic run of the same core, before the
-enable and the second output.
+and the work on them added E1, E2, T1 and M1. The review of the enable and
+second output as built, and of the plan to draw the rest, added P1 to P9.
+Results name the bench, corner and netlist of the run that gave them.
+"Signoff run" is `signoff run` in `.ci/run` on a clean clone of commit
+ebc64a1, with the extracted core and the schematic start-up and trim mirror.
+"Drawn run" is `signoff run` of osaline.toml and crossed.toml in `.ci/run` on
+a clean clone of commit 20fce0f, with all three cells extracted; the
+README's results table gives every row's figure from it. The figures marked
+"make branches" come from an earlier schematic run of the same core, before
+the enable and the second output.
 
 .. list-table::
    :header-rows: 1
@@ -358,3 +363,121 @@ enable and the second output.
        of 6.8 % over 300 samples (6.1 % before), all 300 trimmed to within
        5 % at tt and at ss, 0 C (make sweep at 2cc7f5d), and IOUT2/IOUT
        within 2.6 % in all 20 samples at tt (signoff run).
+   * - P1
+     - An EN level between the rails overdrives the loop: MHX, MIE and the
+       enable inverter saw the EN pin directly, so the injector's gate was
+       pulled up while its path was partly on, and the supply drew up to
+       2.6 uA at tt and 8.7 uA at ff_hot (enable_level bench, make
+       characterise at 2cc7f5d).
+     - serious
+     - EN drives only the gates of a Schmitt-trigger input stage in the
+       start-up cell, two stacks of two 0.42/15 units a side with their
+       feedback devices, and two inverters of 0.42/4 that give ENI and ENB
+       at rail level. ENI and ENB drive every enable device (Design
+       failures, from "Schmitt input with short stacks" to "Coupled
+       midpoints of two stacks that are off together").
+     - enable_level_supply, enable_level_iout, enable_level_iout2,
+       enable_hysteresis, enable_threshold_rising and
+       enable_threshold_falling at 1.2 V and 1.8 V, at every corner and
+       crossing. Met: the whole supply peaks at 0.50 uA at the locked
+       corners (ff_hot, 1.8 V) and 0.61 uA at the crossings (ff, 0 C,
+       1.8 V), against 8.7 uA before. IOUT and IOUT2 stay within 0.08 % of
+       their running values, the hysteresis is at least 0.17 VDD (0.15 VDD
+       at fs, 70 C, 1.2 V), and the thresholds lie between 0.36 VDD and
+       0.70 VDD, three extracted cells, drawn run.
+   * - P2
+     - The temperature coefficient after trim spreads with mismatch,
+       because VREF's offset moves the core's law by about 120 ppm/C per
+       sigma, which trim at one temperature does not correct.
+     - minor, stretch
+     - None in the circuit. ``make sweep_temperature`` runs the temperature
+       bench on the 20 fixed-seed mismatch samples at tt and ss_cold, and
+       the datasheet states the spread. The stretch row stays at the locked
+       corners without mismatch.
+     - make sweep_temperature. Recorded: after trim at 27 C, the box coefficient of the 20
+       samples is 231 to 570 ppm/C at tt (mean 369, 2 of 20 above 500) and
+       212 to 547 ppm/C at ss_cold (mean 366, 2 of 20 above 500), three
+       extracted cells, make sweep_temperature at 20fce0f. The stretch row
+       holds at the locked corners without mismatch (218, 183 and 303 ppm/C,
+       drawn run).
+   * - P3
+     - A restart costs running charge: the supply takes well over its
+       running current in the first millisecond after EN rises, which a
+       power manager that cycles EN needs to know.
+     - minor
+     - None in the circuit. The enable bench prints the supply charge
+       above the running current and the peak IOUT in the first 1 ms after
+       EN rises, after 1 ms and after 100 ms of EN low.
+     - enable bench at every corner. Recorded: 12.1 pC to 24.5 pC of charge above the running
+       current at the locked corners (ss_cold, 1.2 V to ff_hot, 1.8 V) and
+       10.9 pC to 25.6 pC at the crossings, with an IOUT peak of 151 nA to
+       1.10 uA (tt, 1.8 V) and up to 1.30 uA at the crossings (fs, 0 C,
+       1.8 V), three extracted cells, drawn run. The datasheet's enable
+       section gives them at each corner.
+   * - P4
+     - The output gates stayed on the raw EN pin, so a slow falling EN
+       could cut MSN off while the Schmitt still ran the loop, and IOUT
+       would sag through MSP alone.
+     - serious
+     - The start-up cell exports ENI, and the top level ties the trim
+       mirror's enable port to ENI and ENB. The EN pin reaches the input
+       stage alone.
+     - enable_level_iout and enable_level_iout2 at code 1111, at 1.2 V,
+       ss_cold and the crossings at 0 C among them. Met: IOUT within 0.08 % and IOUT2 within 0.01 % of their
+       running values at ss_cold, 1.2 V, and both within 0.013 % at sf and
+       fs, 0 C, 1.2 V, three extracted cells, drawn run.
+   * - P5
+     - A standard-VT Schmitt switches in weak inversion at ss, 0 C, 1.2 V,
+       where its lower threshold would fall near 0.21 VDD (about 0.18 VDD
+       at fs, 0 C).
+     - minor
+     - The input pfets MIP1 and MIP2 are pfet_01v8_lvt. Every device at
+       zero gate-source voltage while EN is low (the feedback devices, the
+       buffers' off halves and every enable device) stays standard VT.
+     - enable_threshold_rising and enable_threshold_falling at every
+       corner and crossing. Met: the falling threshold is at least 0.377 VDD at the
+       locked corners (ss_cold, 1.8 V) and 0.355 VDD at the crossings (sf,
+       0 C, 1.8 V), and the rising threshold at most 0.665 VDD and 0.700 VDD
+       (fs, 0 C, 1.2 V), against 0.2 VDD and 0.8 VDD, three extracted
+       cells, drawn run.
+   * - P6
+     - The plan limited the input stage's crowbar and the whole supply
+       during the sweep to 1 uA each, yet the running loop adds 25 nA to
+       35 nA.
+     - minor
+     - One limit, on the whole supply during the sweep, outside the first
+       1 ms after each switching point.
+     - enable_level_supply. Met: at most 0.50 uA at the locked corners and 0.61 uA
+       at the crossings, running loop included, three extracted cells,
+       drawn run.
+   * - P7
+     - The plan still said that IOUT stays near 70 pA 1 ms after EN falls,
+       which the sweep row's 1 ms window could not accept.
+     - minor
+     - The plan says that the output gates open with EN. The sweep rows
+       read the outputs from 1 ms after each switching point.
+     - enable_level_iout and enable_level_iout2. Met: from 1 ms after each switching point IOUT and IOUT2
+       stay within 0.08 % of their running values while EN is high, and
+       under 10 pA while it is low, at every corner and crossing, three
+       extracted cells, drawn run.
+   * - P8
+     - Dropping the wire estimates leaves the schematic-only runs without
+       wire loads.
+     - minor, not taken
+     - None. The estimates left each schematic when its cell was drawn, as
+       they did for the core. LVS refuses an ideal capacitor in a
+       schematic, and every bench that carries a row simulates the three
+       extracted cells. The only schematic-only run, make branches, has no
+       row.
+     - Every run of osaline.toml and crossed.toml names the three cells as
+       extracted. Met: the cells.spice of every bench of both runs
+       carries core, startup and trim_mirror as extracted by Magic, drawn
+       run.
+   * - P9
+     - The note on a clock whose period is C VREF/IOUT understated the
+       drift of an uncompensated output: IOUT/VREF moves by about
+       -700 ppm/C by the T^0.78 law and about -500 ppm/C by the measured
+       box, 4 % to 5 % over the range, not 4 %.
+     - minor
+     - The datasheet's temperature section gives 4 % to 5 %.
+     - None until the clock's own specification arrives.

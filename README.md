@@ -46,7 +46,7 @@ for them are written beside the devices in the schematics.
 | VREF | output | PTAT voltage of the SCM for a gate load up to 1 pF |
 | TRIM3 to TRIM0 | input | static trim code at VSS or VDD level, TRIM3 the most significant bit |
 | IOUT2 | output | a second sink with the same code and current as IOUT |
-| EN | input | enable, active high, into a Schmitt trigger that switches near 0.64 VDD rising and 0.42 VDD falling; tied to VDD, osaline runs as it does without the pin |
+| EN | input | enable, active high, into a Schmitt trigger that switches near 0.65 VDD rising and 0.43 VDD falling at tt, read as low below 0.35 VDD and as high above 0.70 VDD at every corner; tied to VDD, osaline runs as it does without the pin |
 
 The subcircuit is `.subckt osaline VDD VSS IOUT VREF TRIM3 TRIM2 TRIM1 TRIM0
 IOUT2 EN`.
@@ -54,87 +54,131 @@ IOUT2 EN`.
 ## Results
 
 Every figure in this table comes from `signoff run signoff/osaline.toml` in
-`.ci/run` on a clean clone of commit ebc64a1, which simulates the extracted
-core (capacitance only) with the schematic netlists of startup and trim_mirror
-and their estimated wire loads. All three configurations ended in SIGNOFF PASS
-there, with nothing pending, and the whole `.ci/run` took 5 min 13 s on 8
-cores and 28.8 CPU-minutes. Corners are tt (1.5 V, 27 C), ss_cold (1.2 V, 0 C)
-and ff_hot (1.8 V, 70 C). Figures are taken before trim at code 0111, with EN
-tied to VDD through 10 kOhm and IOUT2 loaded like IOUT, unless the row says
-otherwise. `.ci/run` on a clean clone of 5b629c6, after the documents and the
-model bench's EN threshold figure had changed, gave the same values in all
-three configurations, in 6 min 20 s and 34.9 CPU-minutes.
+`.ci/run` on a clean clone of commit 20fce0f, which simulates all three cells
+as extracted by Magic (capacitance only): the core, the start-up cell with
+its Schmitt input stage, and the trim mirror. All five configurations ended
+in SIGNOFF PASS there, with nothing pending. Corners are tt (1.5 V, 27 C),
+ss_cold (1.2 V, 0 C) and ff_hot (1.8 V, 70 C). Figures are taken before trim
+at code 0111, with EN tied to VDD through 10 kOhm and IOUT2 loaded like IOUT,
+unless the row says otherwise. The column "Before" gives the figure of the
+same row in `.ci/run` on a clean clone of ebc64a1, with the extracted core
+and the schematic start-up and trim mirror, and without the Schmitt input.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| IOUT, before trim | 4.75 nA to 5.25 nA | 5.050 nA | tt |
-| line sensitivity, before trim | 2 %/V at most | 0.96 %/V | ss_cold |
-| line sensitivity at code 1111 | 2 %/V at most | 0.98 %/V | ss_cold |
-| line sensitivity of IOUT2 | 2 %/V at most | 0.96 %/V | ss_cold |
-| start-up of 20 mismatch samples | all | 20 of 20 | ss_cold |
-| samples within 25 % of the mismatch-free IOUT, before trim | 19 of 20 | 20 of 20 (sigma/mean 9.3 %) | ss_cold |
-| samples within 5 % of 5 nA at their best code, after trim | 19 of 20 | 20 of 20 (worst 2.0 %) | tt |
-| distance from 5 nA at the best code, after trim | 5 % at most | 1.36 % | ff_hot |
-| t90 after a 10 us ramp | 5 ms at most | 0.400 ms | ss_cold, 1.2 V |
-| ripple over the last millisecond | 1 % at most | 1.1e-6 % | ss_cold, 1.8 V |
-| supply power at 1.8 V | 90 nW at most | 56.0 nW | tt |
-| model against transistors, 1.2 V to 1.8 V | 3 % at most | 0.022 % | ss_cold |
-| temperature coefficient, after trim at 27 C (stretch) | 500 ppm/C at most | 306 ppm/C (218 at tt, 178 at ss_cold) | ff_hot |
-| model against transistors at 35 C, exponent fitted at 0 C and 70 C | 3 % at most | 1.77 % | ff_hot |
-| line slope fitted by the model bench | 2 %/V at most | 0.95 %/V | ss_cold |
-| model noise density at 1 Hz and 1 kHz against the transistors' | 20 % at most | 6.2 % | ss_cold |
-| VREF against phi_t ln(JK) | within 3 % | +1.36 % | ss_cold |
-| IOUT(1111)/IOUT(0000) | 36/21 within 3 % | 1.7172 | ss_cold |
-| IOUT2/IOUT at codes 0000, 0111 and 1111, no mismatch | within 2 % | 8e-7 % | ss_cold |
-| IOUT2/IOUT at those codes, each of 20 mismatch samples | within 5 % | 2.58 % | tt |
-| VDD current 20 ms after EN falls | 0.1 nA at most | 0.0075 nA | ff_hot, 1.8 V |
-| IOUT and IOUT2 20 ms after EN falls | 10 pA at most | 1.71 pA | ff_hot, 1.8 V |
-| t90 after EN rises, after 1 ms and after 100 ms of EN low | 5 ms at most | 0.0066 ms and 0.013 ms | ss_cold, 1.2 V |
-| IOUT after EN rises, against EN tied high | within 1 % | 0.019 % | ff_hot, 1.8 V |
-| restarts in ten EN cycles of 1 ms low and 4 ms high | ten | ten | every corner and supply |
-| EN held low through a 10 us and a 100 ms ramp, then raised | stays off, then starts | 0.03 % of the running IOUT, then t90 of 0.016 ms | ff_hot and ss_cold |
-| EN raised over 10 ms | within 1 % | -1.5e-5 % | tt, 1.8 V |
-| current that the start-up cell draws from PG, at its ports | 20 pA at most | 1.71 pA | ff_hot |
-| change of that current from 1.2 V to 1.8 V | 2.5 pA at most | 0.18 pA | ff_hot |
-| start-up cell supply current, at its ports | 0.5 nA at most | 0.0042 nA | ff_hot |
-| current the start-up cell pulls from PG at rest | 1 nA at least | 6970 nA | ss_cold |
-| peak of the VDD current above its mean over the second half of 20 ms | 20 pA at most | 0.01 pA | ss_cold |
-| start-up after a 100 ms ramp, a collapse to 0.4 V, from the rail state and from rest | all start | all start | every corner |
+| Row | Limit | Worst figure | Where | Before |
+|---|---|---|---|---|
+| IOUT, before trim | 4.75 nA to 5.25 nA | 5.050 nA | tt | 5.050 nA |
+| line sensitivity, before trim | 2 %/V at most | 0.96 %/V | ss_cold | 0.96 %/V |
+| line sensitivity at code 1111 | 2 %/V at most | 0.98 %/V | ss_cold | 0.98 %/V |
+| line sensitivity of IOUT2 | 2 %/V at most | 0.96 %/V | ss_cold | 0.96 %/V |
+| start-up of 20 mismatch samples | all | 20 of 20 | ss_cold | 20 of 20 |
+| samples within 25 % of the mismatch-free IOUT, before trim | 19 of 20 | 20 of 20 (-13.1 % to +15.5 %, sigma/mean 8.6 %) | ss_cold | 20 of 20 |
+| samples within 5 % of 5 nA at their best code, after trim | 19 of 20 | 20 of 20 (worst 2.0 %) | tt | 20 of 20 (worst 2.0 %) |
+| distance from 5 nA at the best code, after trim | 5 % at most | 1.36 % | ff_hot | 1.36 % |
+| t90 after a 10 us ramp | 5 ms at most | 0.052 ms | ss_cold, 1.2 V | 0.400 ms |
+| ripple over the last millisecond | 1 % at most | 1.7e-6 % | ss_cold, 1.8 V | 1.1e-6 % |
+| supply power at 1.8 V | 90 nW at most | 56.0 nW | tt | 56.0 nW |
+| model against transistors, 1.2 V to 1.8 V | 3 % at most | 0.022 % | ss_cold | 0.022 % |
+| temperature coefficient, after trim at 27 C (stretch) | 500 ppm/C at most | 303 ppm/C (218 at tt, 183 at ss_cold) | ff_hot | 306 ppm/C |
+| model against transistors at 35 C, exponent fitted at 0 C and 70 C | 3 % at most | 1.77 % | ff_hot | 1.77 % |
+| line slope fitted by the model bench | 2 %/V at most | 0.95 %/V | ss_cold | 0.95 %/V |
+| model noise density at 1 Hz and 1 kHz against the transistors' | 20 % at most | 6.8 % | ss_cold | 6.2 % |
+| VREF against phi_t ln(JK) | within 3 % | +1.36 % | ss_cold | +1.36 % |
+| IOUT(1111)/IOUT(0000) | 36/21 within 3 % | 1.7215 | ss_cold | 1.7172 |
+| IOUT2/IOUT at codes 0000, 0111 and 1111, no mismatch | within 2 % | 0.0026 % | ss_cold | 8e-7 % |
+| IOUT2/IOUT at those codes, each of 20 mismatch samples | within 5 % | 2.04 % (sample 17) | tt | 2.58 % |
+| VDD current 20 ms after EN falls | 0.1 nA at most | 0.0078 nA | ff_hot, 1.8 V | 0.0075 nA |
+| IOUT and IOUT2 20 ms after EN falls | 10 pA at most | 1.71 pA | ff_hot, 1.8 V | 1.71 pA |
+| t90 after EN rises, after 1 ms and after 100 ms of EN low | 5 ms at most | 0.0081 ms and 0.0175 ms | ss_cold, 1.2 V | 0.0066 ms and 0.013 ms |
+| IOUT after EN rises, against EN tied high | within 1 % | 0.0005 % | ss_cold, 1.2 V | 0.019 % |
+| restarts in ten EN cycles of 1 ms low and 4 ms high | ten | ten | every corner and supply | ten |
+| EN held low through a 10 us and a 100 ms ramp, then raised | stays off, then starts | 0.030 % of the running IOUT, then t90 of 0.022 ms | ff_hot, 1.8 V and ss_cold, 1.2 V | 0.030 % and 0.016 ms |
+| EN raised over 10 ms | within 1 % | -2.0e-5 % | ss_cold, 1.8 V | -1.5e-5 % |
+| whole supply current while EN sweeps between the rails, outside 1 ms after each switching point | 1 uA at most | 0.50 uA | ff_hot, 1.8 V | 8.7 uA (run C at 2cc7f5d, no limit then) |
+| IOUT and IOUT2 during that sweep, against their running values | within 1 % or 10 pA | 0.078 % (IOUT) and 0.062 % (IOUT2) | ss_cold and tt, 1.2 V | new |
+| hysteresis of the EN input | 0.1 VDD at least | 0.166 VDD | ff_hot, 1.2 V | new |
+| EN thresholds | 0.2 VDD to 0.8 VDD | rising 0.629 to 0.665 VDD, falling 0.377 to 0.498 VDD | every corner | new |
+| current that the start-up cell draws from PG, at its ports | 20 pA at most | 1.71 pA | ff_hot | 1.71 pA |
+| change of that current from 1.2 V to 1.8 V | 2.5 pA at most | 0.18 pA | ff_hot | 0.18 pA |
+| start-up cell supply current, at its ports | 0.5 nA at most | 0.016 nA | ff_hot | 0.0042 nA |
+| current the start-up cell pulls from PG at rest | 1 nA at least | 7079 nA | ss_cold | 6970 nA |
+| peak of the VDD current above its mean over the second half of 20 ms | 20 pA at most | 0.01 pA | tt and ss_cold | 0.01 pA |
+| start-up after a 100 ms ramp, a collapse to 0.4 V, from the rail state and from rest | all start | all start | every corner | all start |
 
-The five planted faults each fail their row: one unit of M3 lost in the
-schematic and the drawing (IOUT 4.55 nA), the bit 3 switch gate on VSS
-(IOUT(1111)/IOUT(0000) of 1.333), the injector drain open (no start after
-the 100 ms ramp at tt), the gate of the NMOS cascode MNC3 tied to VDD in the
+Three figures moved more than their rounding. The t90 after a 10 us ramp
+fell from 0.400 ms to 0.052 ms at ss_cold, 1.2 V, because the Schmitt input
+holds ENI low until the ramp passes about 0.9 V, so the injector stays armed
+and fires at nearly full supply, as after an EN rise; the peak IOUT during
+that start rose from 4.5 nA to 34 nA. The start-up cell's own supply current
+rose from 0.0042 nA to 0.016 nA at ff_hot with the Schmitt stage's leakage.
+IOUT2/IOUT without mismatch now carries the drawn array's wiring, 0.0026 %.
+
+The seven planted faults are each caught. In osaline.toml: one unit of M3
+lost in the schematic and the drawing (IOUT 4.55 nA), the bit 3 switch gate
+on VSS in the schematic and the drawing (IOUT(1111)/IOUT(0000) of 1.335), the
+injector drain open in the schematic and the drawing (no start after the
+100 ms ramp at tt), the gate of the NMOS cascode MNC3 tied to VDD in the
 schematic and the drawing (a fitted line slope of 11.3 %/V to 16.8 %/V), and
-the gates of the IOUT output switch swapped (30.6 pA at IOUT 20 ms after EN
-falls at ff_hot, 1.8 V). `signoff/pending` is empty, and `make test` prints
-it.
+the gate of the IOUT output switch's pfet MSP moved from ENB to ENI in the
+schematic and the drawing (30.4 pA at IOUT 20 ms after EN falls at ff_hot,
+1.8 V). In core.toml a via dropped between the output copy stack and its
+cascode, and in trim_mirror.toml the source of IOUT2's fixed cascode drawn on
+IOUT's fixed units, each found by LVS. `signoff/pending` is empty, and
+`make test` prints it.
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics over
 the corners, the curves, the trim procedure, the use of EN and the model.
 
+### EN input
+
+EN reaches the circuit only through the Schmitt-trigger input stage in the
+start-up cell. Its thresholds and hysteresis, from the EN level bench in the
+same run (EN swept from VSS to VDD and back over 50 ms each way, code 1111),
+are these, as fractions of VDD, with the crossings of `signoff run
+signoff/crossed.toml` after them:
+
+| Corner | VDD | Rising | Falling | Hysteresis | Supply peak |
+|---|---|---|---|---|---|
+| tt | 1.2 V | 0.661 (0.794 V) | 0.464 (0.557 V) | 0.197 | 0.091 uA |
+| tt | 1.8 V | 0.636 (1.145 V) | 0.402 (0.724 V) | 0.234 | 0.477 uA |
+| ss_cold | 1.2 V | 0.652 (0.783 V) | 0.414 (0.497 V) | 0.238 | 0.060 uA |
+| ss_cold | 1.8 V | 0.635 (1.143 V) | 0.377 (0.679 V) | 0.258 | 0.414 uA |
+| ff_hot | 1.2 V | 0.665 (0.798 V) | 0.498 (0.598 V) | 0.166 | 0.122 uA |
+| ff_hot | 1.8 V | 0.629 (1.132 V) | 0.422 (0.760 V) | 0.207 | 0.499 uA |
+| crossings | 1.2 V | 0.621 to 0.700 | 0.383 to 0.540 | 0.155 to 0.240 | 0.066 to 0.123 uA |
+| crossings | 1.8 V | 0.614 to 0.657 | 0.355 to 0.447 | 0.202 to 0.262 | 0.357 to 0.607 uA |
+
+The lowest falling threshold is at sf, 0 C, 1.8 V, the highest rising one at
+fs, 0 C, 1.2 V, and the smallest hysteresis at fs, 70 C, 1.2 V. The supply
+peak includes the running loop's own current.
+
 ### Crossed corners
 
 `signoff run signoff/crossed.toml` runs the line, settle, startup, start-up
-cell and enable benches on the extracted core at sf and fs at 0 C and 70 C,
-ss at 70 C, and ff at 0 C and at 70 C with a 1.2 V start, each with the
-opposite res and cap corner. Every row holds. The worst figures are 1.09 %/V
-of line sensitivity (sf, 0 C), 3.2 pA drawn from PG by the start-up cell and
-0.38 pA of change of that current (sf, 70 C), +2.4 % of VREF against
-phi_t ln(JK) (ff, 0 C), 0.091 ms of t90 (sf, 0 C), a lowest running current of
-4.52 nA (ss, 70 C), 0.0087 nA of VDD current and 3.1 pA at IOUT 20 ms after EN
-falls (sf, 70 C, 1.8 V), and 0.014 ms of t90 after 100 ms of EN low (sf, 0 C,
-1.2 V).
+cell, enable and EN level benches on the three extracted cells at sf and fs
+at 0 C and 70 C, ss at 70 C, and ff at 0 C and at 70 C with a 1.2 V start,
+each with the opposite res and cap corner, in the same `.ci/run`. Every row
+holds. The worst figures are 1.09 %/V of line sensitivity (sf, 0 C), 3.2 pA
+drawn from PG by the start-up cell and 0.38 pA of change of that current
+(sf, 70 C), +2.4 % of VREF against phi_t ln(JK) (ff, 0 C), 0.039 ms of t90
+(sf, 0 C), a lowest running current of 4.52 nA (ss, 70 C), 0.0083 nA of VDD
+current (ss, 70 C, 1.8 V) and 3.1 pA at IOUT (sf, 70 C, 1.8 V) 20 ms after EN
+falls, 0.019 ms of t90 after 100 ms of EN low (sf, 0 C, 1.2 V), 0.61 uA of
+supply while EN sweeps (ff, 0 C, 1.8 V), and 0.058 % of IOUT error in that
+sweep (sf, 70 C, 1.2 V). Before, on the schematic start-up and trim mirror,
+they were 1.09 %/V, 3.2 pA, 0.38 pA, +2.4 %, 0.091 ms, 4.52 nA, 0.0087 nA,
+3.1 pA and 0.014 ms.
 
 ### Mismatch
 
 `make sweep` ran 300 fixed-seed mismatch samples of the whole circuit on the
-extracted core at commit 2cc7f5d, whose circuit is that of ebc64a1, and
-doc/sweep.rst records them with the commands and the CPU time. At ss, 1.2 V,
-0 C all 300 samples start, the spread of IOUT before trim is 6.8 %
-(sigma/mean) and every sample lies within 25 % of the mismatch-free 4.52 nA
-(the worst at -18.1 %). Every sample trims to within 5 % of 5 nA at tt, 27 C
-(the worst at -2.0 %) and at ss, 0 C (the worst at -4.7 %).
+three extracted cells at commit 20fce0f, and doc/sweep.rst records them with
+the commands and the CPU time. At ss, 1.2 V, 0 C all 300 samples start, the
+spread of IOUT before trim is 6.6 % (sigma/mean) and every sample lies
+within 25 % of the mismatch-free 4.52 nA (the worst at -18.1 %). Every sample
+trims to within 5 % of 5 nA at tt, 27 C (the worst at -2.0 %) and at ss, 0 C
+(the worst at -4.8 %, at code 1111). Before, on the schematic start-up and
+trim mirror at commit 2cc7f5d, the figures were 6.8 %, -18.1 %, -2.0 % and
+-4.7 %.
 
 ### Temperature
 
@@ -143,13 +187,34 @@ its diode is four short nfet_01v8_lvt devices of 9/1.2, whose threshold lies
 above that of the long 2/8 output devices, so the mirror's gain falls with
 temperature. With outputs 2 um wide the gain moves by less than 2 % between
 the corners at 27 C, so the untrimmed current stays inside the trim's reach.
-After trim at 27 C the box coefficient of IOUT from 0 C to 70 C is 218, 178
-and 306 ppm/C at tt, ss_cold and ff_hot (run above). The cancellation rests
+After trim at 27 C the box coefficient of IOUT from 0 C to 70 C is 218, 183
+and 303 ppm/C at tt, ss_cold and ff_hot (run above). It spreads with
+mismatch, because VREF's offset moves the core's law and trim at one
+temperature does not correct it: `make sweep_temperature` at commit 20fce0f
+gives 231 to 570 ppm/C over the first 20 fixed-seed mismatch samples at tt
+(mean 369, 2 of 20 above 500 ppm/C) and 212 to 547 ppm/C at ss_cold (mean
+366, 2 of 20 above 500 ppm/C), each trimmed at 27 C, on the three extracted
+cells. The stretch row is held at the locked corners without mismatch. The cancellation rests
 on the kit's binned models of short and wide devices. Note that a clock whose
 period is C VREF/IOUT now moves by about -3000 ppm/C, because VREF stays PTAT
 (the datasheet gives both coefficients).
 
 ### Layout
+
+All three cells are drawn by Magic Tcl scripts with the kit's device
+generator and pass DRC and LVS in their own configurations of the same
+`.ci/run`:
+
+| Cell | Size | Area | Wiring capacitance | LVS |
+|---|---|---|---|---|
+| core | 188 um by 54 um | 10125 um2 | 865 fF | 73 devices, 8 ports |
+| startup | 64.4 um by 14.4 um | 928 um2 | 162 fF | 25 devices, 9 ports |
+| trim_mirror | 202 um by 102 um | 20569 um2 | 1355 fF | 171 devices, 11 ports |
+| all three | | 31621 um2 | 2382 fF | |
+
+The cells are not yet placed in one macro, so the total is the sum of the
+cells alone, without straps or rings. The pictures are made from the built
+GDS by `make plots`.
 
 ![osaline core](doc/plots/core_layout.png)
 
@@ -169,19 +234,26 @@ wiring capacitance, and holds the extracted core's VREF within +0.93 % to
 via between the output copy stack and its cascode, and LVS finds the open.
 The picture is made from the built GDS by `make plots`.
 
+![osaline start-up cell](doc/plots/startup_layout.png)
+
 The start-up cell is drawn by `layout/startup.tcl` in the same way. Its nfets
 sit in one substrate ring along the bottom of the cell and its pfets in one
-n-well ring above them. The three Schmitt stacks of each type run west to east
-as rows of four 0.42/15 units on shared diffusion, with EN entering on the west
-edge. The buffers follow, and the injector, the holds and the sense stack sit
-at the east end, next to the core. MU and MHD are turned so that their 10 um
-strips run along the top of the well, where MHD joins the VDD strap over the
-ring and a VDDC strap leads to the east edge. VDD and EN are on the west edge,
-VDDC, PCAS, PG and G4 on the east edge, ENI and ENB on the south edge, and VSS
-on the substrate ring. `signoff run signoff/startup.toml` finds zero DRC
-errors, an LVS match of its 37 devices, a cell of 95 um by 14.4 um and 237 fF
-of extracted wiring capacitance, and holds the PG current of the drawn cell
-between 0.007 pA and 1.71 pA at the three corners.
+n-well ring above them. The Schmitt stacks run west to east as rows of two
+0.42/15 units on shared diffusion, with EN entering on the west edge: MIP1,
+MFP and MIP2 above, MIN2, MFN and MIN1 below, so that each feedback row lies
+between the two input rows of its type and no two stacks that are off
+together lie side by side. The buffers follow, and the injector, the holds
+and the sense stack sit at the east end, next to the core. MU and MHD are
+turned so that their 10 um strips run along the top of the well, where MHD
+joins the VDD strap over the ring and a VDDC strap leads to the east edge.
+VDD and EN are on the west edge, VDDC, PCAS, PG and G4 on the east edge, ENI
+and ENB on the south edge, and VSS on the substrate ring. `signoff run
+signoff/startup.toml` finds zero DRC errors, an LVS match of 25 devices and
+9 ports, a cell of 64.4 um by 14.4 um and 162 fF of extracted wiring
+capacitance, and holds the PG current of the drawn cell between 0.007 pA and
+1.71 pA at the three corners.
+
+![osaline trim mirror](doc/plots/trim_mirror_layout.png)
 
 The trim mirror is drawn by `layout/trim_mirror.tcl` in the same way. Its 144
 output devices of 2/8 form one array of eight rows of 18, with a dummy at each
@@ -196,7 +268,7 @@ keep every n-diffusion within 15 um of a tap. `signoff run
 signoff/trim_mirror.toml` finds zero DRC errors, an LVS match of 171 devices,
 a cell of 20569 um2 and 1355 fF of extracted wiring capacitance. With the
 schematic core and start-up around it and no mismatch, the extracted cell
-holds IOUT2/IOUT within 0.0001 % of 1 at codes 0000, 0111 and 1111 at the
+holds IOUT2/IOUT within 0.0026 % of 1 at codes 0000, 0111 and 1111 at the
 three corners. A planted fault there puts the source of IOUT2's fixed cascode
 on IOUT's fixed units, and LVS finds it.
 
