@@ -75,7 +75,7 @@ Pins
    * - EN
      - input
      - enable, active high, into a Schmitt-trigger input stage; low below
-       0.35 VDD, high above 0.70 VDD, with 0.15 VDD of hysteresis or more.
+       0.35 VDD, high above 0.71 VDD, with 0.15 VDD of hysteresis or more.
        Tied to VDD, osaline runs as if the pin did not exist
 
 Operating conditions
@@ -119,7 +119,7 @@ Operating conditions
      - 0.35 VDD
      - V
    * - EN pin level read as high, at every corner and crossing
-     - 0.70 VDD
+     - 0.71 VDD
      - VDD
      - V
 
@@ -394,8 +394,9 @@ so IOUT rises by about 0.35 % for each volt on the IOUT node. The line
 sensitivity is taken with the IOUT node held at 0.9 V.
 
 The peak IOUT is the start-up's overshoot just after the ramp, while the
-injector still pulls PG down. At tt, 1.8 V it lies above 10 nA from 11 us to
-66 us after the ramp begins (run S).
+injector still pulls PG down. At tt, 1.8 V it lies above 10 nA from 12 us to
+69 us after the ramp begins, after short spikes from 6 us to 11 us while the
+supply still ramps and the input stage switches (run S).
 
 The noise figures are estimates. ngspice has no periodic noise analysis and
 its devices are silent in transient, so the noise bench first runs a
@@ -580,7 +581,7 @@ Throughout the sweep IOUT and IOUT2 stay within 0.08 % of their running
 values while the input stage is on, and under 10 pA while it is off, at
 every corner and crossing (runs S and X). The lowest falling threshold is at
 sf, 0 C, 1.8 V and the highest rising one at fs, 0 C, 1.2 V, so EN is safely
-low below 0.35 VDD and high above 0.70 VDD. Before the input stage, an EN
+low below 0.35 VDD and high above 0.71 VDD. Before the input stage, an EN
 level between the rails held the injector partly on and the supply drew up
 to 8.7 uA at ff_hot (make characterise at 2cc7f5d). A rise over 10 ms starts
 the loop cleanly (runs S and X). EN tied to VDD leaves every figure of the
@@ -848,7 +849,7 @@ Using EN
 ~~~~~~~~
 
 Drive EN from a signal on the same supply, or tie it to VDD. The input stage
-reads EN as low below 0.35 VDD and as high above 0.70 VDD, with at least
+reads EN as low below 0.35 VDD and as high above 0.71 VDD, with at least
 0.15 VDD of hysteresis, so a slow edge from a supervisor or an RC delay
 switches osaline once; while EN dwells between the rails the supply stays
 under 0.61 uA (runs S and X). IOUT reaches 90 % of its final value within

@@ -383,12 +383,12 @@ the enable and the second output.
        corners (ff_hot, 1.8 V) and 0.61 uA at the crossings (ff, 0 C,
        1.8 V), against 8.7 uA before. IOUT and IOUT2 stay within 0.08 % of
        their running values, the hysteresis is at least 0.17 VDD (0.15 VDD
-       at fs, 70 C, 1.2 V), and the thresholds lie between 0.36 VDD and
-       0.70 VDD, three extracted cells, drawn run.
+       at fs, 70 C, 1.2 V), and the thresholds lie between 0.355 VDD and
+       0.701 VDD, three extracted cells, drawn run.
    * - P2
      - The temperature coefficient after trim spreads with mismatch,
-       because VREF's offset moves the core's law by about 120 ppm/C per
-       sigma, which trim at one temperature does not correct.
+       because VREF's offset moves the core's temperature law, which trim
+       at one temperature does not correct.
      - minor, stretch
      - None in the circuit. ``make sweep_temperature`` runs the temperature
        bench on the 20 fixed-seed mismatch samples at tt and ss_cold, and

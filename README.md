@@ -46,7 +46,7 @@ for them are written beside the devices in the schematics.
 | VREF | output | PTAT voltage of the SCM for a gate load up to 1 pF |
 | TRIM3 to TRIM0 | input | static trim code at VSS or VDD level, TRIM3 the most significant bit |
 | IOUT2 | output | a second sink with the same code and current as IOUT |
-| EN | input | enable, active high, into a Schmitt trigger that switches near 0.65 VDD rising and 0.43 VDD falling at tt, read as low below 0.35 VDD and as high above 0.70 VDD at every corner; tied to VDD, osaline runs as it does without the pin |
+| EN | input | enable, active high, into a Schmitt trigger that switches near 0.65 VDD rising and 0.43 VDD falling at tt, read as low below 0.35 VDD and as high above 0.71 VDD at every corner and crossing; tied to VDD, osaline runs as it does without the pin |
 
 The subcircuit is `.subckt osaline VDD VSS IOUT VREF TRIM3 TRIM2 TRIM1 TRIM0
 IOUT2 EN`.
@@ -93,7 +93,7 @@ and the schematic start-up and trim mirror, and without the Schmitt input.
 | restarts in ten EN cycles of 1 ms low and 4 ms high | ten | ten | every corner and supply | ten |
 | EN held low through a 10 us and a 100 ms ramp, then raised | stays off, then starts | 0.030 % of the running IOUT, then t90 of 0.022 ms | ff_hot, 1.8 V and ss_cold, 1.2 V | 0.030 % and 0.016 ms |
 | EN raised over 10 ms | within 1 % | -2.0e-5 % | ss_cold, 1.8 V | -1.5e-5 % |
-| whole supply current while EN sweeps between the rails, outside 1 ms after each switching point | 1 uA at most | 0.50 uA | ff_hot, 1.8 V | 8.7 uA (run C at 2cc7f5d, no limit then) |
+| whole supply current while EN sweeps between the rails, outside 1 ms after each switching point | 1 uA at most | 0.50 uA | ff_hot, 1.8 V | 8.7 uA (make characterise at 2cc7f5d, no limit then) |
 | IOUT and IOUT2 during that sweep, against their running values | within 1 % or 10 pA | 0.078 % (IOUT) and 0.062 % (IOUT2) | ss_cold and tt, 1.2 V | new |
 | hysteresis of the EN input | 0.1 VDD at least | 0.166 VDD | ff_hot, 1.2 V | new |
 | EN thresholds | 0.2 VDD to 0.8 VDD | rising 0.629 to 0.665 VDD, falling 0.377 to 0.498 VDD | every corner | new |
