@@ -45,13 +45,13 @@ proc post::line {} {
     endpoint_slope line_iout2_0111.dat 3 iout2_%s_na iout2_slope_pct_per_v iout2_sensitivity_pct_per_v
 }
 
-# one current held at 1.2 V and then at 1.8 V (columns: time, supply, current);
-# prints the current at each end and the endpoint slope under the given names
-proc post::endpoint_slope {name columns current slope_name sensitivity_name} {
+# one current held at 1.2 V and then at 1.8 V (columns: time, supply, then the
+# current at index); prints the current at each end and the endpoint slope
+proc post::endpoint_slope {name columns current slope_name sensitivity_name {index 2}} {
     set rows [measure::read_table [data $name] $columns]
     set time [measure::column $rows 0]
     set supply [measure::column $rows 1]
-    set values [measure::column $rows 2]
+    set values [measure::column $rows $index]
     foreach level {1.2 1.8} end {1v2 1v8} {
         set vdd($end) [measure::plateau_mean $time $supply $supply $level 1e-3]
         set mean($end) [measure::plateau_mean $time $supply $values $level 1e-3]
@@ -60,6 +60,12 @@ proc post::endpoint_slope {name columns current slope_name sensitivity_name} {
     set slope [measure::line_slope_pct_per_v $vdd(1v2) $mean(1v2) $vdd(1v8) $mean(1v8)]
     measure::figure $slope_name $slope
     measure::figure $sensitivity_name [expr {abs($slope)}]
+}
+
+# the extracted macro at code 0111 (columns: time, supply, IOUT, IOUT2)
+proc post::macro_line {} {
+    endpoint_slope macro_line.dat 4 iout_%s_na slope_pct_per_v sensitivity_pct_per_v
+    endpoint_slope macro_line.dat 4 iout2_%s_na iout2_slope_pct_per_v iout2_sensitivity_pct_per_v 3
 }
 
 # one ramp from 0 V, with the final value taken over the last millisecond
@@ -307,8 +313,8 @@ proc post::vref {} {
 }
 
 set bench [lindex $argv 0]
-if {$argc != 1 || $bench ni {line settle tempco vref enable enable_level}} {
-    puts stderr "usage: tclsh scripts/post.tcl line|settle|tempco|vref|enable|enable_level"
+if {$argc != 1 || $bench ni {line macro_line settle tempco vref enable enable_level}} {
+    puts stderr "usage: tclsh scripts/post.tcl line|macro_line|settle|tempco|vref|enable|enable_level"
     exit 2
 }
 if {[catch {post::$bench} message]} {

@@ -143,6 +143,28 @@ test post-line-iout2-missing {a line run without the IOUT2 table fails} -body {
     list $status [string match {*no such table*line_iout2_0111.dat*} $output]
 } -result {1 1}
 
+# macro line: IOUT and IOUT2 of the same run side by side
+set macro_rows {}
+foreach row $line_rows second $second_rows {
+    lassign $row t vdd iout
+    lappend macro_rows [list $t $vdd $iout [lindex $second 2]]
+}
+write_rows [file join [folder macro_line] macro_line.dat] $macro_rows
+write_rows [file join [folder macro_line_short] macro_line.dat] [lmap row $line_rows {lrange $row 0 2}]
+
+test post-macro-line {both outputs of the macro from one table} -body {
+    lassign [run_post macro_line [file join $scratch macro_line]] status output
+    set values [figures $output]
+    list $status [dict get $values iout_1v2_na] [dict get $values iout_1v8_na] \
+        [dict get $values sensitivity_pct_per_v] \
+        [format %.4f [dict get $values iout2_slope_pct_per_v]]
+} -result {0 4 4.06 2.48139 -2.0121}
+
+test post-macro-line-columns {a macro table without IOUT2 fails} -body {
+    lassign [run_post macro_line [file join $scratch macro_line_short]] status output
+    list $status [string match {*macro_line.dat*} $output]
+} -result {1 1}
+
 # tempco: 4.8, 5.2 and 5.6 nA at code 7 at 0, 27 and 70 C, scaled by (21 + code) / 28
 
 proc tempco_rows {full celsius} {
