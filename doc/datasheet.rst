@@ -15,8 +15,9 @@ itself off. EN enters through a Schmitt-trigger input stage; with EN low the
 start-up cell opens the core's supply and the trim mirror opens both outputs.
 
 Only 1.8 V devices are used. All three cells, the core, the start-up and the
-trim mirror, are drawn in Magic. Every figure below comes from the
-capacitance extraction of all three cells, unless it says otherwise.
+trim mirror, are drawn in Magic and placed into one macro with a LEF
+abstract. Every figure below comes from the capacitance extraction of all
+three cells, unless it says otherwise.
 
 Block diagram
 -------------
@@ -165,6 +166,10 @@ through 10 kOhm and loads IOUT and IOUT2 alike, unless it drives EN itself.
      - ``signoff run signoff/core.toml``, ``signoff/startup.toml`` and
        ``signoff/trim_mirror.toml`` in the same ``.ci/run``
      - each drawn cell alone
+   * - P
+     - ``make netlist layout macro`` and ``signoff run signoff/macro.toml``
+       on a clean clone of commit 46a1e2f
+     - extracted macro, the three cells with their straps and rings
 
 Electrical characteristics
 --------------------------
@@ -755,6 +760,13 @@ circuit and drawings are those of 20fce0f.
    trim (model bench). The model agrees within 0.022 % from 1.2 V to 1.8 V
    (run S).
 
+.. figure:: plots/osaline_layout.png
+
+   The macro as placed and strapped in Magic, 281 um by 175 um (49175 um2,
+   with 2610 fF of extracted wiring capacitance, run P). Trim mirror below,
+   core above it, start-up cell beside the core's west end, VDD and VSS
+   rings around.
+
 .. figure:: plots/core_layout.png
 
    The core as drawn in Magic, 188 um by 54 um (10125 um2, with 865 fF of
@@ -807,9 +819,139 @@ where each has zero DRC errors and an LVS match:
      - 31621
      - 2382
      -
+   * - osaline macro (run P)
+     - 281 um by 175 um
+     - 49175
+     - 2610
+     - 269
 
-The cells are not yet placed in one macro, so the total is the sum of the
-cells alone, without straps or rings.
+The macro's straps and rings add 228 fF of wiring capacitance to the three
+cells. The macro has zero DRC errors and an LVS match of 269 devices and
+10 ports in run P.
+
+Integration
+-----------
+
+osaline is delivered as the macro osaline: the GDS built by ``make macro``
+from layout/osaline.tcl and the three cell scripts, and its abstract
+lef/osaline.lef (CLASS BLOCK, 281 um by 175 um, origin at the lower-left
+corner). The abstract gives each pin with its direction and use, and
+obstructions on nwell, li1 and metal1 over the three cells, on metal2 and
+metal3 over the whole macro outside the pins, and on metal4 over the core's
+two metal4 risers and the area between them (x = 138.35 um to 211.55 um,
+y = 141.55 um to 165.55 um). Supplies and inputs are on the west edge, the
+outputs on the east edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 68
+
+   * - Pin
+     - Side
+     - Layer
+     - Position, um from the lower-left corner
+   * - VDD
+     - west
+     - metal2
+     - x = 0 to 1.6, y = 153.925 to 154.825, on the VDD ring
+   * - VSS
+     - west
+     - metal3
+     - x = 0 to 3.06, y = 140.675 to 141.075
+   * - EN
+     - west
+     - metal3
+     - x = 0 to 7.26, y = 147.20 to 147.60
+   * - TRIM3
+     - west
+     - metal3
+     - x = 0 to 73.86, y = 102.25 to 102.55
+   * - TRIM2
+     - west
+     - metal3
+     - x = 0 to 74.66, y = 102.95 to 103.25
+   * - TRIM1
+     - west
+     - metal3
+     - x = 0 to 73.86, y = 103.65 to 103.95
+   * - TRIM0
+     - west
+     - metal3
+     - x = 0 to 74.66, y = 104.35 to 104.65
+   * - IOUT2
+     - east
+     - metal3
+     - x = 274.69 to 281, y = 97.45 to 97.75
+   * - IOUT
+     - east
+     - metal3
+     - x = 275.19 to 281, y = 98.15 to 98.45
+   * - VREF
+     - east
+     - metal3
+     - x = 138.45 to 281, y = 168.85 to 169.15
+
+The VDD ring runs outside the VSS ring, 1.6 um wide each, on metal2 along the
+west and east edges and on metal3 along the south and north edges. The
+abstract covers both rings with its obstructions, so the node connects VDD
+and VSS at their pins.
+
+PG, PCAS, NCAS and ICOPY are gate lines that carry a few nanoamperes, and G4
+is one as well. Their wiring runs in these regions of the macro:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Region, um
+     - Gate lines
+   * - x = 70 to 79, y = 140 to 151
+     - G4, PG, PCAS and ICOPY between the start-up cell and the core
+   * - x = 78 to 267, y = 140 to 149
+     - the core's routing channel, with all five
+   * - x = 74 to 77, y = 106 to 141
+     - ICOPY down to the trim mirror, with VSS on both sides
+   * - x = 175 to 269, y = 109 to 111, and x = 263 to 269, y = 109 to 147
+     - NCAS from the core's east end to the trim mirror
+   * - x = 175 to 177, y = 106 to 111
+     - NCAS onto the trim mirror
+
+Keep other signals off metal4 and metal5 over these regions at least, and
+preferably over the whole macro, since the cells' own gate wiring lies
+under it too. The abstract leaves metal4 open there and metal5 open
+everywhere, so a router that only honours the abstract needs a routing
+blockage. A switching signal over a gate line couples into the loop, and a
+supply over it brings its ripple. Inside the macro the straps add 7.5 fF to
+PG, 10.0 fF to PCAS, 12.4 fF to NCAS, 12.3 fF to ICOPY and 4.4 fF to G4
+(run P, against the three cells extracted alone in run L). EN couples to
+none of them, and the straps add less than 0.07 fF between ENI or ENB and
+any of them. ICOPY crosses VDDC once, below the gap between the start-up
+cell and the core, with VSS on both sides over 0.4 um2 of overlap, and the straps add 2.0 fF between ICOPY
+and VDDC in all.
+
+Wire the pins as follows.
+
+* VDD and VSS go to the node's storage capacitor and ground at their pins.
+  osaline draws 56 nW at tt (run S), so the supply wiring needs no width
+  beyond the kit's minimum.
+* EN enters on metal3 and drives only the gates of the four input stacks of
+  the Schmitt-trigger stage, 50.4 um2 of gate area. Drive it from logic on the
+  same supply or tie it to VDD at the pin (see Using EN).
+* TRIM3 to TRIM0 run on metal3 from the west edge to the trim mirror's
+  switch gates, 3.36 um2 of gate area each, and must sit at VSS or VDD
+  level (see Trim at test).
+* IOUT and IOUT2 leave on metal3 from the output gates' drains. Each must
+  see a node between 0.2 V and VDD, such as the diode or cascode of the
+  block that it biases.
+* VREF leaves on metal3 along the north edge. It drives gates only, up to
+  1 pF, and no DC load (see Loading VREF).
+
+On the extracted macro, straps and rings included, the line sensitivity of
+IOUT at code 0111 before trim is 0.804 %/V at tt, 0.959 %/V at ss_cold and
+0.633 %/V at ff_hot (run P), against 0.804, 0.959 and 0.633 %/V on the three
+cells extracted alone (run S). IOUT at 1.2 V and 1.8 V is 5.036 nA and 5.060
+nA at tt, 4.521 nA and 4.547 nA at ss_cold, and 5.729 nA and 5.750 nA at
+ff_hot, and IOUT2 is the same within 0.001 % (run P).
 
 Application
 -----------
@@ -986,20 +1128,24 @@ Verification
 
 ``make test`` runs the project's tcltest suite and then ``signoff run`` on
 signoff/osaline.toml, signoff/crossed.toml, signoff/core.toml,
-signoff/startup.toml and signoff/trim_mirror.toml. The first holds every row
-of the specification and the project's own rows on the second output, the
-enable, the EN input stage, the start-up cell's port currents and the model
-at tt, ss_cold and ff_hot on the three extracted cells, and the second adds
-the crossed corners. The last three check each drawn cell on its own (DRC,
-LVS and extraction) with one row on its extraction: VREF against
-phi_t ln(JK) for the core, the current drawn from PG for the start-up cell,
-and IOUT2/IOUT at three codes for the trim mirror. Seven planted faults must
-each fail their row or check: one unit of M3 lost (IOUT 4.55 nA), the bit 3
-switch gate on VSS, the injector drain open, the NMOS cascode gate tied to
-VDD, which moves the model's fitted line slope from under 1 %/V to 11 %/V or
-more, and the gate of the IOUT output switch's pfet on ENI instead of ENB,
-which leaves 30 pA at IOUT with EN low at ff_hot, in osaline.toml; a via
-dropped in the core's drawing, and the source of IOUT2's fixed cascode drawn
-on IOUT's fixed units in the trim mirror, each found by LVS. Every row
-holds in runs S, X and L, the stretch row on the temperature coefficient
-included, and signoff/pending is empty.
+signoff/startup.toml, signoff/trim_mirror.toml and signoff/macro.toml. The
+first holds every row of the specification and the project's own rows on the
+second output, the enable, the EN input stage, the start-up cell's port
+currents and the model at tt, ss_cold and ff_hot on the three extracted
+cells, and the second adds the crossed corners. The next three check each
+drawn cell on its own (DRC, LVS and extraction) with one row on its
+extraction: VREF against phi_t ln(JK) for the core, the current drawn from PG
+for the start-up cell, and IOUT2/IOUT at three codes for the trim mirror.
+The last checks the macro as a whole (DRC, LVS, extraction, and the LEF
+against the layout and against the copy just built) with one row, the line
+sensitivity of the extracted macro. Eight planted faults must each fail their
+row or check: one unit of M3 lost (IOUT 4.55 nA), the bit 3 switch gate on
+VSS, the injector drain open, the NMOS cascode gate tied to VDD, which moves
+the model's fitted line slope from under 1 %/V to 11 %/V or more, and the
+gate of the IOUT output switch's pfet on ENI instead of ENB, which leaves
+30 pA at IOUT with EN low at ff_hot, in osaline.toml; a via dropped in the
+core's drawing, the source of IOUT2's fixed cascode drawn on IOUT's fixed
+units in the trim mirror, and the NCAS strap stopping 0.9 um short of the
+trim mirror's pin in the macro, each found by LVS. Every row holds in runs
+S, X, L and P, the stretch row on the temperature coefficient included, and
+signoff/pending is empty.

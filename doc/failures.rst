@@ -469,3 +469,13 @@ schematic, or the extraction with only those few caps removed, ran in 26 s to
 feedback stack conducts whenever the input stacks beside it are off, so no
 two neighbouring midpoints float together, and the same run takes 25 s
 (signoff sim, crossed ss_hot).
+
+Notch at the VDD pin strap
+--------------------------
+
+The first macro script started the VDD strap on metal3 at x = 0.8 um, inside
+the ring, while the via2 pads that tie it to the ring sat at 0.55 um and
+1.05 um. The pad at 0.55 um ended 0.05 um short of the strap, and Magic
+counted six errors on it (met3.2 spacing, met3.6 area). The
+strap now starts at 0.3 um, so it covers both pads, and the macro has no
+DRC error.

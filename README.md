@@ -14,7 +14,8 @@ off. EN reaches the circuit only through a Schmitt-trigger input stage, whose
 rail-level outputs ENI and ENB drive every enable device. EN low opens the
 core's supply and both outputs and leaves the injector armed, so osaline
 draws a few picoamperes and restarts within microseconds. All three cells are
-drawn in Magic, and every bench simulates their extractions.
+drawn in Magic and placed into one macro with a LEF abstract, and every bench
+simulates their extractions.
 
 ```
 VDD ──┬──────────────────────────────────────────────────────────────────┐
@@ -203,18 +204,65 @@ period is C VREF/IOUT now moves by about -3000 ppm/C, because VREF stays PTAT
 
 All three cells are drawn by Magic Tcl scripts with the kit's device
 generator and pass DRC and LVS in their own configurations of the same
-`.ci/run`:
+`.ci/run`. `layout/osaline.tcl` places them into the macro osaline, joins
+them with straps on metal2 and metal3, adds a VDD and a VSS ring and labels
+the ten pins at the macro's edge. It writes the macro's GDS and its LEF
+abstract, lef/osaline.lef. `signoff run signoff/macro.toml` on a clean clone
+of commit 46a1e2f (run P) extracts the whole macro, straps and rings
+included, and finds zero DRC errors, an LVS match of 269 devices and 10
+ports, and a LEF that is true of the layout and equal to the one just built.
 
 | Cell | Size | Area | Wiring capacitance | LVS |
 |---|---|---|---|---|
 | core | 188 um by 54 um | 10125 um2 | 865 fF | 73 devices, 8 ports |
 | startup | 64.4 um by 14.4 um | 928 um2 | 162 fF | 25 devices, 9 ports |
 | trim_mirror | 202 um by 102 um | 20569 um2 | 1355 fF | 171 devices, 11 ports |
-| all three | | 31621 um2 | 2382 fF | |
+| osaline macro | 281 um by 175 um | 49175 um2 | 2610 fF | 269 devices, 10 ports |
 
-The cells are not yet placed in one macro, so the total is the sum of the
-cells alone, without straps or rings. The pictures are made from the built
-GDS by `make plots`.
+The cells' figures come from the `.ci/run` at 20fce0f, the macro's from run
+P. The straps and rings add 228 fF to the 2382 fF of the three cells. The
+macro's line sensitivity at code 0111 is 0.80 %/V at tt, 0.96 %/V at ss_cold
+and 0.63 %/V at ff_hot before trim (run P), within 2e-5 %/V of the figures
+on the three cells extracted alone in the run at 20fce0f. The pictures are
+made from the built GDS by `make plots`.
+
+![osaline macro](doc/plots/osaline_layout.png)
+
+The trim mirror fills the lower part of the macro. The core sits above it,
+and the start-up cell beside the core's west end, with its G4, PG and PCAS
+pins facing the west end of the core's routing channel. G4 runs straight into
+its track, and PG and PCAS step down to theirs in the gap between the two
+cells. ICOPY leaves the same channel end and drops straight onto the trim
+mirror's ICOPY pin. NCAS leaves the channel at its east end, beside the
+core's VSS riser, and runs under the core to the trim mirror's NCAS pin.
+VREF climbs from the top of the SCM array and runs along the top of the
+macro to the east edge. VDDC climbs over the start-up cell and comes back
+under it to the west side of the core's PMOS ring, because its pin sits
+above PG and PCAS on the start-up cell's edge while the ring lies below the
+channel. This keeps VDDC off the other gate lines, but it crosses ICOPY once,
+and VSS straps run on both sides of ICOPY over that stretch. EN runs only
+from the west edge into the input stage and couples to no gate line in the
+extraction, and the straps add less than 0.07 fF between ENI or ENB and any
+gate line. Inside the core's channel the extensions of PG
+and PCAS pass under the VREF riser on metal4, and ICOPY passes over the SG
+and G4 risers, with no VSS between them. The south-west corner of the macro,
+about 70 um by 98 um below the TRIM lines, holds no metal.
+
+| Pin | Side | Layer | Position, um |
+|---|---|---|---|
+| VDD | west | metal2 | y = 154.375 (153.925 to 154.825), on the VDD ring |
+| VSS | west | metal3 | y = 140.875 (140.675 to 141.075) |
+| EN | west | metal3 | y = 147.40 (147.20 to 147.60) |
+| TRIM3 | west | metal3 | y = 102.40 (102.25 to 102.55) |
+| TRIM2 | west | metal3 | y = 103.10 (102.95 to 103.25) |
+| TRIM1 | west | metal3 | y = 103.80 (103.65 to 103.95) |
+| TRIM0 | west | metal3 | y = 104.50 (104.35 to 104.65) |
+| IOUT2 | east | metal3 | y = 97.60 (97.45 to 97.75) |
+| IOUT | east | metal3 | y = 98.30 (98.15 to 98.45) |
+| VREF | east | metal3 | y = 169.00 (168.85 to 169.15) |
+
+Positions are from the macro's lower-left corner. West pins start at x = 0,
+east pins end at x = 281.
 
 ![osaline core](doc/plots/core_layout.png)
 
@@ -278,12 +326,13 @@ on IOUT's fixed units, and LVS finds it.
 make            # netlists, layout, then the dc bench at tt: IOUT, VREF and supply power
 make test       # tcltest suite, then signoff run on every configuration in signoff/
 make layout     # build/layout/core.gds, startup.gds and trim_mirror.gds from the scripts in layout/
+make macro      # build/macro/osaline.gds and osaline.lef, and the macro's extraction in build/extracted/
 make branches   # branch currents inside the core, from the schematic at each locked corner
 make model      # build/model/osaline.osdi, the Verilog-A model compiled with OpenVAF
 make characterise  # supply, compliance, temperature, VREF load and noise benches at each corner
 make sweep      # 300 mismatch samples, written to doc/sweep.rst
 make sweep_temperature  # temperature coefficient of 20 mismatch samples at tt and ss_cold, into doc/sweep.rst
-make plots      # doc/plots/*.png, the datasheet's curves and the cells' pictures (needs make sweep first)
+make plots      # doc/plots/*.png, the datasheet's curves and the pictures of the cells and the macro (needs make sweep first)
 ```
 
 The project needs the `signoff` command of this machine, ngspice, xschem,
@@ -301,10 +350,11 @@ line counts the project's own tests as `N passed, N failed`.
 |---|---|
 | xschem/ | leaf schematics (core, startup, trim_mirror) and osaline.sym, the top level's symbol |
 | spice/ | osaline.spice, the top level |
-| layout/ | core.tcl, startup.tcl and trim_mirror.tcl, the Magic scripts that draw the three cells, and draw.tcl, the drawing procedures they share |
+| layout/ | core.tcl, startup.tcl and trim_mirror.tcl, the Magic scripts that draw the three cells, osaline.tcl, which places them into the macro, and draw.tcl, the drawing procedures they share |
+| lef/ | osaline.lef, the macro's abstract as written by layout/osaline.tcl |
 | model/ | osaline.va, the Verilog-A model, and fit.tcl, the model bench that fits and compares it |
 | benches/ | ngspice decks, one bench a file, and benches/model/ with the model bench's deck templates |
 | scripts/ | Tcl measurements that turn simulator output into figures, the sweep, the plots and the layout picture |
-| signoff/ | osaline.toml, the locked osaline.limits.toml, core.toml, startup.toml, trim_mirror.toml, crossed.toml, pending |
+| signoff/ | osaline.toml, the locked osaline.limits.toml, core.toml, startup.toml, trim_mirror.toml, macro.toml, crossed.toml, pending |
 | tests/ | tcltest files, tests/cases/ with their tables, tests/faults/ with the planted faults |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, sweep.rst, plots/ |
