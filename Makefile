@@ -34,19 +34,12 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep "drc errors" build/layout/$*.log
 	@test -s $@
 
-# the three drawn cells placed and strapped, its LEF, and its extraction in
-# build/extracted; the LEF under lef/ is this one, committed
-macro: build/macro/osaline.gds netlist
-	signoff extract signoff/macro.toml osaline
+# the three drawn cells placed and strapped, with its LEF beside it, and its
+# extraction in build/extracted; the LEF under lef/ is this one, committed
+build/layout/osaline.gds: $(CELLS:%=build/layout/%.gds)
 
-build/macro/osaline.gds: layout/osaline.tcl layout/draw.tcl build/layout/core.gds \
-  build/layout/startup.gds build/layout/trim_mirror.gds
-	@mkdir -p build/macro
-	@rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/macro/osaline.log 2>&1 \
-	  || { cat build/macro/osaline.log; exit 1; }
-	@grep "drc errors" build/macro/osaline.log
-	@test -s $@ && test -s build/macro/osaline.lef
+macro: build/layout/osaline.gds netlist
+	signoff extract signoff/macro.toml osaline
 
 model: build/model/osaline.osdi
 
@@ -61,6 +54,7 @@ branches: netlist
 	done
 
 # committed pictures, remade from the built layout and the benches
+title_osaline := osaline macro as placed and strapped in Magic
 PLOTS := iout_code startup iout_supply iout_temperature iout_output_voltage model iout_histogram
 plots: $(CELLS:%=doc/plots/%_layout.png) doc/plots/osaline_layout.png $(PLOTS:%=doc/plots/%.png)
 
@@ -70,15 +64,7 @@ doc/plots/%_layout.png: build/layout/%.gds scripts/flat_cif.tcl scripts/layout_p
 	  || { cat build/layout/$*_flat.log; exit 1; }
 	$(TCLSH) scripts/layout_png.tcl build/layout/$*_flat.cif \
 	  $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
-	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ "osaline $(subst _, ,$*) as drawn in Magic"
-
-doc/plots/osaline_layout.png: build/macro/osaline.gds scripts/flat_cif.tcl scripts/layout_png.tcl
-	@mkdir -p doc/plots
-	CELL=osaline GDS=$< $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/flat_cif.tcl > build/macro/osaline_flat.log 2>&1 \
-	  || { cat build/macro/osaline_flat.log; exit 1; }
-	$(TCLSH) scripts/layout_png.tcl build/macro/osaline_flat.cif \
-	  $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
-	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ "osaline macro as placed and strapped in Magic"
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ "$(or $(title_$*),osaline $(subst _, ,$*) as drawn in Magic)"
 
 # each curve runs its bench at the three corners at once, so the pictures are
 # made one at a time; the histogram needs the output of make sweep
@@ -109,7 +95,7 @@ unit:
 	@mkdir -p build/tests
 	$(TCLSH) tests/all.tcl 2>&1 | tee build/tests/tcltest.log
 
-signoff: netlist layout build/macro/osaline.gds
+signoff: netlist layout build/layout/osaline.gds
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
@@ -119,7 +105,7 @@ pending:
 	@cat signoff/pending
 
 # the project's own test count is the last line, whatever signoff says
-test: netlist layout build/macro/osaline.gds unit
+test: netlist layout build/layout/osaline.gds unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	$(TCLSH) scripts/test_count.tcl build/tests/tcltest.log || status=1; \

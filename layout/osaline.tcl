@@ -60,20 +60,21 @@ via via2 $start_east-0.5 $start_y+2.295
 across $start_east-0.7 $core_x+31.4 $g4_y 0.4
 
 # PG and PCAS step down to their tracks in the gap
+proc step {x from to reach} {
+    via via2 $x $from
+    down $x $to $from 0.4
+    via via2 $x $to
+    across $x-0.2 $reach $to 0.4
+}
+
 set pg_x [expr {$start_east + 1.9}]
 via via2 $start_east-0.4 $start_y+6.9
 across $start_east-0.6 $pg_x+0.2 $start_y+6.9 0.4
-via via2 $pg_x $start_y+6.9
-down $pg_x $pg_y $start_y+6.9 0.4
-via via2 $pg_x $pg_y
-across $pg_x-0.2 $core_x+61.4 $pg_y 0.4
+step $pg_x [expr {$start_y + 6.9}] $pg_y [expr {$core_x + 61.4}]
 
 set pcas_x [expr {$pg_x + 1.0}]
 across $start_east-0.2 $pcas_x+0.2 $start_y+9.8 0.4
-via via2 $pcas_x $start_y+9.8
-down $pcas_x $pcas_y $start_y+9.8 0.4
-via via2 $pcas_x $pcas_y
-across $pcas_x-0.2 $core_x+91.0 $pcas_y 0.4
+step $pcas_x [expr {$start_y + 9.8}] $pcas_y [expr {$core_x + 91.0}]
 
 # ICOPY leaves the core's channel west and drops onto the trim mirror's pin.
 # It crosses VDDC once, so VSS runs on both sides of it over that stretch.
@@ -193,20 +194,14 @@ foreach {net class use} {
     port $net use $use
 }
 
-# magic's own drc count for the build log, then the views
-select top cell
-drc check
-drc catchup
-puts "osaline: [drc list count total] drc errors"
-file mkdir build/macro
-gds write build/macro/osaline.gds
-lef write build/macro/osaline.lef -hide
-
-# the committed copy under lef/ must say where it comes from
-set channel [open build/macro/osaline.lef r]
+# the abstract, whose committed copy under lef/ must say where it comes from
+file mkdir build/layout
+lef write build/layout/osaline.lef -hide
+set channel [open build/layout/osaline.lef r]
 set abstract [read $channel]
 close $channel
-set channel [open build/macro/osaline.lef w]
+set channel [open build/layout/osaline.lef w]
 puts -nonewline $channel "# written by layout/osaline.tcl through magic's lef write (make macro)\n$abstract"
 close $channel
-quit -noprompt
+
+finish osaline

@@ -1,8 +1,7 @@
 set cell $env(CELL)
-set gds [expr {[info exists env(GDS)] ? $env(GDS) : "build/layout/$cell.gds"}]
-gds read $gds
+gds read build/layout/$cell.gds
 load $cell
 flatten ${cell}_flat
 load ${cell}_flat
-cif write [file rootname $gds]_flat
+cif write build/layout/${cell}_flat
 quit -noprompt

@@ -326,7 +326,7 @@ on IOUT's fixed units, and LVS finds it.
 make            # netlists, layout, then the dc bench at tt: IOUT, VREF and supply power
 make test       # tcltest suite, then signoff run on every configuration in signoff/
 make layout     # build/layout/core.gds, startup.gds and trim_mirror.gds from the scripts in layout/
-make macro      # build/macro/osaline.gds and osaline.lef, and the macro's extraction in build/extracted/
+make macro      # build/layout/osaline.gds and osaline.lef, and the macro's extraction in build/extracted/
 make branches   # branch currents inside the core, from the schematic at each locked corner
 make model      # build/model/osaline.osdi, the Verilog-A model compiled with OpenVAF
 make characterise  # supply, compliance, temperature, VREF load and noise benches at each corner
