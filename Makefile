@@ -3,7 +3,7 @@ NGSPICE ?= ngspice
 TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := core startup trim_mirror
+CELLS := core startup trim_mirror clock_source
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ff_hot
 

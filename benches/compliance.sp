@@ -1,7 +1,7 @@
 osaline compliance bench
 .include $ROOT/spice/osaline.spice
 
-xdut vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en osaline
+xdut vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en iclk osaline
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 xvref 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=10
@@ -53,6 +53,8 @@ vload load 0 pwl(0 0.9
 rload load iout 10k
 vload2 load2 0 0.9
 rload2 load2 iout2 10k
+vclkload clkload 0 0.05
+rclkload clkload iclk 10k
 ren en vdd 10k
 
 .control

@@ -1,7 +1,7 @@
 osaline enable bench
 .include $ROOT/spice/osaline.spice
 
-xdut vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en osaline
+xdut vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en iclk osaline
 
 * 10 us ramp, collapse at 180 ms, 100 ms ramp back from 181 ms
 vdd vdd 0 pwl(0 0 10u {vdd} 180m {vdd} 180.01m 0 181m 0 281m {vdd})
@@ -24,6 +24,8 @@ vload load 0 0.9
 rload load iout 10k
 vload2 load2 0 0.9
 rload2 load2 iout2 10k
+vclkload clkload 0 0.05
+rclkload clkload iclk 10k
 xvref 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=10
 rt3 trim3 0 10k
 rt2 trim2 vdd 10k

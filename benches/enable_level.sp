@@ -1,7 +1,7 @@
 osaline enable level bench
 .include $ROOT/spice/osaline.spice
 
-xdut vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en osaline
+xdut vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en iclk osaline
 
 * EN swept up over 50 ms and back down over 50 ms, as from a supervisor
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -11,6 +11,8 @@ vload load 0 0.9
 rload load iout 10k
 vload2 load2 0 0.9
 rload2 load2 iout2 10k
+vclkload clkload 0 0.05
+rclkload clkload iclk 10k
 xvref 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=10
 rt3 trim3 vdd 10k
 rt2 trim2 vdd 10k

@@ -3,6 +3,7 @@ osaline trim bench
 * in here; where a cell is listed, signoff drops its copy
 .include $ROOT/build/netlist/core.spice
 .include $ROOT/build/netlist/startup.spice
+.include $ROOT/build/netlist/clock_source.spice
 .include $ROOT/spice/osaline.spice
 .include $ROOT/benches/fixture.spi
 
@@ -13,6 +14,8 @@ vload load 0 0.9
 rload load iout 10k
 vload2 load2 0 0.9
 rload2 load2 iout2 10k
+vclkload clkload 0 0.05
+rclkload clkload iclk 10k
 ren en vdd 10k
 
 * trim drivers from the bench supply

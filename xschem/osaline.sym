@@ -42,6 +42,9 @@ T {IOUT2} 115 -66 0 1 0.2 0.2 {}
 B 5 -142.5 57.5 -137.5 62.5 {name=EN dir=in}
 L 4 -140 60 -120 60 {}
 T {EN} -115 54 0 0 0.2 0.2 {}
+B 5 137.5 57.5 142.5 62.5 {name=ICLK dir=out}
+L 4 120 60 140 60 {}
+T {ICLK} 115 54 0 1 0.2 0.2 {}
 T {@symname} -40 -10 0 0 0.4 0.4 {}
 T {5 nA reference} -40 15 0 0 0.2 0.2 {}
 T {@name} 125 -95 0 0 0.25 0.25 {}

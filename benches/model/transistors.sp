@@ -9,6 +9,8 @@ vload load 0 0.9
 rload load iout 10k
 vload2 load2 0 0.9
 rload2 load2 iout2 10k
+vclkload clkload 0 0.05
+rclkload clkload iclk 10k
 ren en vdd 10k
 * EN's own driver, joined only for the enable run
 venable enable 0 pwl($ENABLE)
