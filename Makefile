@@ -23,7 +23,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
-layout: build/layout/core.gds build/layout/startup.gds build/layout/trim_mirror.gds
+layout: $(CELLS:%=build/layout/%.gds)
 
 # magic reports its own drc count in build/layout/CELL.log
 build/layout/%.gds: layout/%.tcl layout/draw.tcl

@@ -18,6 +18,15 @@ proc via {layer x y} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# a tap ring of 0.5 um sides, contacted to local interconnect and metal1
+proc ring {tap contact x1 y1 x2 y2} {
+    foreach side [list "$x1 $y1 $x2 $y1+0.5" "$x1 $y2-0.5 $x2 $y2" "$x1 $y1 $x1+0.5 $y2" "$x2-0.5 $y1 $x2 $y2"] {
+        lassign $side a b c d
+        foreach layer [list $tap locali metal1] {rect $layer $a $b $c $d}
+        foreach layer [list $contact mcon] {rect $layer $a+0.165 $b+0.165 $c-0.165 $d-0.165}
+    }
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer

@@ -37,14 +37,6 @@ proc stack {name type l x y side} {
     return $x
 }
 
-proc ring {tap contact x1 y1 x2 y2} {
-    foreach side [list "$x1 $y1 $x2 $y1+0.5" "$x1 $y2-0.5 $x2 $y2" "$x1 $y1 $x1+0.5 $y2" "$x2-0.5 $y1 $x2 $y2"] {
-        lassign $side a b c d
-        foreach layer [list $tap locali metal1] {rect $layer $a $b $c $d}
-        foreach layer [list $contact mcon] {rect $layer $a+0.165 $b+0.165 $c-0.165 $d-0.165}
-    }
-}
-
 load startup
 
 # outline, nfets below and pfets above; every position east of the stacks
