@@ -17,6 +17,9 @@ namespace eval model {
     variable plateau 1e-3
     variable window 0.4e-3
     variable drift_window 0.2e-3
+    variable pin_low 0.05
+    variable pin_ramp 10e-3
+    variable pin_step 0.005
     variable sweep {0.5 1.8 0.05}
     variable headroom_range {0.02 0.98}
     variable enable_start 1e-3
@@ -206,6 +209,38 @@ proc model::headroom_fit {supplies currents nominal_current line_slope} {
     return [list [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
 }
 
+# headroom (VDD - V(ICLK)) at which ICLK falls to half its value with the pin
+# low, and the softness of that fall, as a straight line through the logit of
+# the share of that value at every sample; shares near 0 or 1 are left out as
+# in the supply's knee
+proc model::dropout_fit {headrooms currents reference} {
+    variable headroom_range
+    lassign $headroom_range lowest highest
+    if {$reference <= 0} {
+        error "no ICLK with the pin low: $reference"
+    }
+    if {[llength $headrooms] != [llength $currents]} {
+        error "expected one current a headroom, got [llength $currents] and [llength $headrooms]"
+    }
+    set xs {}
+    set ys {}
+    foreach headroom $headrooms current $currents {
+        set share [expr {$current / $reference}]
+        if {$share > $lowest && $share < $highest} {
+            lappend xs $headroom
+            lappend ys [expr {log($share / (1.0 - $share))}]
+        }
+    }
+    if {[llength $xs] < 2} {
+        error "fewer than two samples on the ICLK dropout knee"
+    }
+    lassign [least_squares $xs $ys] intercept slope
+    if {$slope <= 0} {
+        error "ICLK does not fall as its pin nears VDD"
+    }
+    return [list [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+}
+
 # time at which a rising signal first reaches level, between samples
 proc model::first_crossing {times values level} {
     if {[lindex $values 0] >= $level} {
@@ -366,15 +401,17 @@ proc model::write_params {path corner params} {
 }
 
 # the transistor runs in a folder: plateau means (rows of supply, IOUT, supply
-# current, VREF, temperature), the largest drift over the compared plateaus
-# and IOUT at the end of the hold at each temperature
+# current, VREF, temperature, IOUT2 and ICLK), the largest drift over the
+# compared plateaus, IOUT and ICLK at the end of the hold at each temperature,
+# and ICLK against the headroom of its pin as the pin rises to VDD
 proc model::transistor_results {folder supply celsius} {
     variable line_levels
     variable low_levels
     variable temperatures
     variable window
     variable drift_window
-    set rows [measure::read_table [file join $folder staircase.dat] 7]
+    variable hold
+    set rows [measure::read_table [file join $folder staircase.dat] 8]
     check_temperature $rows 5 $celsius staircase.dat
     set times [measure::column $rows 0]
     set supplies [measure::column $rows 1]
@@ -392,7 +429,7 @@ proc model::transistor_results {folder supply celsius} {
 
     foreach run $temperatures {
         set name temperature_$run.dat
-        set rows [measure::read_table [file join $folder $name] 4]
+        set rows [measure::read_table [file join $folder $name] 5]
         check_temperature $rows 3 $run $name
         set times [measure::column $rows 0]
         set end [lindex $times end]
@@ -402,7 +439,28 @@ proc model::transistor_results {folder supply celsius} {
             error "$name ends at $held_supply V, not $supply V"
         }
         dict set results current $run [measure::window_mean $times [measure::column $rows 2] $from $end]
+        dict set results clock $run [measure::window_mean $times [measure::column $rows 4] $from $end]
     }
+
+    set rows [measure::read_table [file join $folder clock_pin.dat] 5]
+    check_temperature $rows 4 $celsius clock_pin.dat
+    set times [measure::column $rows 0]
+    set currents [measure::column $rows 3]
+    set held_supply [measure::window_mean $times [measure::column $rows 1] [expr {$hold - $window}] $hold]
+    if {abs($held_supply - $supply) > 1e-3} {
+        error "clock_pin.dat holds [format %.4g $held_supply] V before the pin rises, not $supply V"
+    }
+    set reference [measure::window_mean $times $currents [expr {$hold - $window}] $hold]
+    set headrooms {}
+    set ramp {}
+    foreach row $rows {
+        lassign $row time vdd pin current
+        if {$time > $hold} {
+            lappend headrooms [expr {$vdd - $pin}]
+            lappend ramp $current
+        }
+    }
+    dict set results pin [list $headrooms $ramp $reference]
 
     set rows [measure::read_table [file join $folder enable.dat] 5]
     check_temperature $rows 4 $celsius enable.dat
@@ -421,6 +479,11 @@ proc model::fit {results celsius} {
     lassign [headroom_fit [measure::column $low 0] [measure::column $low 1] \
         $nominal_current $line_slope] knee softness
     set ideal_vref [expr {$thermal_voltage_per_kelvin * [kelvin $celsius] * log($ratio)}]
+    lassign [line_fit [measure::column $line 0] [measure::column $line 6]] clock_nominal clock_slope
+    set clock_exponent [temp_exponent [dict get $results clock 0] 0 [dict get $results clock 70] 70]
+    lassign [dropout_fit {*}[dict get $results pin]] dropout dropout_softness
+    # ICLK leaves the model through its own pin, so it is taken out of the supply current here
+    set nominal [dict get $results nominal]
     return [dict create \
         i0 [refer $nominal_current $celsius $exponent] \
         temp_exponent $exponent \
@@ -428,29 +491,35 @@ proc model::fit {results celsius} {
         headroom_knee $knee \
         headroom_softness $softness \
         vref_offset [expr {[lindex [dict get $results held] 3] - $ideal_vref}] \
-        quiescent_current [lindex [dict get $results nominal] 2] \
-        second_ratio [expr {[lindex [dict get $results held] 5] / [lindex [dict get $results held] 1]}]]
+        quiescent_current [expr {[lindex $nominal 2] - [lindex $nominal 6]}] \
+        second_ratio [expr {[lindex [dict get $results held] 5] / [lindex [dict get $results held] 1]}] \
+        clock_current [refer $clock_nominal $celsius $clock_exponent] \
+        clock_temp_exponent $clock_exponent \
+        clock_line_slope $clock_slope \
+        clock_dropout $dropout \
+        clock_dropout_softness $dropout_softness]
 }
 
 # the model's sweeps in a folder, as celsius -> rows of sweep, supply, IOUT,
-# supply current, VREF and temperature
+# supply current, VREF, temperature, IOUT2 and ICLK
 proc model::model_results {folder runs} {
     set results [dict create]
     foreach run $runs {
         set name model_$run.dat
-        set rows [measure::read_table [file join $folder $name] 7]
+        set rows [measure::read_table [file join $folder $name] 8]
         check_temperature $rows 5 $run $name
         dict set results $run $rows
     }
     return $results
 }
 
-# rows of supply, transistor IOUT and model IOUT at every plateau, in amperes
-proc model::pairs {plateaus sweep} {
+# rows of supply, transistor current and model current at every plateau, in
+# amperes, IOUT unless the columns of another output are given
+proc model::pairs {plateaus sweep {plateau_column 1} {sweep_column 2}} {
     set pairs {}
     foreach row $plateaus {
-        lassign $row supply current
-        lappend pairs [list $supply $current [at_supply $sweep $supply 2]]
+        set supply [lindex $row 0]
+        lappend pairs [list $supply [lindex $row $plateau_column] [at_supply $sweep $supply $sweep_column]]
     }
     return $pairs
 }
@@ -469,6 +538,9 @@ proc model::main {} {
     variable noise_band
     variable noise_checks
     variable exponents
+    variable pin_low
+    variable pin_ramp
+    variable pin_step
     set folder [measure::environment SIGNOFF_DIR]
     set corner [measure::environment SIGNOFF_CORNER]
     set supply [measure::environment SIGNOFF_VDD]
@@ -501,7 +573,9 @@ proc model::main {} {
         {$CELSIUS} $celsius \
         {$LEVEL} $supply \
         {$ENABLE_STOP} [expr {$enable_bottom + $enable_hold}] \
-        {$ENABLE} [pwl_text $enable_points]]
+        {$ENABLE} [pwl_text $enable_points] \
+        {$PIN_STOP} [expr {$hold + $pin_ramp}] \
+        {$PIN_LOW} $pin_low]
     simulate $folder transistors.sp
     set results [transistor_results $folder $supply $celsius]
     set thresholds [enable_thresholds [dict get $results enable] $enable_top $enable_hold]
@@ -533,7 +607,9 @@ proc model::main {} {
         {$CELSIUS} $celsius \
         {$LEVEL} $supply \
         {$ENABLE_STOP} [expr {$enable_bottom + $enable_hold}] \
-        {$ENABLE} [pwl_text $enable_points]]
+        {$ENABLE} [pwl_text $enable_points] \
+        {$PIN_LOW} $pin_low \
+        {$PIN_SWEEP} "$pin_low $supply $pin_step"]
     simulate $folder model.sp
     set sweeps [model_results $folder $runs]
 
@@ -602,6 +678,26 @@ proc model::main {} {
     measure::figure flicker_noise_1hz_fa [expr {1e15 * sqrt($flicker)}]
     measure::figure flicker_exponent $exponent
     measure::figure low_supply_error_pct [worst_error_pct [measure::column $low 1] [measure::column $low 2]]
+
+    # clock current
+    set clock_line [pairs [dict get $results line] [dict get $sweeps $celsius] 6 7]
+    set clock_check [at_supply [dict get $sweeps $check_celsius] $supply 7]
+    set rows [measure::read_table [file join $folder model_clock_pin.dat] 5]
+    check_temperature $rows 4 $celsius model_clock_pin.dat
+    set currents [measure::column $rows 3]
+    set headrooms [lmap row $rows {expr {[lindex $row 1] - [lindex $row 2]}}]
+    set model_dropout [lindex [dropout_fit $headrooms $currents [lindex $currents 0]] 0]
+    measure::figure iclk_error_pct [worst_error_pct [measure::column $clock_line 1] [measure::column $clock_line 2]]
+    measure::figure clock_current_na [expr {1e9 * [dict get $params clock_current]}]
+    measure::figure clock_temp_exponent [dict get $params clock_temp_exponent]
+    measure::figure clock_line_slope_pct_per_v [expr {100.0 * [dict get $params clock_line_slope]}]
+    measure::figure iclk_temperature_error_pct [error_pct [dict get $results clock $check_celsius] $clock_check]
+    foreach run $temperatures {
+        measure::figure iclk_${run}c_na [expr {1e9 * [dict get $results clock $run]}]
+    }
+    measure::figure iclk_dropout_v [dict get $params clock_dropout]
+    measure::figure iclk_dropout_softness_mv [expr {1e3 * [dict get $params clock_dropout_softness]}]
+    measure::figure model_iclk_dropout_v $model_dropout
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

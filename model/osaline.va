@@ -1,10 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
-    inout VDD, VSS, IOUT, VREF, IOUT2;
+module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN, ICLK);
+    inout VDD, VSS, IOUT, VREF, IOUT2, ICLK;
     input TRIM3, TRIM2, TRIM1, TRIM0, EN;
-    electrical VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN;
+    electrical VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN, ICLK;
 
     // defaults from the model bench at tt on the three extracted cells, before trim
     parameter real i0 = 5.049e-9 from (0:inf);
@@ -26,6 +26,13 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
     parameter real flicker_noise_density = 1.42e-4 from [0:inf);
     parameter real flicker_exponent = 1.18 from (0:3);
 
+    // clock current, from the model bench at tt on the three extracted cells and the clock source's schematic
+    parameter real clock_current = 4.965e-9 from (0:inf);
+    parameter real clock_temp_exponent = 0.783;
+    parameter real clock_line_slope = 0.0075;
+    parameter real clock_dropout = 0.576 from (0:inf);
+    parameter real clock_dropout_softness = 0.021 from (0:inf);
+
     localparam real t0 = 300.15;
     localparam real nominal_supply = 1.5;
 
@@ -33,6 +40,7 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
     electrical enabled;
 
     real supply, half, code, thermal, line, headroom, threshold, enable, current;
+    real clock_thermal, clock_line, compliance, clock;
 
     analog begin
         supply = V(VDD, VSS);
@@ -67,5 +75,13 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN);
         V(VREF, VSS) <+ ($vt * ln(jk) + vref_offset) * enable;
 
         I(VDD, VSS) <+ quiescent_current * headroom * enable;
+
+        // clock current, sourced from VDD, so the supply carries it too
+        clock_thermal = pow($temperature / t0, clock_temp_exponent);
+        clock_line = 1 + clock_line_slope * (supply - nominal_supply);
+        // the output switch's gate drive, VDD - V(ICLK), sets where ICLK falls, not the stack
+        compliance = 0.5 * (1 + tanh((V(VDD, ICLK) - clock_dropout) / (2 * clock_dropout_softness)));
+        clock = clock_current * clock_thermal * clock_line * headroom * enable;
+        I(VDD, ICLK) <+ clock * compliance;
     end
 endmodule

@@ -55,18 +55,36 @@ proc known_current {vdd celsius} {
         * [model::headroom $vdd 0.62 0.04]}
 }
 
+# its clock current: 4.8 nA (1 + 1.5 %/V (vdd - 1.5)) (T / t0)^0.9 under the
+# same knee, halved where the pin comes within 0.55 V of the supply, 20 mV soft
+proc known_clock {vdd celsius {pin 0.05}} {
+    expr {4.8e-9 * (1.0 + 0.015 * ($vdd - 1.5)) * (($celsius + 273.15) / 300.15) ** 0.9
+        * [model::headroom $vdd 0.62 0.04] * [model::headroom [expr {$vdd - $pin}] 0.55 0.02]}
+}
+
 # the bench's files for the known circuit, sampled every 5 us, with IOUT2 at
 # 0.99 of IOUT and the loop on once EN rises within 0.5 V of the supply
-proc known_runs {path supply celsius {columns 7}} {
+proc known_runs {path supply celsius {columns 8} {temperature_columns 5}} {
     lassign [model::staircase $supply [concat $model::line_levels $model::low_levels]] points stop
     set rows {}
     for {set t 0.0} {$t <= $stop + 1e-12} {set t [expr {$t + 5e-6}]} {
         set vdd [pwl_at $points $t]
         set current [known_current $vdd $celsius]
-        set row [list $t $vdd $current [expr {20e-9 + 6e-9 * $vdd}] 0.078 $celsius [expr {0.99 * $current}]]
+        set clock [known_clock $vdd $celsius]
+        set row [list $t $vdd $current [expr {20e-9 + 6e-9 * $vdd + $clock}] 0.078 $celsius \
+            [expr {0.99 * $current}] $clock]
         lappend rows [lrange $row 0 [expr {$columns - 1}]]
     }
     write_rows [file join $path staircase.dat] $rows
+
+    set stop [expr {$model::hold + $model::pin_ramp}]
+    set rows {}
+    for {set t 0.0} {$t <= $stop + 1e-12} {set t [expr {$t + 5e-6}]} {
+        set vdd [pwl_at [list 0 0 10e-6 $supply] $t]
+        set pin [pwl_at [list 0 $model::pin_low $model::hold $model::pin_low $stop $supply] $t]
+        lappend rows [list $t $vdd $pin [known_clock $vdd $celsius $pin] $celsius]
+    }
+    write_rows [file join $path clock_pin.dat] $rows
     set rows {}
     set top [expr {$model::enable_start + $model::enable_rise + $model::enable_hold}]
     set stop [expr {$top + $model::enable_rise + $model::enable_hold}]
@@ -85,7 +103,8 @@ proc known_runs {path supply celsius {columns 7}} {
         set rows {}
         for {set t 0.0} {$t <= $model::hold + 1e-12} {set t [expr {$t + 5e-6}]} {
             set vdd [pwl_at $points $t]
-            lappend rows [list $t $vdd [known_current $vdd $run] $run]
+            set row [list $t $vdd [known_current $vdd $run] $run [known_clock $vdd $run]]
+            lappend rows [lrange $row 0 [expr {$temperature_columns - 1}]]
         }
         write_rows [file join $path temperature_$run.dat] $rows
     }
@@ -224,6 +243,9 @@ test transistor_results-known {plateaus, drift and temperature runs of a known c
         if {![near [lindex $row 1] [known_current $level 27]]} {
             lappend wrong $level [lindex $row 1]
         }
+        if {![near [lindex $row 6] [known_clock $level 27]]} {
+            lappend wrong clock $level [lindex $row 6]
+        }
     }
     foreach row [dict get $results low] level $model::low_levels {
         if {![near [lindex $row 1] [known_current $level 27]]} {
@@ -234,8 +256,11 @@ test transistor_results-known {plateaus, drift and temperature runs of a known c
         if {![near [dict get $results current $run] [known_current 1.5 $run]]} {
             lappend wrong ${run}C [dict get $results current $run]
         }
+        if {![near [dict get $results clock $run] [known_clock 1.5 $run]]} {
+            lappend wrong clock ${run}C [dict get $results clock $run]
+        }
     }
-    list $wrong [near [lindex [dict get $results nominal] 2] 29e-9] \
+    list $wrong [near [lindex [dict get $results nominal] 2] [expr {29e-9 + [known_clock 1.5 27]}]] \
         [expr {[dict get $results drift] < 1e-9}]
 } -result {{} 1 1}
 
@@ -247,7 +272,9 @@ test fit-known {fitted parameters of a known circuit at 27 C and at 0 C} -body {
         foreach {name value tolerance} [list i0 5e-9 1e-4 temp_exponent 0.75 1e-6 \
                 line_slope 0.008 1e-3 headroom_knee 0.62 1e-3 headroom_softness 0.04 1e-2 \
                 vref_offset [expr {0.078 - 8.617333262e-5 * ($celsius + 273.15) * log(20)}] 1e-6 \
-                quiescent_current 29e-9 1e-9 second_ratio 0.99 1e-9] {
+                quiescent_current 29e-9 1e-9 second_ratio 0.99 1e-9 \
+                clock_current 4.8e-9 1e-4 clock_temp_exponent 0.9 1e-6 clock_line_slope 0.015 1e-3 \
+                clock_dropout 0.55 1e-6 clock_dropout_softness 0.02 1e-6] {
             if {![near [dict get $params $name] $value $tolerance]} {
                 lappend wrong $celsius $name [dict get $params $name]
             }
@@ -262,16 +289,95 @@ test transistor_results-missing {a missing temperature run fails} -body {
     model::transistor_results $path 1.5 27
 } -returnCodes error -match glob -result {no such table*temperature_35.dat}
 
-test transistor_results-column {a staircase without its temperature column fails} -body {
-    set path [known_runs [folder column] 1.5 27 6]
+test transistor_results-column {a staircase without its ICLK column fails} -body {
+    set path [known_runs [folder column] 1.5 27 7]
     model::transistor_results $path 1.5 27
-} -returnCodes error -match glob -result {expected 7 columns*}
+} -returnCodes error -match glob -result {expected 8 columns*}
+
+test transistor_results-clock_column {a temperature run without its ICLK column fails} -body {
+    set path [known_runs [folder clock_column] 1.5 27 8 4]
+    model::transistor_results $path 1.5 27
+} -returnCodes error -match glob -result {expected 5 columns*temperature_0.dat*}
+
+test transistor_results-pin_missing {a missing run of ICLK against its pin fails} -body {
+    set path [known_runs [folder pin_missing] 1.5 27]
+    file delete [file join $path clock_pin.dat]
+    model::transistor_results $path 1.5 27
+} -returnCodes error -match glob -result {no such table*clock_pin.dat}
+
+test transistor_results-pin_garbled {a garbled number in the pin run fails} -body {
+    set path [known_runs [folder pin_garbled] 1.5 27]
+    set name [file join $path clock_pin.dat]
+    set text [measure::read_text $name]
+    write_text $name [string map {" 27\n" " 2?\n"} $text]
+    model::transistor_results $path 1.5 27
+} -returnCodes error -match glob -result {unparsed line*clock_pin.dat*}
+
+test transistor_results-pin_supply {a pin run at another supply fails} -body {
+    set path [known_runs [folder pin_supply] 1.2 27]
+    file copy -force [file join [known_runs [folder pin_supply_high] 1.5 27] clock_pin.dat] $path
+    model::transistor_results $path 1.2 27
+} -returnCodes error -match glob -result {clock_pin.dat holds 1.5 V before the pin rises, not 1.2 V}
 
 test transistor_results-enable {a missing enable run fails} -body {
     set path [known_runs [folder enable_missing] 1.5 27]
     file delete [file join $path enable.dat]
     model::transistor_results $path 1.5 27
 } -returnCodes error -match glob -result {no such table*enable.dat}
+
+# clock current against its pin
+
+# shares of a logistic in the headroom, sampled every millivolt from 0 V to 1.5 V
+proc dropout_samples {reference dropout softness} {
+    set headrooms {}
+    set currents {}
+    for {set index 0} {$index <= 1500} {incr index} {
+        set headroom [expr {1e-3 * $index}]
+        lappend headrooms $headroom
+        lappend currents [expr {$reference * [model::headroom $headroom $dropout $softness]}]
+    }
+    return [list $headrooms $currents]
+}
+
+test dropout_fit-known {headroom at half current and softness of a known fall} -body {
+    lassign [dropout_samples 5e-9 0.58 0.021] headrooms currents
+    lassign [model::dropout_fit $headrooms $currents 5e-9] dropout softness
+    list [near $dropout 0.58 1e-6] [near $softness 0.021 1e-6]
+} -result {1 1}
+
+test dropout_fit-reference {the share is taken of the given current, so half of it moves the knee} -body {
+    lassign [dropout_samples 5e-9 0.58 0.021] headrooms currents
+    set dropout [lindex [model::dropout_fit $headrooms $currents 1e-8] 0]
+    near $dropout 0.58 1e-6
+} -result 0
+
+test dropout_fit-flat {a current that never falls leaves no knee to fit} -body {
+    model::dropout_fit {0.1 0.5 1.0} {5e-9 5e-9 5e-9} 5e-9
+} -returnCodes error -match glob -result {fewer than two samples*}
+
+test dropout_fit-rising {a current that rises as the pin nears VDD fails} -body {
+    model::dropout_fit {0.5 0.6 0.7} {4.5e-9 2.5e-9 0.5e-9} 5e-9
+} -returnCodes error -match glob -result {ICLK does not fall*}
+
+test dropout_fit-zero {no current with the pin low fails} -body {
+    model::dropout_fit {0.5 0.6} {1e-9 2e-9} 0
+} -returnCodes error -match glob -result {no ICLK with the pin low*}
+
+test dropout_fit-lengths {unequal lists fail} -body {
+    model::dropout_fit {0.5 0.6 0.7} {1e-9 2e-9} 5e-9
+} -returnCodes error -match glob -result {expected one current a headroom*}
+
+test pairs-clock {ICLK's columns are paired, not IOUT's} -body {
+    set plateaus {{1.2 5.0e-9 30e-9 0.078 27 5.0e-9 4.7e-9} {1.8 5.1e-9 31e-9 0.078 27 5.1e-9 4.9e-9}}
+    set sweep {{1.2 1.2 5.0e-9 30e-9 0.078 27 5.0e-9 4.6e-9} {1.8 1.8 5.1e-9 31e-9 0.078 27 5.1e-9 4.8e-9}}
+    model::pairs $plateaus $sweep 6 7
+} -result {{1.2 4.7e-9 4.6e-9} {1.8 4.9e-9 4.8e-9}}
+
+test model_results-clock {a model sweep without its ICLK column fails} -body {
+    set path [folder model_column]
+    write_rows [file join $path model_27.dat] {{0.5 0.5 1e-9 2e-8 0.077 27 1e-9} {0.55 0.55 2e-9 2e-8 0.077 27 2e-9}}
+    model::model_results $path 27
+} -returnCodes error -match glob -result {expected 8 columns*model_27.dat*}
 
 # enable
 
@@ -362,7 +468,7 @@ test transistor_results-garbled {a garbled number fails} -body {
     set path [known_runs [folder garbled] 1.5 27]
     set name [file join $path temperature_70.dat]
     set text [measure::read_text $name]
-    write_text $name [string map {" 70\n" " 7O\n"} $text]
+    write_text $name [string map {" 70 " " 7O "} $text]
     model::transistor_results $path 1.5 27
 } -returnCodes error -match glob -result {unparsed line*}
 
