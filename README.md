@@ -336,7 +336,8 @@ make plots      # doc/plots/*.png, the datasheet's curves and the pictures of th
 ```
 
 The project needs the `signoff` command of this machine, ngspice, xschem,
-Magic, Netgen, OpenVAF, tclsh and the sky130A kit under `PDK_ROOT`, and gnuplot
+Magic, Netgen, OpenVAF, tclsh, Icarus Verilog (iverilog, which parses the
+integration view in the tests) and the sky130A kit under `PDK_ROOT`, and gnuplot
 (Debian's gnuplot-nox) for `make plots`. `signoff run` ends with its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
