@@ -1006,10 +1006,12 @@ Simulating with the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 model/osaline.va is a behavioural model of IOUT and IOUT2 against supply,
-temperature, code and EN, of their noise, and of VREF. It reads::
+temperature, code and EN, of their noise, of VREF, and of the clock current
+ICLK. It reads::
 
    I = i0 (T/t0)^temp_exponent (1 + line_slope (VDD - 1.5)) (21 + code)/28 h(VDD) e(EN)
    IOUT = I c(V(IOUT)),  IOUT2 = second_ratio I c(V(IOUT2))
+   ICLK = clock_current (T/t0)^clock_temp_exponent (1 + clock_line_slope (VDD - 1.5)) h(VDD) e(EN) d(VDD - V(ICLK))
 
 with t0 = 300.15 K, h a logistic in VDD around headroom_knee, e the state
 of the enable's Schmitt input and c a tanh of the output node voltage over
@@ -1019,11 +1021,21 @@ enable_delay on a logistic of EN against its own threshold, VDD
 rises past enable_rising VDD and off as EN falls past enable_falling VDD. Each output carries white noise of power
 (white_noise_density I)^2 and flicker noise of power
 (flicker_noise_density I)^2 / f^flicker_exponent, and the two outputs' noise
-is uncorrelated. VREF is ($vt ln(jk) + vref_offset) e(EN), and VDD draws
-quiescent_current h(VDD) e(EN). The parameter defaults are a fit at tt. The
-model bench fits the same parameters at every corner from transistor runs
-and writes them to model.param in its run folder, for example
+is uncorrelated. VREF is ($vt ln(jk) + vref_offset) e(EN). ICLK is sourced
+from VDD into its pin, and d is a logistic in the pin's distance from VDD
+that halves ICLK at clock_dropout, with clock_dropout_softness as its scale.
+The output switch sets d, because its gate sits at VDD and it turns off once
+the pin comes within about one nfet threshold of VDD. VDD draws
+quiescent_current h(VDD) e(EN) plus ICLK. ICLK carries no noise in the
+model. The parameter defaults are a fit at tt. The model bench fits the same
+parameters at every corner from transistor runs and writes them to
+model.param in its run folder, for example
 build/signoff/osaline/spec/model/ss_cold/model.param after ``make test``.
+clock_current and clock_line_slope are fitted to ICLK into 0.05 V on the
+supply plateaus from 1.2 V to 1.8 V, clock_temp_exponent to the 0 C and
+70 C runs, and d to a ramp of the pin from 0.05 V to VDD over 10 ms at the
+corner's supply and temperature. quiescent_current is the supply current at
+1.5 V less ICLK.
 
 The fit at each corner, before trim, on the three extracted cells (run S):
 
@@ -1088,6 +1100,52 @@ The fit at each corner, before trim, on the three extracted cells (run S):
      - 6.8
      - 4.0
 
+The clock current's fit at each corner comes from ``signoff sim
+signoff/osaline.toml model --corner C`` at commit 52686fe, on the three
+extracted cells and the clock source's schematic. ICLK has no trim. The
+defaults of the ICLK parameters in model/osaline.va are the tt column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter or figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clock_current, nA
+     - 4.965
+     - 4.346
+     - 5.641
+   * - clock_temp_exponent
+     - 0.783
+     - 0.801
+     - 0.771
+   * - clock_line_slope, %/V
+     - 0.75
+     - 0.88
+     - 0.61
+   * - clock_dropout, V
+     - 0.576
+     - 0.574
+     - 0.561
+   * - clock_dropout_softness, mV
+     - 21.0
+     - 19.1
+     - 24.1
+   * - largest ICLK error, 1.2 V to 1.8 V, %
+     - 0.010
+     - 0.012
+     - 0.008
+   * - ICLK error at 35 C, %
+     - 0.03
+     - 0.39
+     - 0.47
+   * - model's clock_dropout read from its own pin sweep, V
+     - 0.576
+     - 0.574
+     - 0.562
+
 The error at 35 C checks the temperature law, because the exponent is fitted
 from 0 C and 70 C runs of the same process and 35 C is used by neither. With
 the compensated mirror IOUT has a shallow minimum near 35 C, which the power
@@ -1107,12 +1165,15 @@ circuit and instantiated with an N element:
    .endc
 
    .model osaline_ss osaline i0=4.534e-9 temp_exponent=-0.0006 line_slope=0.0095
-   nref vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en osaline_ss
+   + clock_current=4.346e-9 clock_temp_exponent=0.801 clock_line_slope=0.0088
+   nref vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en iclk osaline_ss
+
+The eleven nodes follow the top level's pins, ICLK last.
 
 The model holds from 1.2 V to 1.8 V and 0 C to 70 C. Below 1.2 V it follows
 the fall of IOUT only roughly, with errors of up to 90 % at 0.5 V at the slow
 corner, where the supply switch cuts the core off more sharply than the
-logistic. It has no start-up and no restart time after EN rises, and its
+logistic. The dropout of ICLK is fitted at the corner's supply only. It has no start-up and no restart time after EN rises, and its
 code is taken from the TRIM pins' voltages against VDD/2. The enable state
 regenerates within microseconds, so a transient that must place its switching
 within a millivolt of EN needs time steps of about 1 us there.
