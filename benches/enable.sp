@@ -45,20 +45,22 @@ set wr_singlescale
 * EN tied high through 10k, as in every other bench
 alter ren 1T
 alter rtie 10k
-save v(vdd) i(vdd) i(vload)
+save v(vdd) i(vdd) i(vload) i(vclkload)
 tran 10u 5m
 let iout = -i(vload)
 let supply = -i(vdd)
-wrdata enable_tied.dat v(vdd) iout supply
+let iclk = i(vclkload)
+wrdata enable_tied.dat v(vdd) iout supply iclk
 
 * EN driven from its own source
 alter ren 10k
 alter rtie 1T
-save v(vdd) v(en) i(vdd) i(vload) i(vload2)
+save v(vdd) v(en) i(vdd) i(vload) i(vload2) i(vclkload)
 tran 10u 322m 0 0.5m
 let iout = -i(vload)
 let iout2 = -i(vload2)
 let supply = -i(vdd)
-wrdata enable.dat v(vdd) v(en) iout iout2 supply
+let iclk = i(vclkload)
+wrdata enable.dat v(vdd) v(en) iout iout2 supply iclk
 .endc
 .end

@@ -109,11 +109,34 @@ proc post::tempco {} {
     measure::figure tc_ppm_per_c [measure::box_tempco_ppm $currents 70.0]
 }
 
+# for each EN high stretch, the time from its rise to 90 % of the value it
+# ends on, or an empty element where it did not restart. A stretch restarts
+# when the signal lies under 10 % of reference 10 us before the rise and ends
+# within 10 % of it. At 1.8 V the injector path opens below the half-supply
+# threshold, so the signal is already rising at the crossing itself.
+proc post::restart_times {time values stretches reference} {
+    set result {}
+    foreach stretch $stretches {
+        lassign $stretch rise next
+        set final [measure::window_mean $time $values [expr {$next - 1e-3}] $next]
+        set t90 {}
+        if {abs($final / $reference - 1.0) <= 0.1
+            && [measure::value_at $time $values [expr {$rise - 1e-5}]] < 0.1 * $reference} {
+            # the output switch cuts the signal at the falling edge itself, so
+            # the window stops 10 us short of it
+            lassign [measure::window_samples $time $values [lindex $time 0] [expr {$next - 1e-5}]] times kept
+            set t90 [measure::settle_time $times $kept [expr {0.9 * $final}] $rise]
+        }
+        lappend result $t90
+    }
+    return $result
+}
+
 # EN stretches in the order the deck drives them: held low through a 10 us
 # ramp, ten 1 ms lows, a 100 ms low, held low through a collapse and a 100 ms
 # ramp, and a 10 ms rise
 proc post::enable {} {
-    set rows [measure::read_table [data enable_tied.dat] 4]
+    set rows [measure::read_table [data enable_tied.dat] 5]
     set time [measure::column $rows 0]
     set end [lindex $time end]
     set reference [measure::window_mean $time [measure::column $rows 2] [expr {$end - 1e-3}] $end]
@@ -123,23 +146,27 @@ proc post::enable {} {
     measure::figure reference_iout_na [expr {1e9 * $reference}]
     set running [measure::window_mean $time [measure::column $rows 3] [expr {$end - 1e-3}] $end]
     measure::figure reference_supply_na [expr {1e9 * $running}]
+    set clock_reference [measure::window_mean $time [measure::column $rows 4] [expr {$end - 1e-3}] $end]
+    if {$clock_reference < 1e-9} {
+        error "ICLK ends at $clock_reference A with EN tied high, so the clock source is not running"
+    }
+    measure::figure reference_iclk_na [expr {1e9 * $clock_reference}]
 
-    set rows [measure::read_table [data enable.dat] 6]
+    set rows [measure::read_table [data enable.dat] 7]
     set time [measure::column $rows 0]
     set supply [measure::column $rows 1]
     set iout [measure::column $rows 3]
     set iout2 [measure::column $rows 4]
     set current [measure::column $rows 5]
+    set iclk [measure::column $rows 6]
     set stretches [measure::high_stretches $time [measure::column $rows 2] $supply]
     if {[llength $stretches] != 14} {
         error "EN is high [llength $stretches] times instead of 14"
     }
+    set iout_t90 [restart_times $time $iout $stretches $reference]
+    set iclk_t90 [restart_times $time $iclk $stretches $clock_reference]
 
-    # each high stretch: its own final IOUT and the time to 90 % of it. A
-    # stretch restarts the loop when IOUT lies under 10 % of the tied value
-    # 10 us before the rise and ends within 10 % of it. At 1.8 V the injector
-    # path opens below the half-supply threshold, so IOUT is already rising at
-    # the crossing itself.
+    # each high stretch: its own final IOUT against the tied value
     set errors {}
     set index 0
     set fall [lindex $time 0]
@@ -147,18 +174,12 @@ proc post::enable {} {
         lassign $stretch rise next
         set final [measure::window_mean $time $iout [expr {$next - 1e-3}] $next]
         set error_pct [expr {100.0 * ($final / $reference - 1.0)}]
-        set restarted($index) [expr {abs($error_pct) <= 10.0
-            && [measure::value_at $time $iout [expr {$rise - 1e-5}]] < 0.1 * $reference}]
+        set t90($index) [lindex $iout_t90 $index]
+        set restarted($index) [expr {$t90($index) ne ""}]
         if {$index == 13} {
             measure::figure slow_error_pct $error_pct
         } else {
             lappend errors $error_pct
-            if {$restarted($index)} {
-                # the output switch cuts IOUT at the falling edge itself, so the
-                # window stops 10 us short of it
-                lassign [measure::window_samples $time $iout [lindex $time 0] [expr {$next - 1e-5}]] times values
-                set t90($index) [measure::settle_time $times $values [expr {0.9 * $final}] $rise]
-            }
         }
         set low($index) [list $fall $rise]
         set fall $next
@@ -192,37 +213,63 @@ proc post::enable {} {
         measure::figure t90_short_ms [expr {1e3 * [tcl::mathfunc::max {*}$times]}]
     }
 
-    # supply charge above the running current and the IOUT peak in the first
-    # millisecond after each rise, the worst of the ten cycles and after 100 ms low
+    # no row counts ICLK's restarts, so its worst time is printed only when
+    # all ten restart
+    set times [lsearch -all -inline -not -exact [lrange $iclk_t90 1 10] {}]
+    measure::figure iclk_restarts [llength $times]
+    if {[llength $times] == 10} {
+        measure::figure t90_iclk_short_ms [expr {1e3 * [tcl::mathfunc::max {*}$times]}]
+    }
+    if {[lindex $iclk_t90 11] ne ""} {
+        measure::figure t90_iclk_long_ms [expr {1e3 * [lindex $iclk_t90 11]}]
+    }
+
+    # supply and ICLK charge above their running values and the output peaks
+    # in the first millisecond after each rise, the worst of the ten cycles and
+    # after 100 ms low
     set charges {}
     set peaks {}
+    set clock_charges {}
+    set clock_peaks {}
     for {set index 1} {$index <= 11} {incr index} {
         set rise [lindex $low($index) 1]
-        set charge [expr {1e-3 * ([measure::window_mean $time $current $rise [expr {$rise + 1e-3}]] - $running)}]
-        lassign [measure::window_samples $time $iout $rise [expr {$rise + 1e-3}]] times values
+        set after [expr {$rise + 1e-3}]
+        set charge [expr {1e-3 * ([measure::window_mean $time $current $rise $after] - $running)}]
+        set clock_charge [expr {1e-3 * ([measure::window_mean $time $iclk $rise $after] - $clock_reference)}]
+        lassign [measure::window_samples $time $iout $rise $after] times values
         set peak [tcl::mathfunc::max {*}$values]
+        lassign [measure::window_samples $time $iclk $rise $after] times values
+        set clock_peak [tcl::mathfunc::max {*}$values]
         if {$index == 11} {
             measure::figure restart_charge_long_pc [expr {1e12 * $charge}]
             measure::figure restart_peak_long_na [expr {1e9 * $peak}]
+            measure::figure restart_iclk_charge_long_pc [expr {1e12 * $clock_charge}]
+            measure::figure restart_iclk_peak_long_na [expr {1e9 * $clock_peak}]
         } else {
             lappend charges $charge
             lappend peaks $peak
+            lappend clock_charges $clock_charge
+            lappend clock_peaks $clock_peak
         }
     }
     measure::figure restart_charge_short_pc [expr {1e12 * [tcl::mathfunc::max {*}$charges]}]
     measure::figure restart_peak_short_na [expr {1e9 * [tcl::mathfunc::max {*}$peaks]}]
+    measure::figure restart_iclk_charge_short_pc [expr {1e12 * [tcl::mathfunc::max {*}$clock_charges]}]
+    measure::figure restart_iclk_peak_short_na [expr {1e9 * [tcl::mathfunc::max {*}$clock_peaks]}]
 
     # 100 ms low: decay, off state 20 ms after the fall, and the restart
     lassign $low(11) from to
     foreach delay {1 5 20} {
-        set value [measure::value_at $time $iout [expr {$from + 1e-3 * $delay}]]
-        measure::figure decay_${delay}ms_pa [expr {1e12 * $value}]
+        set at [expr {$from + 1e-3 * $delay}]
+        measure::figure decay_${delay}ms_pa [expr {1e12 * [measure::value_at $time $iout $at]}]
+        measure::figure decay_iclk_${delay}ms_pa [expr {1e12 * [measure::value_at $time $iclk $at]}]
     }
     set from [expr {$from + 20e-3}]
     set to [expr {$from + 1e-3}]
     measure::figure off_supply_na [expr {1e9 * [measure::window_mean $time $current $from $to]}]
     measure::figure off_iout_pa [expr {1e12 * [measure::window_mean $time $iout $from $to]}]
     measure::figure off_iout2_pa [expr {1e12 * [measure::window_mean $time $iout2 $from $to]}]
+    measure::figure off_iclk_pa [expr {1e12 * [measure::window_mean $time $iclk $from $to]}]
     if {$restarted(11)} {
         measure::figure t90_long_ms [expr {1e3 * $t90(11)}]
     }

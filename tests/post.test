@@ -42,6 +42,13 @@ proc write_rows {path rows} {
     close $channel
 }
 
+proc measure_rows {path} {
+    set channel [open $path r]
+    set rows [lmap line [split [string trim [read $channel]] \n] {string trim $line}]
+    close $channel
+    return $rows
+}
+
 proc figures {output} {
     set result {}
     foreach line [split $output \n] {
@@ -242,13 +249,13 @@ test post-vref-missing {a folder without the vref data fails} -body {
 } -result {1 1}
 
 # enable: 14 EN high stretches as the deck drives them, on a 50 us grid, with
-# IOUT ramping linearly from each rise to its final value; EN sits at the
-# threshold on each edge sample, so the edges fall on the grid
+# IOUT and ICLK ramping linearly from each rise to their final values; EN sits
+# at the threshold on each edge sample, so the edges fall on the grid
 
 proc enable_stretches {overrides} {
     set stretches {}
     foreach {rise fall} {20 24 25 29 30 34 35 39 40 44 45 49 50 54 55 59 60 64 65 69 70 74 174 179 301 305} {
-        lappend stretches [dict create rise $rise fall $fall ramp 1.01 final 5e-9]
+        lappend stretches [dict create rise $rise fall $fall ramp 1.01 final 5e-9 clock_ramp 0.51 clock 4e-9]
     }
     foreach {index key value} $overrides {
         lset stretches $index [dict replace [lindex $stretches $index] $key $value]
@@ -269,15 +276,23 @@ proc enable_rows {overrides} {
         }
         set en 0.0
         set iout 50e-12
+        set iclk 20e-12
         set supply 30e-9
         if {$ms <= 20} {
             set iout 1e-12
+            set iclk 0.3e-12
         } elseif {$ms > 179 && $ms <= 301} {
             set iout 2e-12
+            set iclk 0.6e-12
         } elseif {$ms > 74 && $ms < 174} {
             foreach {from to a b} {74 75 5e-9 50e-12 75 79 50e-12 10e-12 79 94 10e-12 3e-12 94 174 3e-12 3e-12} {
                 if {$ms > $from && $ms <= $to} {
                     set iout [expr {$a + ($b - $a) * ($ms - $from) / ($to - $from)}]
+                }
+            }
+            foreach {from to a b} {74 75 4e-9 20e-12 75 79 20e-12 4e-12 79 94 4e-12 0.5e-12 94 174 0.5e-12 0.5e-12} {
+                if {$ms > $from && $ms <= $to} {
+                    set iclk [expr {$a + ($b - $a) * ($ms - $from) / ($to - $from)}]
                 }
             }
         }
@@ -287,6 +302,8 @@ proc enable_rows {overrides} {
             if {$ms >= $rise && $ms <= $fall} {
                 set ramp [expr {[dict get $stretch final] * min(1.0, ($ms - $rise) / [dict get $stretch ramp])}]
                 set iout [expr {max($iout, $ramp)}]
+                set ramp [expr {[dict get $stretch clock] * min(1.0, ($ms - $rise) / [dict get $stretch clock_ramp])}]
+                set iclk [expr {max($iclk, $ramp)}]
                 set en [expr {$ms == $rise || $ms == $fall ? 0.6 : 1.2}]
             }
         }
@@ -294,12 +311,13 @@ proc enable_rows {overrides} {
             set en [expr {min(1.2, 1.2 * ($ms - 307) / 10.0)}]
             if {$ms >= 310} {
                 set iout [expr {5.01e-9 * min(1.0, ($ms - 310) / 1.01)}]
+                set iclk [expr {4e-9 * min(1.0, ($ms - 310) / 0.51)}]
             }
         }
         if {$en < 0.6 && $iout < 1e-9} {
             set supply 0.05e-9
         }
-        lappend rows [list [expr {$ms * 1e-3}] $vdd $en $iout [expr {0.5 * $iout}] $supply]
+        lappend rows [list [expr {$ms * 1e-3}] $vdd $en $iout [expr {0.5 * $iout}] $supply $iclk]
     }
     return $rows
 }
@@ -308,7 +326,7 @@ proc enable_folder {name overrides {rows {}}} {
     set path [folder $name]
     set tied {}
     for {set i 0} {$i <= 50} {incr i} {
-        lappend tied [list [expr {$i * 1e-4}] 1.2 [expr {$i ? 5e-9 : 0.0}] 30e-9]
+        lappend tied [list [expr {$i * 1e-4}] 1.2 [expr {$i ? 5e-9 : 0.0}] 30e-9 [expr {$i ? 4e-9 : 0.0}]]
     }
     write_rows [file join $path enable_tied.dat] $tied
     if {$rows eq ""} {
@@ -346,6 +364,39 @@ test post-enable-missed {a cycle that never restarts is counted out} -body {
     list $status [dict get $values restarts] [format %.3f [dict get $values t90_short_ms]]
 } -result {0 9 0.909}
 
+test post-enable-iclk {ICLK's restart times, decay and off state against its own tied value} -body {
+    set path [enable_folder enable_iclk {3 clock_ramp 0.81 11 clock_ramp 1.21}]
+    lassign [run_post enable $path] status output
+    set values [figures $output]
+    list $status [dict get $values reference_iclk_na] [dict get $values iclk_restarts] \
+        [format %.3f [dict get $values t90_iclk_short_ms]] [format %.3f [dict get $values t90_iclk_long_ms]] \
+        [format %.3f [dict get $values t90_short_ms]] \
+        [format %.2f [dict get $values decay_iclk_1ms_pa]] [format %.2f [dict get $values decay_iclk_5ms_pa]] \
+        [format %.2f [dict get $values decay_iclk_20ms_pa]] [format %.2f [dict get $values off_iclk_pa]] \
+        [format %.2f [dict get $values restart_iclk_peak_short_na]]
+} -result {0 4 10 0.729 1.089 0.909 20.00 4.00 0.50 0.50 4.00}
+
+test post-enable-iclk-order {the slowest ICLK restart wins whichever cycle comes first} -body {
+    set result {}
+    foreach {name overrides} {enable_iclk_early {3 clock_ramp 0.81 8 clock_ramp 0.61}
+        enable_iclk_late {3 clock_ramp 0.61 8 clock_ramp 0.81}} {
+        lassign [run_post enable [enable_folder $name $overrides]] status output
+        lappend result $status [format %.3f [dict get [figures $output] t90_iclk_short_ms]]
+    }
+    set result
+} -result {0 0.729 0 0.729}
+
+test post-enable-iclk-missed {a cycle whose ICLK stays off or ends 12.5 % high leaves no short restart time} -body {
+    set result {}
+    foreach {name overrides} {enable_iclk_off {7 clock 40e-12} enable_iclk_high {7 clock 4.5e-9}} {
+        lassign [run_post enable [enable_folder $name $overrides]] status output
+        set values [figures $output]
+        lappend result $status [dict get $values iclk_restarts] [dict get $values restarts] \
+            [dict exists $values t90_iclk_short_ms] [format %.3f [dict get $values t90_iclk_long_ms]]
+    }
+    set result
+} -result {0 9 10 0 0.459 0 9 10 0 0.459}
+
 test post-enable-never-off {a loop that EN never stops shows no restarts and a held current} -body {
     set rows {}
     foreach row [enable_rows {}] {
@@ -355,8 +406,20 @@ test post-enable-never-off {a loop that EN never stops shows no restarts and a h
     lassign [run_post enable $path] status output
     set values [figures $output]
     list $status [dict get $values restarts] [format %.1f [dict get $values held_pct]] \
-        [format %.1f [dict get $values off_iout_pa]] [regexp {t90_\w+ =} $output]
+        [format %.1f [dict get $values off_iout_pa]] [regexp {t90_[a-z]+_ms =} $output]
 } -result {0 0 100.0 5000.0 0}
+
+test post-enable-iclk-never-off {a clock source that EN never stops shows no restarts and a held ICLK} -body {
+    set rows {}
+    foreach row [enable_rows {}] {
+        lappend rows [lreplace $row 6 6 4e-9]
+    }
+    set path [enable_folder enable_iclk_never_off {} $rows]
+    lassign [run_post enable $path] status output
+    set values [figures $output]
+    list $status [dict get $values iclk_restarts] [dict get $values restarts] \
+        [format %.1f [dict get $values off_iclk_pa]] [regexp {t90_iclk_\w+ =} $output]
+} -result {0 0 10 4000.0 0}
 
 # supply and IOUT raised in the first millisecond after chosen rises
 proc restart_rows {raises} {
@@ -390,6 +453,34 @@ test post-enable-restart-order {the larger restart charge wins whichever rise co
     list $status [format %.2f [dict get [figures $output] restart_charge_short_pc]]
 } -result {0 5.00}
 
+test post-enable-iclk-running {an ICLK at 15 % of its tied value before the rise is no restart} -body {
+    set path [enable_folder enable_iclk_running {} [restart_rows {34.05 35 6 0.6e-9}]]
+    lassign [run_post enable $path] status output
+    set values [figures $output]
+    list $status [dict get $values iclk_restarts] [dict get $values restarts]
+} -result {0 9 10}
+
+test post-enable-iclk-restart {ICLK charge above its tied value and its peak after a rise} -body {
+    set rows [restart_rows {35 35.5 6 9e-9 55 55.5 6 7e-9 174 174.5 6 12e-9 45.15 45.2 3 20e-9}]
+    set path [enable_folder enable_iclk_restart {} $rows]
+    lassign [run_post enable $path] status output
+    set values [figures $output]
+    list $status [format %.2f [dict get $values restart_iclk_charge_short_pc]] \
+        [format %.2f [dict get $values restart_iclk_charge_long_pc]] \
+        [format %.2f [dict get $values restart_iclk_peak_short_na]] \
+        [format %.2f [dict get $values restart_iclk_peak_long_na]] \
+        [format %.2f [dict get $values restart_peak_short_na]]
+} -result {0 2.40 3.90 9.00 12.00 20.00}
+
+test post-enable-iclk-restart-order {the larger ICLK charge and peak win whichever rise comes first} -body {
+    set rows [restart_rows {35 35.5 6 7e-9 55 55.5 6 9e-9}]
+    set path [enable_folder enable_iclk_restart_order {} $rows]
+    lassign [run_post enable $path] status output
+    set values [figures $output]
+    list $status [format %.2f [dict get $values restart_iclk_charge_short_pc]] \
+        [format %.2f [dict get $values restart_iclk_peak_short_na]]
+} -result {0 2.40 9.00}
+
 test post-enable-stretches {a run with a missing EN edge fails} -body {
     set rows [enable_rows {}]
     set path [enable_folder enable_edges {} [lrange $rows 0 5000]]
@@ -401,12 +492,36 @@ test post-enable-tied {a tied run whose loop never started fails} -body {
     set path [enable_folder enable_tied {}]
     set tied {}
     for {set i 0} {$i <= 50} {incr i} {
-        lappend tied [list [expr {$i * 1e-4}] 1.2 2e-12 1e-10]
+        lappend tied [list [expr {$i * 1e-4}] 1.2 2e-12 1e-10 [expr {$i ? 4e-9 : 0.0}]]
     }
     write_rows [file join $path enable_tied.dat] $tied
     lassign [run_post enable $path] status output
     list $status [string match {*not running*} $output]
 } -result {1 1}
+
+test post-enable-tied-clock {a tied run whose ICLK is sunk instead of sourced fails} -body {
+    set path [enable_folder enable_tied_clock {}]
+    set tied {}
+    for {set i 0} {$i <= 50} {incr i} {
+        lappend tied [list [expr {$i * 1e-4}] 1.2 [expr {$i ? 5e-9 : 0.0}] 30e-9 [expr {$i ? -4e-9 : 0.0}]]
+    }
+    write_rows [file join $path enable_tied.dat] $tied
+    lassign [run_post enable $path] status output
+    list $status [string match {*clock source is not running*} $output]
+} -result {1 1}
+
+test post-enable-columns {tables without the ICLK column fail} -body {
+    set result {}
+    foreach table {enable.dat enable_tied.dat} columns {7 5} {
+        set path [enable_folder enable_columns_$columns {}]
+        set file [file join $path $table]
+        set rows [measure_rows $file]
+        write_rows $file [lmap row $rows {lrange $row 0 end-1}]
+        lassign [run_post enable $path] status output
+        lappend result $status [string match "*expected $columns columns*$table*" $output]
+    }
+    set result
+} -result {1 1 1 1}
 
 test post-enable-missing {a folder without the enable data fails} -body {
     lassign [run_post enable [folder enable_empty]] status output
