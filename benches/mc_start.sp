@@ -19,17 +19,20 @@ rt0 trim0 vdd 10k
 set num_threads=1
 * the trapezoidal rule rings on the IOUT node, so gear integration is used
 option method=gear
-save i(vload) v(vref)
+save i(vload) v(vref) i(vclkload)
 
 * the sample as drawn
 tran 10u 14m
 meas tran sample avg i(vload) from=13m to=14m
 meas tran sample_vref avg v(vref) from=13m to=14m
+meas tran sample_iclk avg i(vclkload) from=13m to=14m
 * held in variables, because the next tran opens a new plot
 let sample_na = -sample*1e9
 set sample_na = "$&sample_na"
 let sample_mv = sample_vref*1e3
 set sample_mv = "$&sample_mv"
+let sample_iclk_na = sample_iclk*1e9
+set sample_iclk_na = "$&sample_iclk_na"
 
 * the same circuit without mismatch
 alterparam mc_mm_switch=0
@@ -38,6 +41,7 @@ reset
 option method=gear
 tran 10u 14m
 meas tran nominal avg i(vload) from=13m to=14m
+meas tran nominal_iclk avg i(vclkload) from=13m to=14m
 
 let iout_na = $sample_na
 let vref_mv = $sample_mv
@@ -49,5 +53,12 @@ print vref_mv
 print nominal_na
 print started
 print within_25pct
+
+let iclk_na = $sample_iclk_na
+let nominal_iclk_na = nominal_iclk*1e9
+let iclk_within_25pct = abs(iclk_na/nominal_iclk_na - 1) le 0.25
+print iclk_na
+print nominal_iclk_na
+print iclk_within_25pct
 .endc
 .end
