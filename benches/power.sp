@@ -41,8 +41,8 @@ let iout_na = -load_a * 1e9
 print supply_nw
 print iout_na
 
-* the clock source draws nothing from VDDC but ICLK, so its share is VDD
-* times ICLK; the rest is the core, the trim copy and the start-up cell
+* the clock source draws only ICLK from VDDC, so its share is VDD times ICLK.
+* The rest is the core, the trim copy and the start-up cell.
 let iclk_na = clock_a * 1e9
 let iclk_nw = clock_w * 1e9
 let iclk_share_pct = 100 * clock_w / power_w
