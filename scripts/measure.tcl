@@ -449,3 +449,150 @@ proc measure::worst_magnitude {values} {
     }
     return $worst
 }
+
+# phases of a relaxation clock's timing element, as pairs of times: each starts
+# at a release, where the reset drive falls through half its swing, and ends
+# where the capacitor first rises through the reference after it. Every release
+# must end in a crossing before the next one or the end of the run.
+proc measure::clock_phases {times drive capacitor reference} {
+    set count [llength $times]
+    if {$count < 2 || [llength $drive] != $count || [llength $capacitor] != $count
+            || [llength $reference] != $count} {
+        error "waveforms of unequal or too short length"
+    }
+    set low [tcl::mathfunc::min {*}$drive]
+    set high [tcl::mathfunc::max {*}$drive]
+    if {$high - $low <= 0} {
+        error "the reset drive never switches"
+    }
+    set half [expr {0.5 * ($low + $high)}]
+
+    set releases {}
+    for {set i 1} {$i < $count} {incr i} {
+        set before [lindex $drive [expr {$i - 1}]]
+        set after [lindex $drive $i]
+        if {$before > $half && $after <= $half} {
+            lappend releases [interpolate $before [lindex $times [expr {$i - 1}]] \
+                $after [lindex $times $i] $half]
+        }
+    }
+    if {[llength $releases] == 0} {
+        error "the reset is never released"
+    }
+
+    set margins {}
+    foreach v $capacitor r $reference {
+        lappend margins [expr {$v - $r}]
+    }
+    set phases {}
+    set index 0
+    foreach release $releases next [lrange $releases 1 end] {
+        if {$next eq ""} {
+            set next [lindex $times end]
+        }
+        while {$index < $count && [lindex $times $index] < $release} {
+            incr index
+        }
+        if {$index >= $count} {
+            error "release at $release s lies past the run"
+        }
+        if {[value_at $times $margins $release] >= 0} {
+            error "the capacitor lies above the reference at the release at $release s"
+        }
+        set crossing {}
+        for {set i $index} {$i < $count && [lindex $times $i] <= $next} {incr i} {
+            if {[lindex $margins $i] >= 0} {
+                set previous [expr {max($i - 1, 0)}]
+                set start [expr {max([lindex $times $previous], $release)}]
+                set crossing [interpolate [value_at $times $margins $start] $start \
+                    [lindex $margins $i] [lindex $times $i] 0.0]
+                break
+            }
+        }
+        if {$crossing eq ""} {
+            error "the capacitor does not reach the reference after the release at $release s"
+        }
+        lappend phases [list $release $crossing]
+    }
+    return $phases
+}
+
+# phases that lie wholly inside a time window
+proc measure::phases_within {phases from to} {
+    set kept {}
+    foreach phase $phases {
+        lassign $phase start end
+        if {$start >= $from && $end <= $to} {
+            lappend kept $phase
+        }
+    }
+    return $kept
+}
+
+# mean phase length, and the mean of a signal over the phases, weighted by length
+proc measure::phase_mean {phases} {
+    if {[llength $phases] == 0} {
+        error "no phases to average"
+    }
+    set total 0.0
+    foreach phase $phases {
+        lassign $phase start end
+        set total [expr {$total + $end - $start}]
+    }
+    return [expr {$total / [llength $phases]}]
+}
+
+proc measure::phase_signal_mean {times values phases} {
+    if {[llength $phases] == 0} {
+        error "no phases to average over"
+    }
+    set area 0.0
+    set span 0.0
+    foreach phase $phases {
+        lassign $phase start end
+        set area [expr {$area + [window_mean $times $values $start $end] * ($end - $start)}]
+        set span [expr {$span + $end - $start}]
+    }
+    return [expr {$area / $span}]
+}
+
+# largest less smallest phase over their mean, in percent
+proc measure::phase_spread_pct {phases} {
+    set lengths {}
+    foreach phase $phases {
+        lassign $phase start end
+        lappend lengths [expr {$end - $start}]
+    }
+    set mean [phase_mean $phases]
+    return [expr {100.0 * ([tcl::mathfunc::max {*}$lengths] - [tcl::mathfunc::min {*}$lengths]) / $mean}]
+}
+
+# final window of the longest stretch where a stepped drive sits at a level, so
+# that an edge passing through the level is never taken for it
+proc measure::level_window {times drive level width {tolerance 1e-4}} {
+    set best_from {}
+    set best_to {}
+    set start {}
+    set count [llength $times]
+    for {set i 0} {$i <= $count} {incr i} {
+        set at [expr {$i < $count && abs([lindex $drive $i] - $level) <= $tolerance}]
+        if {$at && $start eq ""} {
+            set start $i
+        } elseif {!$at && $start ne ""} {
+            set from [lindex $times $start]
+            set to [lindex $times [expr {$i - 1}]]
+            if {$best_to eq "" || $to - $from > $best_to - $best_from} {
+                set best_from $from
+                set best_to $to
+            }
+            set start {}
+        }
+    }
+    if {$best_to eq ""} {
+        error "drive never sits at $level V"
+    }
+    if {$best_to - $best_from < $width} {
+        error "drive sits at $level V for less than $width s"
+    }
+    return [list [expr {$best_to - $width}] $best_to]
+}

@@ -312,9 +312,122 @@ proc post::vref {} {
     measure::figure vref_error_pct [measure::vref_error_pct $vref $celsius $ratio]
 }
 
+namespace eval post {
+    variable clock_temperatures {0 23 47 70}
+    variable clock_window 2e-4
+    variable minimum_phases 3
+    variable compliance_levels {0.05 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+}
+
+# clock phases at each temperature (columns: time, reset drive, capacitor,
+# VREF, ICLK, temperature)
+proc post::clock_temperature {} {
+    variable clock_temperatures
+    foreach name {lengths currents references spreads} {
+        set $name {}
+    }
+    foreach celsius $clock_temperatures {
+        set path [data clock_temperature_$celsius.dat]
+        set rows [measure::read_table $path 6]
+        lassign [lmap index {0 1 2 3 4 5} {measure::column $rows $index}] \
+            time drive capacitor vref iclk temp
+        set ran [measure::window_mean $time $temp [lindex $time 0] [lindex $time end]]
+        if {abs($ran - $celsius) > 0.01} {
+            error "[file tail $path] was simulated at [format %.2f $ran] C"
+        }
+        set phases [clock_phases $time $drive $capacitor $vref]
+        set length [measure::phase_mean $phases]
+        set current [measure::phase_signal_mean $time $iclk $phases]
+        set reference [measure::phase_signal_mean $time $vref $phases]
+        measure::figure t_${celsius}c_us [expr {1e6 * $length}]
+        measure::figure iclk_${celsius}c_na [expr {1e9 * $current}]
+        measure::figure vref_${celsius}c_mv [expr {1e3 * $reference}]
+        lappend lengths $length
+        lappend currents $current
+        lappend references $reference
+        lappend spreads [measure::phase_spread_pct $phases]
+    }
+
+    set span [expr {[lindex $clock_temperatures end] - [lindex $clock_temperatures 0]}]
+    measure::figure t_spread_pct [tcl::mathfunc::max {*}$spreads]
+    measure::figure t_drift_pct [expr {100.0 * ([lindex $lengths end] - [lindex $lengths 0])
+        / ([tcl::mathop::+ {*}$lengths] / [llength $lengths])}]
+    measure::figure t_tc_ppm_per_c [measure::box_tempco_ppm $lengths $span]
+    measure::figure iclk_tc_ppm_per_c [measure::box_tempco_ppm $currents $span]
+    measure::figure vref_tc_ppm_per_c [measure::box_tempco_ppm $references $span]
+}
+
+# phases of one run, of which there must be enough to average
+proc post::clock_phases {time drive capacitor vref} {
+    variable minimum_phases
+    set phases [measure::clock_phases $time $drive $capacitor $vref]
+    if {[llength $phases] < $minimum_phases} {
+        error "[llength $phases] clock phases, fewer than $minimum_phases"
+    }
+    return $phases
+}
+
+# the supply held at 1.2 V and then at 1.8 V with the clock running (columns:
+# time, supply, reset drive, capacitor, VREF, ICLK); each end is read from the
+# phases in the last clock_window of its plateau
+proc post::clock_line {} {
+    variable clock_window
+    variable minimum_phases
+    set rows [measure::read_table [data clock_line.dat] 6]
+    lassign [lmap index {0 1 2 3 4 5} {measure::column $rows $index}] \
+        time supply drive capacitor vref iclk
+    set phases [measure::clock_phases $time $drive $capacitor $vref]
+
+    foreach level {1.2 1.8} end {1v2 1v8} {
+        lassign [measure::plateau_window $time $supply $level $clock_window] from to
+        set kept [measure::phases_within $phases $from $to]
+        if {[llength $kept] < $minimum_phases} {
+            error "[llength $kept] clock phases at $level V, fewer than $minimum_phases"
+        }
+        set vdd($end) [measure::window_mean $time $supply $from $to]
+        set length($end) [measure::phase_mean $kept]
+        set current($end) [measure::phase_signal_mean $time $iclk $kept]
+        measure::figure t_${end}_us [expr {1e6 * $length($end)}]
+        measure::figure iclk_${end}_na [expr {1e9 * $current($end)}]
+        measure::figure vref_${end}_mv [expr {1e3 * [measure::phase_signal_mean $time $vref $kept]}]
+    }
+    set slope [measure::line_slope_pct_per_v $vdd(1v2) $length(1v2) $vdd(1v8) $length(1v8)]
+    measure::figure slope_pct_per_v $slope
+    measure::figure sensitivity_pct_per_v [expr {abs($slope)}]
+    measure::figure iclk_slope_pct_per_v [measure::line_slope_pct_per_v \
+        $vdd(1v2) $current(1v2) $vdd(1v8) $current(1v8)]
+}
+
+# ICLK with its pin driven through 10k by a source stepped over the compliance
+# levels, against its value at 0.05 V (columns: time, drive, pin, ICLK)
+proc post::iclk_compliance {} {
+    variable compliance_levels
+    set rows [measure::read_table [data iclk_compliance.dat] 4]
+    lassign [lmap index {0 1 2 3} {measure::column $rows $index}] time drive pin iclk
+
+    lassign [measure::level_window $time $drive 0.05 5e-5] from to
+    set reference [measure::window_mean $time $iclk $from $to]
+    if {$reference < 1e-9} {
+        error "ICLK is $reference A at 0.05 V, so the loop is not running"
+    }
+    set errors {}
+    foreach level $compliance_levels {
+        set name [string map {. v} [format %.2f $level]]
+        lassign [measure::level_window $time $drive $level 5e-5] from to
+        set current [measure::window_mean $time $iclk $from $to]
+        measure::figure iclk_${name}_na [expr {1e9 * $current}]
+        measure::figure pin_${name}_v [measure::window_mean $time $pin $from $to]
+        if {$level != 0.05} {
+            lappend errors [expr {100.0 * ($current / $reference - 1.0)}]
+        }
+    }
+    measure::figure error_pct [measure::worst_magnitude $errors]
+}
+
 set bench [lindex $argv 0]
-if {$argc != 1 || $bench ni {line macro_line settle tempco vref enable enable_level}} {
-    puts stderr "usage: tclsh scripts/post.tcl line|macro_line|settle|tempco|vref|enable|enable_level"
+if {$argc != 1 || $bench ni {line macro_line settle tempco vref enable enable_level
+        clock_temperature clock_line iclk_compliance}} {
+    puts stderr "usage: tclsh scripts/post.tcl line|macro_line|settle|tempco|vref|enable|enable_level|clock_temperature|clock_line|iclk_compliance"
     exit 2
 }
 if {[catch {post::$bench} message]} {

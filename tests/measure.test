@@ -338,5 +338,91 @@ test worst_magnitude-empty {no values fail} -body {
     measure::worst_magnitude {}
 } -returnCodes error -result {no values to pick the worst of}
 
+# a timing element reset for 2 s every 10 s from 5 s on, its capacitor rising
+# at 0.02 per second after each release to a reference of 0.06, so every
+# phase lasts 3 s; the drive falls over one sample, so a release lies half way
+
+proc clock_waves {{slope 0.02} {reference 0.06} {cycles 3}} {
+    set times {}
+    set drive {}
+    set capacitor {}
+    set references {}
+    for {set i 0} {$i <= 200 * (5 + 10 * $cycles)} {incr i} {
+        set t [expr {$i * 0.005}]
+        set local [expr {$t < 5 ? -1 : fmod($t - 5, 10)}]
+        if {$local < 0.001 || $local >= 8} {
+            lappend drive 1.2
+            lappend capacitor 0.0
+        } else {
+            lappend drive 0.0
+            lappend capacitor [expr {$slope * ($local - 0.0025)}]
+        }
+        lappend times $t
+        lappend references $reference
+    }
+    return [list $times $drive $capacitor $references]
+}
+
+test clock_phases-known {each phase runs from half way down the falling drive to the crossing} -body {
+    lassign [clock_waves] times drive capacitor references
+    lmap phase [measure::clock_phases $times $drive $capacitor $references] {
+        lmap value $phase {format %.4f $value}
+    }
+} -result {{5.0025 8.0025} {15.0025 18.0025} {25.0025 28.0025}}
+
+test clock_phases-slope {a capacitor rising half as fast gives phases twice as long} -body {
+    lassign [clock_waves 0.01] times drive capacitor references
+    format %.4f [measure::phase_mean [measure::clock_phases $times $drive $capacitor $references]]
+} -result 6.0000
+
+test clock_phases-short {a capacitor that never reaches the reference fails} -body {
+    lassign [clock_waves 0.005] times drive capacitor references
+    measure::clock_phases $times $drive $capacitor $references
+} -returnCodes error -match glob -result {*does not reach the reference*}
+
+test clock_phases-held {a drive that never switches fails} -body {
+    lassign [clock_waves] times drive capacitor references
+    measure::clock_phases $times [lrepeat [llength $times] 1.2] $capacitor $references
+} -returnCodes error -result {the reset drive never switches}
+
+test clock_phases-unreset {a capacitor above the reference at a release fails} -body {
+    lassign [clock_waves] times drive capacitor references
+    measure::clock_phases $times $drive [lrepeat [llength $times] 0.2] $references
+} -returnCodes error -match glob -result {*lies above the reference*}
+
+test clock_phases-lengths {waveforms of unequal length fail} -body {
+    lassign [clock_waves] times drive capacitor references
+    measure::clock_phases $times $drive [lrange $capacitor 1 end] $references
+} -returnCodes error -result {waveforms of unequal or too short length}
+
+test phases_within-window {only phases wholly inside the window} -body {
+    measure::phases_within {{1 3} {11 13} {21 23}} 2 23
+} -result {{11 13} {21 23}}
+
+test phase_signal_mean-weighted {the mean of a signal weighs each phase by its length} -body {
+    format %.4f [measure::phase_signal_mean {0 1 2 3 4 5 6} {1 1 1 1 4 4 4} {{0 3} {4 5}}]
+} -result 1.7500
+
+test phase_mean-empty {no phases fail} -body {
+    measure::phase_mean {}
+} -returnCodes error -result {no phases to average}
+
+test phase_spread_pct-order {the spread is the same whichever phase is longest} -body {
+    list [format %.4f [measure::phase_spread_pct {{0 4} {10 15} {20 24}}]] \
+        [format %.4f [measure::phase_spread_pct {{0 5} {10 14} {20 24}}]]
+} -result {23.0769 23.0769}
+
+test level_window-longest {an edge passing through the level is not taken for it} -body {
+    measure::level_window {0 1 2 3 4 5 6 7 8} {0.05 0.05 0.05 0.05 0 0 0.05 0.1 0.1} 0.05 2
+} -result {1 3}
+
+test level_window-missing {a level the drive never sits at fails} -body {
+    measure::level_window {0 1 2 3} {0 0 0.1 0.1} 0.05 1
+} -returnCodes error -result {drive never sits at 0.05 V}
+
+test level_window-short {a level held too briefly fails} -body {
+    measure::level_window {0 1 2 3} {0.05 0.05 0.1 0.1} 0.05 2
+} -returnCodes error -result {drive sits at 0.05 V for less than 2 s}
+
 file delete -force $scratch
 cleanupTests

@@ -504,6 +504,184 @@ test post-enable-level-missing {a folder without the enable level data fails} -b
     list $status [string match {*no such table*} $output]
 } -result {1 1}
 
+# clock benches: a timing element reset for 2 us every 40 us from 0.2 ms on,
+# whose capacitor rises to VREF in a known time after each release; the drive
+# falls over one 0.5 us sample, so a release lies half way down it
+
+proc clock_rows {lengths vref iclk {celsius {}} {supply {}}} {
+    set rows {}
+    set count [llength $lengths]
+    for {set i 0} {$i <= 420 + 80 * $count} {incr i} {
+        set t [expr {$i * 5e-7}]
+        set cycle [expr {int(floor(($t - 2e-4) / 4e-5 + 1e-9))}]
+        set local [expr {$t - 2e-4 - $cycle * 4e-5}]
+        if {$cycle < 0 || $cycle >= $count || $local < 1e-7 || $local >= 3.8e-5} {
+            set drive 1.2
+            set capacitor 0.0
+        } else {
+            set capacitor [expr {$vref * ($local - 2.5e-7) / [lindex $lengths $cycle]}]
+            set drive 0.0
+        }
+        set row [list $t]
+        if {$supply ne ""} {
+            lappend row [expr {$cycle < $count / 2 ? 1.2 : 1.8}]
+        }
+        lappend row $drive $capacitor $vref $iclk
+        if {$celsius ne ""} {
+            lappend row $celsius
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# t of 16, 16.2, 16.4 and 16.8 us at 0, 23, 47 and 70 C, ICLK and VREF rising
+# by 5 % and 25 % over the range; lengths overrides the phases at one temperature
+proc clock_temperature_folder {name {overrides {}}} {
+    set path [folder $name]
+    foreach celsius {0 23 47 70} t {16e-6 16.2e-6 16.4e-6 16.8e-6} \
+            iclk {5e-9 5.1e-9 5.2e-9 5.25e-9} vref {0.072 0.078 0.084 0.09} {
+        set lengths [lrepeat 5 $t]
+        if {[dict exists $overrides $celsius]} {
+            set lengths [dict get $overrides $celsius]
+        }
+        write_rows [file join $path clock_temperature_$celsius.dat] \
+            [clock_rows $lengths $vref $iclk $celsius]
+    }
+    return $path
+}
+
+test post-clock-temperature {phase, ICLK and VREF at each temperature and their box coefficients} -body {
+    lassign [run_post clock_temperature [clock_temperature_folder clock_temperature]] status output
+    set values [figures $output]
+    list $status [format %.3f [dict get $values t_0c_us]] [format %.3f [dict get $values t_70c_us]] \
+        [format %.1f [dict get $values t_tc_ppm_per_c]] [format %.3f [dict get $values t_drift_pct]] \
+        [format %.3f [dict get $values iclk_23c_na]] [format %.1f [dict get $values iclk_tc_ppm_per_c]] \
+        [format %.2f [dict get $values vref_70c_mv]] [format %.4f [dict get $values t_spread_pct]]
+} -result {0 16.000 16.800 699.0 4.893 5.100 695.2 90.00 0.0000}
+
+test post-clock-temperature-spread {the worst cycle-to-cycle spread wins at either end of the range} -body {
+    set first [figures [lindex [run_post clock_temperature [clock_temperature_folder spread_first \
+        {0 {16e-6 16.4e-6 16e-6 16e-6 16e-6}}]] 1]]
+    set last [figures [lindex [run_post clock_temperature [clock_temperature_folder spread_last \
+        {0 {16e-6 16.1e-6 16e-6 16e-6 16e-6} 70 {16.8e-6 16.8e-6 16.8e-6 16.8e-6 17.2e-6}}]] 1]]
+    list [format %.3f [dict get $first t_spread_pct]] [format %.3f [dict get $last t_spread_pct]]
+} -result {2.488 2.370}
+
+test post-clock-temperature-wrong {a run at the wrong temperature fails} -body {
+    set path [clock_temperature_folder clock_wrong]
+    write_rows [file join $path clock_temperature_47.dat] [clock_rows [lrepeat 5 16.4e-6] 0.084 5.2e-9 27]
+    lassign [run_post clock_temperature $path] status output
+    list $status [string match {*simulated at 27.00 C*} $output]
+} -result {1 1}
+
+test post-clock-temperature-few {a run with two phases fails} -body {
+    set path [clock_temperature_folder clock_few {23 {16.2e-6 16.2e-6}}]
+    lassign [run_post clock_temperature $path] status output
+    list $status [string match {*2 clock phases, fewer than 3*} $output]
+} -result {1 1}
+
+test post-clock-temperature-missing {a folder without one temperature fails} -body {
+    set path [clock_temperature_folder clock_missing]
+    file delete [file join $path clock_temperature_70.dat]
+    lassign [run_post clock_temperature $path] status output
+    list $status [string match {*no such table*clock_temperature_70.dat*} $output]
+} -result {1 1}
+
+# 1.2 V for five phases of 16 us, then 1.8 V for five of 15.8 us
+proc clock_line_folder {name first second} {
+    set path [folder $name]
+    write_rows [file join $path clock_line.dat] \
+        [clock_rows [concat [lrepeat 5 $first] [lrepeat 5 $second]] 0.08 5e-9 {} 1]
+    return $path
+}
+
+test post-clock-line {phase at each end and its endpoint slope, signed} -body {
+    set falling [figures [lindex [run_post clock_line [clock_line_folder clock_line 16e-6 15.8e-6]] 1]]
+    set rising [figures [lindex [run_post clock_line [clock_line_folder clock_line_up 15.8e-6 16e-6]] 1]]
+    list [format %.3f [dict get $falling t_1v2_us]] [format %.3f [dict get $falling t_1v8_us]] \
+        [format %.4f [dict get $falling slope_pct_per_v]] [format %.4f [dict get $falling sensitivity_pct_per_v]] \
+        [format %.4f [dict get $rising slope_pct_per_v]] [format %.4f [dict get $rising sensitivity_pct_per_v]]
+} -result {16.000 15.800 -2.0964 2.0964 2.0964 2.0964}
+
+test post-clock-line-few {a plateau whose window holds two phases fails} -body {
+    set path [folder clock_line_few]
+    write_rows [file join $path clock_line.dat] \
+        [clock_rows [concat [lrepeat 2 16e-6] [lrepeat 2 15.8e-6]] 0.08 5e-9 {} 1]
+    lassign [run_post clock_line $path] status output
+    list $status [string match {*clock phases at 1.2 V, fewer than 3*} $output]
+} -result {1 1}
+
+test post-clock-line-columns {a table without the supply fails} -body {
+    set path [folder clock_line_columns]
+    write_rows [file join $path clock_line.dat] [clock_rows [lrepeat 10 16e-6] 0.08 5e-9]
+    lassign [run_post clock_line $path] status output
+    list $status [string match {*expected 6 columns*} $output]
+} -result {1 1}
+
+proc table_rows {path} {
+    set channel [open $path r]
+    set rows {}
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] ne ""} {
+            lappend rows [string trim $line]
+        }
+    }
+    close $channel
+    return $rows
+}
+
+# ICLK of 5 nA at 0.05 V and 0.1 V to 0.7 V, and the errors given at 0 V and 0.8 V
+proc compliance_folder {name low high {reference 5e-9}} {
+    set path [folder $name]
+    set levels {0.05 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    set rows {}
+    set t 0.0
+    foreach level $levels {
+        set current $reference
+        if {$level == 0} {
+            set current [expr {$reference * (1 + $low / 100.0)}]
+        } elseif {$level == 0.8} {
+            set current [expr {$reference * (1 + $high / 100.0)}]
+        }
+        for {set i 0} {$i < 50} {incr i} {
+            lappend rows [list $t $level [expr {$level + 1e4 * $current}] $current]
+            set t [expr {$t + 2e-6}]
+        }
+        # a 10 us edge to the next level, passing through 0.05 V on the way up from 0
+        lappend rows [list $t 0.05 0.05 $reference]
+        set t [expr {$t + 1e-5}]
+    }
+    write_rows [file join $path iclk_compliance.dat] $rows
+    return $path
+}
+
+test post-iclk-compliance {per-level currents and the worst error, in either order} -body {
+    set first [figures [lindex [run_post iclk_compliance [compliance_folder compliance_first -0.8 0.5]] 1]]
+    set last [figures [lindex [run_post iclk_compliance [compliance_folder compliance_last 0.5 -0.8]] 1]]
+    list [format %.3f [dict get $first iclk_0v00_na]] [format %.3f [dict get $first iclk_0v80_na]] \
+        [format %.3f [dict get $first pin_0v80_v]] \
+        [format %.2f [dict get $first error_pct]] [format %.2f [dict get $last error_pct]]
+} -result {4.960 5.025 0.800 -0.80 -0.80}
+
+test post-iclk-compliance-sign {a rise at the top level reads positive} -body {
+    format %.2f [dict get [figures [lindex [run_post iclk_compliance [compliance_folder compliance_up 0.1 1.5]] 1]] error_pct]
+} -result 1.50
+
+test post-iclk-compliance-stopped {a loop that never started fails} -body {
+    lassign [run_post iclk_compliance [compliance_folder compliance_stopped 0 0 1e-12]] status output
+    list $status [string match {*loop is not running*} $output]
+} -result {1 1}
+
+test post-iclk-compliance-level {a run without the 0.8 V level fails} -body {
+    set path [compliance_folder compliance_level 0 0]
+    set rows [table_rows [file join $path iclk_compliance.dat]]
+    write_rows [file join $path iclk_compliance.dat] [lsearch -all -inline -not -index 1 -real $rows 0.8]
+    lassign [run_post iclk_compliance $path] status output
+    list $status [string match {*never sits at 0.8 V*} $output]
+} -result {1 1}
+
+
 # missing and garbled input
 
 test post-missing {a folder without the data fails} -body {
