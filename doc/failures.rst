@@ -479,3 +479,172 @@ the ring, while the via2 pads that tie it to the ring sat at 0.55 um and
 counted six errors on it (met3.2 spacing, met3.6 area). The
 strap now starts at 0.3 um, so it covers both pads, and the macro has no
 DRC error.
+
+Clock phase drift of the plain copy
+-----------------------------------
+
+The first clock source was a plain copy of the core's PMOS unit, five 1.5/8
+pfet_01v8_lvt in series on PG under a 1.5/1 cascode on PCAS. ICLK then
+followed the core's current, whose box coefficient from 0 C to 70 C is about
+2550 ppm/C, while VREF moves about 3060 ppm/C. The clock phase
+t = C VREF / ICLK therefore rose by 3.3 % to 3.7 % over the range, and the
+clock_temperature bench read a box coefficient of t of 514 ppm/C at tt,
+478 ppm/C at ss_cold and 527 ppm/C at ff_hot, against the 250 ppm/C of the
+clock_tempco row. ICLK was 4.96 nA at tt (dc bench), and the line
+sensitivity of t was 0.52 %/V, 0.59 %/V and 0.44 %/V. These runs were
+`signoff sim signoff/osaline.toml BENCH --corner CORNER` at commit 8b20992,
+on the schematic of clock_source with the other cells extracted. The fix is
+the compensated copy described below.
+
+Output switch without gate drive at the top of the pin range
+------------------------------------------------------------
+
+The plain copy's output switch MSW was an nfet_01v8 of 1/0.5 with its gate
+on ENI. At ss, 0 C, 1.2 V a pin at 0.6 V to 0.8 V leaves it 0.4 V to 0.6 V
+of gate drive with its source raised above the substrate, so it passes a few
+nanoamperes only with its drain pulled up into the cascode. The
+iclk_compliance bench read -2.0 % at 0.6 V and 0.11 nA at 0.7 V, an error of
+-99.95 % (commit 8b20992, ss_cold). In scratch runs at the same corner a
+10/0.15 nfet_01v8 held up to 0.6 V and a 1/0.5 nfet_01v8_lvt up to 0.7 V,
+while the cascode alone, with the switch shorted, held within 0.14 % up to
+0.8 V. A pfet_01v8 of 1/0.5 (MSWP) now sits in parallel with MSW. Its gate is
+driven by an inverter of ENI on VDDC inside the cell, so the cell keeps its
+six ports, and it has about 0.85 V of gate drive where MSW gives out. ICLK
+now holds within 0.26 % from 0 V to 0.8 V (commit 677a20e, ss_cold). With EN
+low for 20 ms and the pin at 0.05 V the pin takes 1.3 pA at ff, 70 C, 1.8 V
+and 0.38 pA at fs, 70 C, 1.2 V, both flowing into the cell (scratch run of
+the whole circuit with EN falling at 2 ms).
+
+Series count, not a threshold step, in the kit's model
+------------------------------------------------------
+
+The compensation was first planned as an output unit whose threshold sits
+5 mV to 10 mV above the master's. Before any whole-cell attempt the gain of
+candidate stacks was measured against the plain copy on the running loop, in
+scratch decks with the extracted cells, each stack under its own 1.5/1
+cascode into 0.05 V, at 0, 23, 47 and 70 C and each process at its corner's
+supply. The table gives the least-squares slope of the logarithm of that
+gain, in ppm/C. The plain copy's t needs about +460 ppm/C to +540 ppm/C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 2 x (4 x 1.5/20) in parallel
+     - 54
+     - 46
+     - 61
+     - 37
+     - 69
+   * - 3 x 1.5/20
+     - 124
+     - 124
+     - 122
+     - 116
+     - 129
+   * - 2 x 1.5/20
+     - 231
+     - 248
+     - 213
+     - 238
+     - 221
+   * - 1 x 1.5/20
+     - 423
+     - 478
+     - 369
+     - 464
+     - 381
+   * - 3 x 2.0/20
+     - 144
+     - 115
+     - 169
+     - 91
+     - 193
+   * - 3 x 0.6/20
+     - 1074
+     - 1484
+     - 713
+     - 1339
+     - 811
+   * - 3 x 0.54/20
+     - 1216
+     - 1073
+     - 1235
+     - 1528
+     - 907
+
+In the model a stack with fewer units in series than the master's five gains
+with temperature by much the same amount at every corner, whatever its unit
+length from 10 um to 20 um and width from 1.05 um to 2.9 um. Tying each
+unit's well to its source added only about 50 ppm/C, so the body effect is
+not the cause. A single unit would nearly be enough, but a 1.5/20 unit
+carries 9.1 nA in 30 um2, and 20 um is the longest unit the model bins.
+Units narrower than 1 um gain far more, but the kit scales its corner
+threshold shift by 1/W. In the 0.55 um to 1 um bin this doubles the effect at
+ss against ff, and a mix of such units with a two-unit stack left at best
+about 200 ppm/C of t at ss_cold and ff_hot. Units of the 0.42 um to 0.55 um
+bin keep their effect at tt, ss and ff, though it moves at sf and fs. The
+gains of stacks in parallel add by their currents, so mixes were chosen from
+these runs, and the whole cell later agreed with its mix within 5 ppm/C.
+
+Compensated clock source
+------------------------
+
+The kept clock source (commit 677a20e) has two stacks on PG under the one
+1.5/1 cascode. Three 1.6/20 units carry about two thirds of ICLK, and three
+0.54/17 units of the narrow bin carry the rest. The stacks hold 123.5 um2
+of gate, against 60 um2 for the plain copy. It was the first whole-cell
+attempt, and every row held, so no second one was run. The figures come from
+`signoff sim signoff/osaline.toml BENCH --corner CORNER` (crossings from
+signoff/crossed.toml), schematic of clock_source, other cells extracted,
+before any trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_cold
+   * - t at 0 C and 70 C, us
+     - 15.66, 15.68
+     - 21.03, 21.14
+     - 11.79, 11.79
+     - 17.31, 17.43
+     - 14.09, 13.99
+   * - box coefficient of t, ppm/C
+     - 59
+     - 94
+     - 42
+     - 125
+     - 104
+   * - ICLK at 0 C and 70 C, nA
+     - 4.61, 5.70
+     - 3.83, 4.73
+     - 5.44, 6.74
+     - 4.67, 5.75
+     - 4.52, 5.64
+   * - line sensitivity of t, %/V
+     - 0.59
+     - 0.68
+     - 0.50
+     - 0.43
+     - 0.81
+
+ICLK is 5.07 nA at tt (dc bench), and it holds within 0.26 % from 0 V to
+0.8 V at ss_cold, 1.2 V. With the settling time doubled to 1.2 ms before the
+phases, and the 1.8 V plateau lengthened by 1 ms, the coefficient of t moved
+by at most 3.5 ppm/C and the line sensitivity of t by at most 0.034 %/V.
+The settle bench at ss_cold, the startup bench at tt, the line bench at
+ss_cold and the startup_cell bench at ff_hot gave the same rows as with the
+plain copy, apart from t90 at ss_cold (0.037 ms against 0.043 ms). Four
+fixed-seed mismatch samples at tt gave a coefficient of t of 125 ppm/C to
+261 ppm/C (`--samples 4`), so mismatch between the stacks and the master
+moves it by more than the compensation's spread over the corners.
