@@ -35,16 +35,16 @@ place core $core_x $core_y
 place startup $start_x $start_y
 set start_east [expr {$start_x + 64.42}]
 
-# the clock source turned a quarter clockwise into the south-west corner, so
-# its row runs north to south from VDDC to ICLK, with PG, PCAS and ENI on its
-# east side; its own (x, y) land at (clock_x + y, clock_y - x)
-set clock_x 6.0
+# the clock source turned and mirrored into the south-west corner, so that
+# its row runs north to south from VDDC to ICLK, with PG and PCAS on its west
+# side and VDDC and ENI on its east side; its own (x, y) land at
+# (clock_x - y, clock_y - x)
+set clock_x 18.0
 set clock_y 100.0
-set clock_length 71.02
-getcell clock_source 90 child 0 0 parent ${clock_x}um ${clock_y}um
+getcell clock_source 90h child 0 0 parent ${clock_x}um ${clock_y}um
 proc clock_point {x y} {
     global clock_x clock_y
-    return [list [expr {$clock_x + $y}] [expr {$clock_y - $x}]]
+    return [list [expr {$clock_x - $y}] [expr {$clock_y - $x}]]
 }
 
 # rings, VDD outside
@@ -197,16 +197,15 @@ foreach x {10.0 100.0 190.0} {
 }
 
 # PG and PCAS for the clock source leave their steps in the gap, run west
-# under the start-up cell and down into the corner, each between VSS guards.
-# They cross G4, ENB, ENI, VDDC and the TRIM lines once each, at right angles.
+# under the start-up cell and down the corner's west side, each between VSS
+# guards. They cross G4, ENB, ENI, VDDC and the TRIM lines once each, at
+# right angles.
 set clock_pg_y 137.2
 set clock_pcas_y 136.4
-lassign [clock_point 13.18 4.9] pg_pin_x pg_pin_y
-lassign [clock_point 15.18 4.9] pcas_pin_x pcas_pin_y
-set pg_pin_x [expr {$pg_pin_x - 0.3}]
-set pcas_pin_x [expr {$pcas_pin_x - 0.3}]
-set clock_pg_x [expr {$pg_pin_x + 2.4}]
-set clock_pcas_x [expr {$pcas_pin_x + 3.6}]
+lassign [clock_point 11.0 7.0] pg_pin_x pg_pin_y
+lassign [clock_point 9.0 7.0] pcas_pin_x pcas_pin_y
+set clock_pg_x 8.2
+set clock_pcas_x 9.4
 
 set branch_x [expr {$start_east + 0.9}]
 via via2 $branch_x $start_y+6.9
@@ -216,8 +215,8 @@ across $clock_pg_x-0.2 $branch_x+0.2 $clock_pg_y 0.4
 via via2 $clock_pg_x $clock_pg_y
 down $clock_pg_x $pg_pin_y $clock_pg_y 0.4
 via via2 $clock_pg_x $pg_pin_y
-across $pg_pin_x $clock_pg_x $pg_pin_y 0.3
-via via2 $pg_pin_x $pg_pin_y
+across $clock_pg_x $pg_pin_x+0.5 $pg_pin_y 0.3
+via via2 $pg_pin_x+0.3 $pg_pin_y
 
 down $pcas_x $clock_pcas_y $pcas_y 0.4
 via via2 $pcas_x $clock_pcas_y
@@ -225,8 +224,8 @@ across $clock_pcas_x-0.2 $pcas_x+0.2 $clock_pcas_y 0.4
 via via2 $clock_pcas_x $clock_pcas_y
 down $clock_pcas_x $pcas_pin_y $clock_pcas_y 0.4
 via via2 $clock_pcas_x $pcas_pin_y
-across $pcas_pin_x $clock_pcas_x $pcas_pin_y 0.3
-via via2 $pcas_pin_x $pcas_pin_y
+across $clock_pcas_x $pcas_pin_x+0.5 $pcas_pin_y 0.3
+via via2 $pcas_pin_x+0.3 $pcas_pin_y
 
 foreach y [list [expr {$clock_pg_y + 0.8}] [expr {$clock_pcas_y - 0.8}]] {
     across 3.2 $branch_x-0.6 $y 0.4
@@ -235,38 +234,35 @@ foreach y [list [expr {$clock_pg_y + 0.8}] [expr {$clock_pcas_y - 0.8}]] {
 foreach {x top} [list [expr {$clock_pg_x - 1.2}] [expr {$clock_pg_y + 0.8}] \
                      [expr {$clock_pcas_x + 1.2}] [expr {$clock_pcas_y - 0.8}]] {
     via via2 $x $top
-    down $x $pcas_pin_y-1.0 $top 0.4
+    down $x $pg_pin_y-1.0 $top 0.4
 }
+
+# VDDC for the clock source drops from the core's VDDC strap
+lassign [clock_point 4.0 0.3] vddc_pin_x vddc_pin_y
+set vddc_drop [expr {$clock_x + 0.6}]
+via via2 $vddc_drop $vddc_low
+down $vddc_drop $vddc_pin_y-0.2 $vddc_low 0.3
+rect metal2 $vddc_pin_x-0.3 $vddc_pin_y-0.2 $vddc_drop+0.15 $vddc_pin_y+0.2
 
 # ENI for the clock source continues down past the trim mirror's pin
 set eni_x [expr {$start_x + 36.42}]
-lassign [clock_point 69.18 4.9] eni_pin_x eni_pin_y
-set eni_pin_x [expr {$eni_pin_x - 0.3}]
+lassign [clock_point 86.61 0.3] eni_pin_x eni_pin_y
 down $eni_x $eni_pin_y $trim_y+99.2 0.3
 via via2 $eni_x $eni_pin_y
-across $eni_pin_x $eni_x+0.15 $eni_pin_y 0.3
+across $eni_pin_x-0.2 $eni_x+0.15 $eni_pin_y 0.3
 via via2 $eni_pin_x $eni_pin_y
 
-# VDDC on from the west riser to the clock source's north end
-lassign [clock_point 0.4 2.45] vddc_pin_x vddc_pin_y
-set vddc_jog [expr {$clock_y + 0.8}]
-down $vddc_west $vddc_jog-0.5 $vddc_low 1.0
-across $vddc_west-0.5 $vddc_pin_x+0.2 $vddc_jog 0.6
-via via2 $vddc_west $vddc_jog
-via via2 $vddc_pin_x $vddc_jog
-down $vddc_pin_x $vddc_pin_y $vddc_jog 0.3
-
 # VSS of the clock source from its substrate ring to the west ring
-lassign [clock_point 69.64 0.375] ring_x ring_y
+lassign [clock_point 84.0 6.625] ring_x ring_y
 via via1 $ring_x $ring_y
 via via2 $ring_x $ring_y
 across 3.2 $ring_x $ring_y 0.4
 via via2 3.2 $ring_y
 
 # ICLK down to the bottom of the corner and east to the edge, beside the VSS ring
-lassign [clock_point $clock_length 1.8] iclk_x iclk_end
+lassign [clock_point 87.51 3.95] iclk_x iclk_end
 set iclk_y 5.0
-down $iclk_x $iclk_y $iclk_end+0.3 0.3
+down $iclk_x $iclk_y $iclk_end 0.3
 via via2 $iclk_x $iclk_y
 across $iclk_x-0.2 $width $iclk_y 0.3
 pin ICLK metal3 $width-0.5 $iclk_y-0.15 $width $iclk_y+0.15

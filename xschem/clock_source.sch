@@ -79,10 +79,6 @@ T {transmission gate: MSW passes the pin from 0 V to 0.5 V
 and MSWP from 0.5 V to 0.8 V at ss, 0 C, 1.2 V, where
 an nfet alone has 0.4 V of gate drive at the top;
 off, the pair leaks under 2 pA at ff and fs, 70 C} 460 110 0 0 0.2 0.2 {}
-C {capa.sym} 640 100 0 0 {name=CW1 m=1 value=5f}
-N 420 70 640 70 {}
-C {lab_pin.sym} 640 130 0 1 {name=l28 lab=VSS}
-T {wire estimate, dropped once drawn} 660 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MIP L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l29 lab=ENI}
 C {lab_pin.sym} 820 -200 0 1 {name=l30 lab=VDDC}
