@@ -26,12 +26,12 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN, ICLK
     parameter real flicker_noise_density = 1.42e-4 from [0:inf);
     parameter real flicker_exponent = 1.18 from (0:3);
 
-    // clock current, from the model bench at tt on the three extracted cells and the clock source's schematic
-    parameter real clock_current = 4.965e-9 from (0:inf);
-    parameter real clock_temp_exponent = 0.783;
-    parameter real clock_line_slope = 0.0075;
-    parameter real clock_dropout = 0.576 from (0:inf);
-    parameter real clock_dropout_softness = 0.021 from (0:inf);
+    // clock current, from the model bench at tt with all four cells extracted
+    parameter real clock_current = 5.075e-9 from (0:inf);
+    parameter real clock_temp_exponent = 0.933;
+    parameter real clock_line_slope = 0.0081;
+    parameter real clock_dropout = 0.041 from (0:inf);
+    parameter real clock_dropout_softness = 0.027 from (0:inf);
 
     localparam real t0 = 300.15;
     localparam real nominal_supply = 1.5;
@@ -79,7 +79,7 @@ module osaline(VDD, VSS, IOUT, VREF, TRIM3, TRIM2, TRIM1, TRIM0, IOUT2, EN, ICLK
         // clock current, sourced from VDD, so the supply carries it too
         clock_thermal = pow($temperature / t0, clock_temp_exponent);
         clock_line = 1 + clock_line_slope * (supply - nominal_supply);
-        // the output switch's gate drive, VDD - V(ICLK), sets where ICLK falls, not the stack
+        // ICLK halves once its pin comes within clock_dropout of VDD, where the stacks and their cascode run out of drain voltage
         compliance = 0.5 * (1 + tanh((V(VDD, ICLK) - clock_dropout) / (2 * clock_dropout_softness)));
         clock = clock_current * clock_thermal * clock_line * headroom * enable;
         I(VDD, ICLK) <+ clock * compliance;
