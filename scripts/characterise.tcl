@@ -229,6 +229,101 @@ proc characterise::temperature {} {
     return [dict get $result figures]
 }
 
+namespace eval characterise {
+    variable clock_levels {1.2 1.3 1.4 1.5 1.6 1.7 1.8}
+    variable clock_temperatures {0 10 20 30 40 50 60 70}
+    variable clock_window 2.4e-4
+    variable minimum_phases 5
+}
+
+# phase length, ICLK and VREF over the phases that lie inside a window, of
+# which there must be minimum_phases or more
+proc characterise::clock_point {time vref iclk phases from to} {
+    variable minimum_phases
+    set kept [measure::phases_within $phases $from $to]
+    if {[llength $kept] < $minimum_phases} {
+        error "[llength $kept] clock phases from $from s to $to s, fewer than $minimum_phases"
+    }
+    return [dict create \
+        length [measure::phase_mean $kept] \
+        current [measure::phase_signal_mean $time $iclk $kept] \
+        reference [measure::phase_signal_mean $time $vref $kept] \
+        spread [measure::phase_spread_pct $kept]]
+}
+
+# clock phases on each supply plateau from 1.2 V up to 1.8 V (columns: time,
+# supply, reset drive, capacitor, VREF, ICLK), read from the phases in the
+# last clock_window of the plateau
+proc characterise::clock_supply {} {
+    variable clock_levels
+    variable clock_window
+    set rows [measure::read_table [data clock_supply_run.dat] 6]
+    lassign [lmap index {0 1 2 3 4 5} {measure::column $rows $index}] \
+        time supply drive capacitor vref iclk
+    set phases [measure::clock_phases $time $drive $capacitor $vref]
+
+    set table {}
+    set lengths {}
+    set spreads {}
+    foreach level $clock_levels {
+        lassign [measure::plateau_window $time $supply $level $clock_window] from to
+        set point [clock_point $time $vref $iclk $phases $from $to]
+        set held [measure::window_mean $time $supply $from $to]
+        lappend lengths [dict get $point length]
+        lappend spreads [dict get $point spread]
+        lappend table [list $held [expr {1e6 * [dict get $point length]}] \
+            [expr {1e9 * [dict get $point current]}] [expr {1e3 * [dict get $point reference]}]]
+    }
+    measure::write_table [data clock_supply.dat] {vdd_v t_us iclk_na vref_mv} $table
+
+    set mean [expr {[tcl::mathop::+ {*}$lengths] / [llength $lengths]}]
+    return [dict create \
+        t_1v2_us [expr {1e6 * [lindex $lengths 0]}] \
+        t_1v8_us [expr {1e6 * [lindex $lengths end]}] \
+        slope_pct_per_v [measure::line_slope_pct_per_v [lindex $table 0 0] [lindex $lengths 0] \
+            [lindex $table end 0] [lindex $lengths end]] \
+        t_range_pct [expr {100.0 * ([tcl::mathfunc::max {*}$lengths] - [tcl::mathfunc::min {*}$lengths]) / $mean}] \
+        t_spread_pct [tcl::mathfunc::max {*}$spreads]]
+}
+
+# clock phases after the loop has settled at each temperature (columns: time,
+# reset drive, capacitor, VREF, ICLK, temperature)
+proc characterise::clock_curve {} {
+    variable clock_temperatures
+    set table {}
+    foreach name {lengths currents references spreads} {
+        set $name {}
+    }
+    foreach celsius $clock_temperatures {
+        set path [data clock_curve_$celsius.dat]
+        set rows [measure::read_table $path 6]
+        lassign [lmap index {0 1 2 3 4 5} {measure::column $rows $index}] \
+            time drive capacitor vref iclk temp
+        set ran [measure::window_mean $time $temp [lindex $time 0] [lindex $time end]]
+        if {abs($ran - $celsius) > 0.01} {
+            error "[file tail $path] was simulated at [format %.2f $ran] C"
+        }
+        set phases [measure::clock_phases $time $drive $capacitor $vref]
+        set point [clock_point $time $vref $iclk $phases [lindex $time 0] [lindex $time end]]
+        lappend lengths [dict get $point length]
+        lappend currents [dict get $point current]
+        lappend references [dict get $point reference]
+        lappend spreads [dict get $point spread]
+        lappend table [list $celsius [expr {1e6 * [lindex $lengths end]}] \
+            [expr {1e9 * [lindex $currents end]}] [expr {1e3 * [lindex $references end]}]]
+    }
+    measure::write_table [data clock_curve.dat] {temp_c t_us iclk_na vref_mv} $table
+
+    set span [expr {[lindex $clock_temperatures end] - [lindex $clock_temperatures 0]}]
+    return [dict create \
+        t_0c_us [expr {1e6 * [lindex $lengths 0]}] \
+        t_70c_us [expr {1e6 * [lindex $lengths end]}] \
+        t_tc_ppm_per_c [measure::box_tempco_ppm $lengths $span] \
+        iclk_tc_ppm_per_c [measure::box_tempco_ppm $currents $span] \
+        vref_tc_ppm_per_c [measure::box_tempco_ppm $references $span] \
+        t_spread_pct [tcl::mathfunc::max {*}$spreads]]
+}
+
 # every vector of an ascii raw file at its last point
 proc characterise::raw_final {path} {
     set lines [split [measure::read_text $path] \n]
@@ -388,8 +483,8 @@ proc characterise::main {bench} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {$argc != 1 || $bench ni {supply compliance temperature noise}} {
-        puts stderr "usage: tclsh scripts/characterise.tcl supply|compliance|temperature|noise"
+    if {$argc != 1 || $bench ni {supply compliance temperature noise clock_supply clock_curve}} {
+        puts stderr "usage: tclsh scripts/characterise.tcl supply|compliance|temperature|noise|clock_supply|clock_curve"
         exit 2
     }
     if {[catch {characterise::main characterise::$bench} message]} {

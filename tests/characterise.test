@@ -400,6 +400,227 @@ test temperature-missing {a missing temperature fails} -body {
     in_folder $path characterise::temperature
 } -returnCodes error -match glob -result {no such table*temperature_60.dat}
 
+# clock phases: a 1 pF capacitor released every 40 us from 0.6 ms, as in the
+# benches, charged by ICLK up to VREF; ICLK and VREF follow the supply or the
+# temperature through the given commands
+
+proc clock_grid {end breaks} {
+    set times {}
+    for {set i 0} {$i * 1e-6 <= $end + 1e-12} {incr i} {
+        lappend times [expr {$i * 1e-6}]
+    }
+    for {set release 6e-4} {$release < $end} {set release [expr {$release + 4e-5}]} {
+        foreach offset {0 5e-8 1e-7 3.79e-5 3.795e-5 3.8e-5} {
+            lappend breaks [expr {$release + $offset}]
+        }
+    }
+    return [lsort -real -unique [lmap t [concat $times $breaks] {
+        if {$t > $end} continue
+        format %.10g $t
+    }]]
+}
+
+# rows of time, supply, reset drive, capacitor, VREF and ICLK; the phase
+# released at disturbed charges 1 % faster
+proc clock_wave {times supply_of current_of reference_of {disturbed -1}} {
+    set rows {}
+    set capacitor 0.0
+    set previous 0.0
+    set current_before 0.0
+    foreach t $times {
+        set vdd [{*}$supply_of $t]
+        set current [{*}$current_of $vdd]
+        set reference [{*}$reference_of $vdd]
+        set drive 1.5
+        set charging 0
+        if {$t >= 6e-4} {
+            set release [expr {6e-4 + 4e-5 * floor(($t - 6e-4) / 4e-5 + 1e-9)}]
+            set into [expr {$t - $release}]
+            if {$into < 1e-7} {
+                set drive [expr {1.5 * (1 - $into / 1e-7)}]
+            } elseif {$into < 3.79e-5} {
+                set drive 0.0
+            } elseif {$into < 3.8e-5} {
+                set drive [expr {1.5 * ($into - 3.79e-5) / 1e-7}]
+            }
+            set charging [expr {$into > 5e-8 + 1e-12 && $into <= 3.795e-5 + 1e-12}]
+        }
+        if {$charging} {
+            set gain [expr {abs($release - $disturbed) < 1e-9 ? 1.01 : 1.0}]
+            set capacitor [expr {$capacitor + $gain * 0.5 * ($current + $current_before) * ($t - $previous) / 1e-12}]
+        } else {
+            set capacitor 0.0
+        }
+        set previous $t
+        set current_before $current
+        lappend rows [list $t $vdd $drive $capacitor $reference $current]
+    }
+    return $rows
+}
+
+# the supply bench: 1.2 V from a 10 us ramp, then 0.1 V steps over 10 us
+# every 0.6 ms from 0.88 ms
+proc bench_supply {t} {
+    if {$t < 1e-5} {
+        return [expr {1.2 * $t / 1e-5}]
+    }
+    staircase 1.2 {1.3 1.4 1.5 1.6 1.7 1.8} 8.8e-4 6e-4 1e-5 $t
+}
+
+# 5 nA at 1.5 V rising 0.5 %/V, VREF 78 mV rising 0.1 %/V, so t falls 0.4 %/V
+proc supply_current {vdd} {
+    expr {5e-9 * (1 + 0.005 * ($vdd - 1.5))}
+}
+
+proc supply_reference {vdd} {
+    expr {0.078 * (1 + 0.001 * ($vdd - 1.5))}
+}
+
+proc clock_supply_rows {{disturbed -1} {end 4.48e-3}} {
+    set breaks {}
+    for {set step 0} {$step <= 6} {incr step} {
+        lappend breaks [expr {8.8e-4 + $step * 6e-4}] [expr {8.8e-4 + $step * 6e-4 + 1e-5}]
+    }
+    clock_wave [clock_grid $end $breaks] bench_supply supply_current supply_reference $disturbed
+}
+
+test clock_supply-figures {t on each plateau, its slope and the plot table} -body {
+    set path [folder clock_supply]
+    write_rows [file join $path clock_supply_run.dat] [clock_supply_rows]
+    set figures [in_folder $path characterise::clock_supply]
+    list [lmap name {t_1v2_us t_1v8_us slope_pct_per_v t_range_pct} {format %.4f [dict get $figures $name]}] \
+        [format %.3f [dict get $figures t_spread_pct]] \
+        [read_plot_table [file join $path clock_supply.dat]]
+} -result {{15.6187 15.5813 -0.4000 0.2400} 0.000 {{# vdd_v t_us iclk_na vref_mv} 8 {1.2 15.6187 4.9925 77.9766} {1.8 15.5813 5.0075 78.0234}}}
+
+test clock_supply-disturbed {a phase 1 % short on the 1.3 V plateau or on the 1.7 V one gives the same spread} -body {
+    set spreads {}
+    foreach disturbed {1.36e-3 3.76e-3} name {early late} {
+        set path [folder clock_supply_$name]
+        write_rows [file join $path clock_supply_run.dat] [clock_supply_rows $disturbed]
+        lappend spreads [format %.3f [dict get [in_folder $path characterise::clock_supply] t_spread_pct]]
+    }
+    set spreads
+} -result {0.992 0.992}
+
+test clock_supply-short {a run that stops on the 1.7 V plateau fails} -body {
+    set path [folder clock_supply_short]
+    write_rows [file join $path clock_supply_run.dat] [clock_supply_rows -1 3.86e-3]
+    in_folder $path characterise::clock_supply
+} -returnCodes error -match glob -result {supply never sits at 1.8 V}
+
+test clock_supply-few {a reset held from 4.3 ms leaves two whole phases in the last window, which fails} -body {
+    set path [folder clock_supply_few]
+    set rows [lmap row [clock_supply_rows] {
+        expr {[lindex $row 0] > 4.3e-3 ? [lreplace $row 2 3 1.5 0.0] : $row}
+    }]
+    write_rows [file join $path clock_supply_run.dat] $rows
+    in_folder $path characterise::clock_supply
+} -returnCodes error -match glob -result {2 clock phases from * fewer than 5}
+
+test clock_supply-garbled {a nan among the phases fails} -body {
+    set path [folder clock_supply_garbled]
+    set rows [clock_supply_rows]
+    lset rows 2000 3 nan
+    write_rows [file join $path clock_supply_run.dat] $rows
+    in_folder $path characterise::clock_supply
+} -returnCodes error -match glob -result {unparsed line*nan*}
+
+test clock_supply-columns {a run without its ICLK column fails} -body {
+    set path [folder clock_supply_columns]
+    write_rows [file join $path clock_supply_run.dat] [lmap row [clock_supply_rows] {lrange $row 0 4}]
+    in_folder $path characterise::clock_supply
+} -returnCodes error -match glob -result {expected 6 columns*}
+
+test clock_supply-missing {a folder without the run fails} -body {
+    in_folder [folder clock_supply_empty] characterise::clock_supply
+} -returnCodes error -match glob -result {no such table*clock_supply_run.dat}
+
+# the temperature curve: VREF proportional to absolute temperature and ICLK
+# to its power 0.98, so t rises as T^0.02
+
+proc held {value t} {
+    return $value
+}
+
+proc curve_current {celsius vdd} {
+    expr {5e-9 * (($celsius + 273.15) / 300.15) ** 0.98}
+}
+
+proc curve_reference {celsius vdd} {
+    expr {0.0783 * ($celsius + 273.15) / 300.15}
+}
+
+# rows of time, reset drive, capacitor, VREF, ICLK and temperature
+proc clock_curve_rows {celsius {ran {}} {disturbed -1} {end 8e-4}} {
+    if {$ran eq ""} {
+        set ran $celsius
+    }
+    set rows {}
+    foreach row [clock_wave [clock_grid $end {}] {held 1.5} [list curve_current $celsius] \
+            [list curve_reference $celsius] $disturbed] {
+        lappend rows [list {*}[lreplace $row 1 1] $ran]
+    }
+    return $rows
+}
+
+proc write_clock_curve {path {skip {}} {wrong {}} {disturbed {}}} {
+    foreach celsius $characterise::clock_temperatures {
+        if {$celsius == $skip} continue
+        set ran [expr {$celsius == $wrong ? 27 : $celsius}]
+        set phase [expr {$celsius == $disturbed ? 6.8e-4 : -1}]
+        write_rows [file join $path clock_curve_$celsius.dat] [clock_curve_rows $celsius $ran $phase]
+    }
+}
+
+test clock_curve-figures {t, ICLK and VREF at every temperature, their box coefficients and the plot table} -body {
+    set path [folder clock_curve]
+    write_clock_curve $path
+    set figures [in_folder $path characterise::clock_curve]
+    list [lmap name {t_0c_us t_70c_us t_tc_ppm_per_c iclk_tc_ppm_per_c vref_tc_ppm_per_c} {
+            format %.4f [dict get $figures $name]
+        }] [format %.3f [dict get $figures t_spread_pct]] \
+        [read_plot_table [file join $path clock_curve.dat]]
+} -result {{15.6305 15.7020 65.1799 3180.5820 3245.1728} 0.000 {{# temp_c t_us iclk_na vref_mv} 9 {0 15.6305 4.55881 71.2565} {70 15.702 5.70102 89.5174}}}
+
+test clock_curve-disturbed {a phase 1 % short at 10 C or at 60 C gives the same spread} -body {
+    set spreads {}
+    foreach celsius {10 60} {
+        set path [folder clock_curve_$celsius]
+        write_clock_curve $path {} {} $celsius
+        lappend spreads [format %.3f [dict get [in_folder $path characterise::clock_curve] t_spread_pct]]
+    }
+    set spreads
+} -result {0.992 0.992}
+
+test clock_curve-wrong {a run at another temperature than its name fails} -body {
+    set path [folder clock_curve_wrong]
+    write_clock_curve $path {} 40
+    in_folder $path characterise::clock_curve
+} -returnCodes error -match glob -result {clock_curve_40.dat was simulated at 27.00 C}
+
+test clock_curve-missing {a missing temperature fails} -body {
+    set path [folder clock_curve_gap]
+    write_clock_curve $path 60
+    in_folder $path characterise::clock_curve
+} -returnCodes error -match glob -result {no such table*clock_curve_60.dat}
+
+test clock_curve-short {a run that ends after four phases fails} -body {
+    set path [folder clock_curve_short]
+    write_clock_curve $path
+    write_rows [file join $path clock_curve_30.dat] [clock_curve_rows 30 30 -1 7.6e-4]
+    in_folder $path characterise::clock_curve
+} -returnCodes error -match glob -result {4 clock phases from * fewer than 5}
+
+test clock_curve-garbled {a word among the numbers fails} -body {
+    set path [folder clock_curve_garbled]
+    write_clock_curve $path
+    set rows [clock_curve_rows 20]
+    lset rows 700 4 x
+    write_rows [file join $path clock_curve_20.dat] $rows
+    in_folder $path characterise::clock_curve
+} -returnCodes error -match glob -result {unparsed line*}
+
 # transient end point for the noise bench's nodesets
 
 set raw_text {Title: made up

@@ -1,0 +1,43 @@
+osaline clock temperature curve bench
+.include $ROOT/spice/osaline.spice
+.include $ROOT/benches/timing_element.spi
+
+xdut vdd 0 iout vref trim3 trim2 trim1 trim0 iout2 en iclk osaline
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+vload load 0 0.9
+rload load iout 10k
+vload2 load2 0 0.9
+rload2 load2 iout2 10k
+ren en vdd 10k
+xvref 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=10
+rt3 trim3 0 10k
+rt2 trim2 vdd 10k
+rt1 trim1 vdd 10k
+rt0 trim0 vdd 10k
+btemp temp 0 v = temper
+
+* ICLK charges the timing element through a 0 V source that reads it
+vclksense iclk clk 0
+xtiming clk reset timing_element
+
+* reset held while the loop settles, then 2 us of reset every 40 us
+.param settle=0.6m period=40u edge=100n
+vreset reset 0 pulse({vdd} 0 {settle} {edge} {edge} {period - 2u - 2*edge} {period})
+
+.control
+set num_threads=1
+set wr_singlescale
+option method=gear
+* reltol=1e-4, because at the default a phase jumps by up to 0.1 % with the
+* timestep, as much as a 0.1 V or 10 C step moves it
+option reltol=1e-4
+
+save v(reset) v(clk) v(vref) i(vclksense) v(temp)
+foreach celsius 0 10 20 30 40 50 60 70
+  option temp=$celsius
+  tran 0.5u 0.8m
+  wrdata clock_curve_{$celsius}.dat v(reset) v(clk) v(vref) i(vclksense) v(temp)
+end
+.endc
+.end
