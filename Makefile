@@ -55,7 +55,8 @@ branches: netlist
 
 # committed pictures, remade from the built layout and the benches
 title_osaline := osaline macro as placed and strapped in Magic
-PLOTS := iout_code startup iout_supply iout_temperature iout_output_voltage model iout_histogram
+PLOTS := iout_code startup iout_supply iout_temperature iout_output_voltage model iout_histogram \
+  clock_temperature clock_supply
 plots: $(CELLS:%=doc/plots/%_layout.png) doc/plots/osaline_layout.png $(PLOTS:%=doc/plots/%.png)
 
 doc/plots/%_layout.png: build/layout/%.gds scripts/flat_cif.tcl scripts/layout_png.tcl

@@ -12,7 +12,8 @@ namespace eval plots {
     variable spread_limit 0.25
     variable bin_step 0.025
     variable netlist "core, start-up and trim mirror as extracted from their layouts"
-    variable names {iout_supply iout_temperature iout_code iout_output_voltage startup iout_histogram model}
+    variable names {iout_supply iout_temperature iout_code iout_output_voltage startup iout_histogram model
+        clock_temperature clock_supply}
 }
 
 # reading
@@ -460,6 +461,82 @@ proc plots::model {png} {
         "Run: signoff sim signoff/osaline.toml model --corner CORNER."]]
     lappend lines {*}[two_column_key] "plot [join $curves {, }]"
     render model $lines $png
+}
+
+# clock phase
+
+# rows of x and t, each given with t against the mean of every t in percent;
+# returns {rows mean}
+proc plots::relative_rows {rows} {
+    if {[llength $rows] < 2} {
+        error "[llength $rows] points are no curve"
+    }
+    set lengths [measure::column $rows 1]
+    set mean [expr {[tcl::mathop::+ {*}$lengths] / double([llength $lengths])}]
+    if {$mean <= 0} {
+        error "no phase to compare with: mean $mean"
+    }
+    set result {}
+    foreach row $rows {
+        lassign $row x length
+        lappend result [list $x $length [expr {100.0 * ($length / $mean - 1.0)}]]
+    }
+    return [list $result $mean]
+}
+
+proc plots::box_label {rows} {
+    set temperatures [measure::column $rows 0]
+    set span [expr {[lindex $temperatures end] - [lindex $temperatures 0]}]
+    return [format "box %.0f ppm/C" [measure::box_tempco_ppm [measure::column $rows 1] $span]]
+}
+
+proc plots::slope_label {rows} {
+    return [format "slope %+.2f %%/V" [measure::line_slope_pct_per_v \
+        [lindex $rows 0 0] [lindex $rows 0 1] [lindex $rows end 0] [lindex $rows end 1]]]
+}
+
+# t drawn against its own mean at each corner, because the corners' phases
+# lie 40 % apart and each moves by less than 1 %; label names the proc that
+# adds the corner's figure to the key
+proc plots::clock_curves {name runs table columns label} {
+    variable corners
+    set curves {}
+    foreach corner $corners {
+        set rows [read_columns [file join [dict get $runs $corner] $table] $columns]
+        lassign [relative_rows [columns $rows {0 1}]] relative mean
+        set data [write_data ${name}_$corner $relative]
+        set title [format "%s: mean %.2f us, %s" $corner $mean [$label $rows]]
+        lappend curves "[quoted $data] using 1:3 with linespoints pt 7 ps 0.7 [style $corner] title [quoted $title]"
+    }
+    return $curves
+}
+
+proc plots::clock_footer {condition bench} {
+    return [list \
+        "Clock phase t = C VREF / ICLK of the 1 pF timing element, each point the mean of five or more phases." \
+        "Core, start-up, trim mirror and clock source as extracted from their layouts, $condition." \
+        "ICLK has no trim, IOUT at code 0111 (before trim)." \
+        "Run: signoff sim signoff/osaline.toml $bench --corner CORNER."]
+}
+
+proc plots::clock_temperature {png} {
+    set curves [clock_curves clock_temperature [simulate clock_curve] clock_curve.dat \
+        {temp_c t_us iclk_na vref_mv} box_label]
+    set lines [preamble $png "Clock phase against temperature" "temperature (C)" "t against its mean (%)" \
+        [clock_footer "at each corner's VDD" clock_curve]]
+    lappend lines "set xrange \[0:70\]" "set key top center" "set offsets 0, 0, graph 0.45, graph 0.05" \
+        "plot [join $curves {, }]"
+    render clock_temperature $lines $png
+}
+
+proc plots::clock_supply {png} {
+    set curves [clock_curves clock_supply [simulate clock_supply] clock_supply.dat \
+        {vdd_v t_us iclk_na vref_mv} slope_label]
+    set lines [preamble $png "Clock phase against supply" "VDD (V)" "t against its mean (%)" \
+        [clock_footer "at each corner's temperature" clock_supply]]
+    lappend lines "set xrange \[1.2:1.8\]" "set key top right" "set offsets 0, 0, graph 0.45, graph 0.05" \
+        "plot [join $curves {, }]"
+    render clock_supply $lines $png
 }
 
 proc plots::main {name png} {

@@ -179,6 +179,111 @@ test plots-sweep-short {a sweep with fewer samples than asked asks for make swee
     plots::sweep_samples [file join $scratch sweep] 4
 } -returnCodes error -match glob -result {*sample 4 of 4 has no run*run make sweep first}
 
+# clock phase
+
+test plots-clock-curve-table {the temperature curve's table with t, ICLK and VREF} -body {
+    set rows [plots::read_columns [file join $cases clock_curve.dat] {temp_c t_us iclk_na vref_mv}]
+    list [llength $rows] [lindex $rows 4]
+} -result {8 {40 15.75 5.176 81.52}}
+
+test plots-clock-supply-table {the supply curve's table} -body {
+    set rows [plots::read_columns [file join $cases clock_supply.dat] {vdd_v t_us iclk_na vref_mv}]
+    list [llength $rows] [lindex $rows end]
+} -result {7 {1.8 15.64 5.011 78.38}}
+
+test plots-relative {t against the mean of 15.65 us, in percent} -body {
+    lassign [plots::relative_rows {{0 15.55} {35 15.65} {70 15.75}}] rows mean
+    list [format %.4f $mean] [lmap row $rows {format "%g %.4f" [lindex $row 0] [lindex $row 2]}]
+} -result {15.6500 {{0 -0.6390} {35 0.0000} {70 0.6390}}}
+
+test plots-relative-one {one point is no curve} -body {
+    plots::relative_rows {{0 15.55}}
+} -returnCodes error -result {1 points are no curve}
+
+test plots-relative-zero {phases that average to zero fail} -body {
+    plots::relative_rows {{0 0.0} {70 0.0}}
+} -returnCodes error -match glob -result {no phase to compare with*}
+
+test plots-box-label {a spread of 0.2 us on a mean of 15.65 us over 70 C, highest last or first} -body {
+    list [plots::box_label {{0 15.55} {35 15.65} {70 15.75}}] \
+        [plots::box_label {{0 15.75} {35 15.65} {70 15.55}}]
+} -result {{box 183 ppm/C} {box 183 ppm/C}}
+
+test plots-box-label-order {temperatures given from hot to cold fail} -body {
+    plots::box_label {{70 15.55} {0 15.75}}
+} -returnCodes error -match glob -result {need two currents or more over a positive span}
+
+test plots-slope-label {t falling from 15.72 us to 15.64 us from 1.2 V to 1.8 V is -0.85 %/V} -body {
+    list [plots::slope_label {{1.2 15.72} {1.5 15.68} {1.8 15.64}}] \
+        [plots::slope_label {{1.2 15.64} {1.5 15.68} {1.8 15.72}}]
+} -result {{slope -0.85 %/V} {slope +0.85 %/V}}
+
+test plots-slope-label-order {a supply given from 1.8 V down fails} -body {
+    plots::slope_label {{1.8 15.64} {1.2 15.72}}
+} -returnCodes error -match glob -result {supply ends in the wrong order*}
+
+proc clock_runs {folder} {
+    dict create tt $folder ss_cold $folder ff_hot $folder
+}
+
+test plots-clock-curves {each corner's curve against its mean, with its figure in the key} -setup {
+    set saved $plots::folder
+    set plots::folder [file join $scratch clock]
+} -body {
+    set curves [plots::clock_curves clock_temperature [clock_runs $cases] clock_curve.dat \
+        {temp_c t_us iclk_na vref_mv} plots::box_label]
+    set data [measure::read_table [file join $scratch clock data clock_temperature_ss_cold.dat] 3]
+    list [llength $curves] [lindex [regexp -inline {title .*$} [lindex $curves 1]] 0] \
+        [lmap row [lrange $data 0 1] {format "%g %g %.4f" {*}$row}]
+} -cleanup {
+    set plots::folder $saved
+} -result {3 {title "ss_cold: mean 15.65 us, box 183 ppm/C"} {{0 15.55 -0.6390} {10 15.6 -0.3195}}}
+
+test plots-clock-curves-supply {the supply curves carry their slope} -setup {
+    set saved $plots::folder
+    set plots::folder [file join $scratch clock]
+} -body {
+    set curves [plots::clock_curves clock_supply [clock_runs $cases] clock_supply.dat \
+        {vdd_v t_us iclk_na vref_mv} plots::slope_label]
+    set data [measure::read_table [file join $scratch clock data clock_supply_tt.dat] 3]
+    list [lindex [regexp -inline {title .*$} [lindex $curves 0]] 0] [lmap row [lrange $data 0 1] {format "%g %g %.4f" {*}$row}]
+} -cleanup {
+    set plots::folder $saved
+} -result {{title "tt: mean 15.68 us, slope -0.85 %/V"} {{1.2 15.72 0.2551} {1.3 15.71 0.1913}}}
+
+test plots-clock-curves-columns {a temperature table read as a supply curve fails} -setup {
+    set saved $plots::folder
+    set plots::folder [file join $scratch clock]
+} -body {
+    plots::clock_curves clock_supply [clock_runs $cases] clock_curve.dat {vdd_v t_us iclk_na vref_mv} plots::slope_label
+} -cleanup {
+    set plots::folder $saved
+} -returnCodes error -match glob -result {columns of * are "temp_c t_us iclk_na vref_mv", expected "vdd_v t_us iclk_na vref_mv"}
+
+test plots-clock-curves-short {a clock table with a row cut short fails} -setup {
+    set saved $plots::folder
+    set plots::folder [file join $scratch clock]
+    set folder [file join $scratch clock_short]
+    file mkdir $folder
+    set channel [open [file join $folder clock_supply.dat] w]
+    puts $channel "# vdd_v t_us iclk_na vref_mv\n1.2 15.72 4.979 78.27\n1.3 15.71 4.984\n"
+    close $channel
+} -body {
+    plots::clock_curves clock_supply [clock_runs $folder] clock_supply.dat {vdd_v t_us iclk_na vref_mv} plots::slope_label
+} -cleanup {
+    set plots::folder $saved
+} -returnCodes error -match glob -result {expected 4 columns*1.3 15.71 4.984}
+
+test plots-clock-curves-missing {a corner whose run left no table fails} -setup {
+    set saved $plots::folder
+    set plots::folder [file join $scratch clock]
+} -body {
+    plots::clock_curves clock_supply [clock_runs [file join $scratch nowhere]] clock_supply.dat \
+        {vdd_v t_us iclk_na vref_mv} plots::slope_label
+} -cleanup {
+    set plots::folder $saved
+} -returnCodes error -match glob -result {no such file*}
+
 test plots-name {an unknown picture fails} -body {
     plots::main layout [file join $scratch layout.png]
 } -returnCodes error -match glob -result {no plot layout*}
