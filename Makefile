@@ -70,7 +70,7 @@ doc/plots/%_layout.png: build/layout/%.gds scripts/flat_cif.tcl scripts/layout_p
 # each curve runs its bench at the three corners at once, so the pictures are
 # made one at a time; the histogram needs the output of make sweep
 .NOTPARALLEL: plots
-$(PLOTS:%=doc/plots/%.png): doc/plots/%.png: $(NETLISTS) build/layout/core.gds spice/osaline.spice \
+$(PLOTS:%=doc/plots/%.png): doc/plots/%.png: $(NETLISTS) $(CELLS:%=build/layout/%.gds) spice/osaline.spice \
   signoff/osaline.toml $(wildcard benches/* scripts/*.tcl model/*)
 	$(TCLSH) scripts/plots.tcl $* $@
 

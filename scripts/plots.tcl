@@ -11,7 +11,7 @@ namespace eval plots {
     variable largest_bytes 200000
     variable spread_limit 0.25
     variable bin_step 0.025
-    variable netlist "core, start-up and trim mirror as extracted from their layouts"
+    variable netlist "core, start-up, trim mirror and clock source as extracted from their layouts"
     variable names {iout_supply iout_temperature iout_code iout_output_voltage startup iout_histogram model
         clock_temperature clock_supply}
 }
@@ -512,9 +512,10 @@ proc plots::clock_curves {name runs table columns label} {
 }
 
 proc plots::clock_footer {condition bench} {
+    variable netlist
     return [list \
         "Clock phase t = C VREF / ICLK of the 1 pF timing element, each point the mean of five or more phases." \
-        "Core, start-up, trim mirror and clock source as extracted from their layouts, $condition." \
+        "[string totitle $netlist], $condition." \
         "ICLK has no trim, IOUT at code 0111 (before trim)." \
         "Run: signoff sim signoff/osaline.toml $bench --corner CORNER."]
 }
