@@ -10,12 +10,15 @@ circuit, with runs at crossed corners, added L1 to L5. The review of the
 built specification and of the plan beyond it added N1 to N3 and B1 to B4,
 and the work on them added E1, E2, T1 and M1. The review of the enable and
 second output as built, and of the plan to draw the rest, added P1 to P9.
+The review of the drawn macro and of the plan beyond it added Q1 to Q5.
 Results name the bench, corner and netlist of the run that gave them.
 "Signoff run" is `signoff run` in `.ci/run` on a clean clone of commit
 ebc64a1, with the extracted core and the schematic start-up and trim mirror.
 "Drawn run" is `signoff run` of osaline.toml and crossed.toml in `.ci/run` on
-a clean clone of commit 20fce0f, with all three cells extracted; the
-README's results table gives every row's figure from it. The figures marked
+a clean clone of commit 20fce0f, with all three cells extracted. "Clock run"
+is `signoff run` of every configuration at commit ae0e581, with all four
+cells extracted, the clock source among them; the README's results table
+gives every row's figure from it. The figures marked
 "make branches" come from an earlier schematic run of the same core, before
 the enable and the second output.
 
@@ -481,3 +484,73 @@ the enable and the second output.
      - minor
      - The datasheet's temperature section gives 4 % to 5 %.
      - None until the clock's own specification arrives.
+   * - Q1
+     - A pfet output switch whose gate is ENB conducts only with its source
+       one VSG above VSS, about 0.89 V at ss, 0 C, 1.2 V, which leaves the
+       clock copy's cascode about 13 mV, so ICLK sags at the low supply end.
+     - serious
+     - The plan's fix, an nfet_01v8 switch on ENI, passed the pin only to
+       about 0.6 V there (-99.95 % at 0.8 V on the plain copy), because its
+       gate drive falls as the pin rises. MSWP, a pfet_01v8 of 1/0.5, now
+       sits beside it as a transmission gate, its gate driven by an
+       inverter of ENI on VDDC inside the clock source. The nfet passes the
+       pin from 0 V to about 0.5 V and the pfet above that. The timing
+       capacitor reaches about 0.19 V before each reset.
+     - iclk_compliance at ss_cold, 1.2 V, and enable_off_iclk. Met: ICLK
+       within -0.26 % of its value at 0.05 V from 0 V to 0.8 V at ss_cold,
+       1.2 V, and at most 1.58 pA into the pin 20 ms after EN falls (ff_hot,
+       1.2 V, and ff, 70 C at the crossings), four extracted cells, clock
+       run. The timing capacitor peaks at 191 mV at tt, 1.8 V (power bench,
+       clock run).
+   * - Q2
+     - The spread budget left out M1 against M2 and the trim diode, whose
+       shares leave a floor near 3.5 %, so the core's 4.5 % target needs
+       more area than the macro's free corner holds.
+     - serious
+     - The target is 5.0 % of sigma/mean, with the budget kept
+       contributor by contributor, for the core for margin, which is not
+       built yet. The clock source draws its mismatch after the other cells
+       and hangs only gates on PG and PCAS, so IOUT's spread is unchanged.
+     - make sweep on each kept variant of the core for margin. Not run yet.
+       The 20-sample rows hold: every sample starts and lies within 25 %,
+       and 20 of 20 trim to within 5 % (mismatch bench, clock run).
+   * - Q3
+     - A leaner bias at a lower core current leaves PCAS only 0.23 V below
+       VDD at fs, 70 C, where MU's leak outruns what MS can sink, and M3
+       about 75 mV of drain voltage at ss, 0 C, 1.2 V.
+     - serious
+     - MPB and MNA scale with their current, and MS is sized from M4's new
+       current, when the core is resized. The bias is unchanged here. The
+       clock source adds gates to PG and PCAS and no DC path.
+     - startup_pg_current and line_sensitivity at every crossing, on each
+       variant of the core for margin. Not run yet. On this circuit the
+       start-up cell draws at most 3.16 pA from PG (sf, 70 C, clock run,
+       crossed) and 1.71 pA at the locked corners, and the clock source
+       draws nothing from PG or PCAS at its ports (clock_cell bench, clock
+       run).
+   * - Q4
+     - Rows on the 300-sample sweeps and the 20-sample temperature runs would
+       bring CI to about 246 CPU-minutes.
+     - serious
+     - The mismatch and temperature sweeps stay make targets whose results,
+       failures too, go into the mismatch sweep page. Only per-corner
+       figures become rows. The clock current added no sweep row; its
+       spread is the 20-sample iclk_spread_mismatch row of the mismatch
+       bench, which CI already runs.
+     - The CPU time of `.ci/run`. Recorded in the closing figures of the run
+       that lands this step; make sweep and make sweep_temperature were not
+       run on the four-cell circuit.
+   * - Q5
+     - The planned threshold step between the clock copy's units and the
+       master assumed weak inversion, so a 7 mV step would give a gain of
+       0.90 and T^0.11, and a unit sized from it about 5.6 nA at tt.
+     - minor
+     - The units were sized from runs of the loop, not from the formula.
+       In the kit's model a step in threshold between unit shapes was not
+       what moved the gain: a stack with fewer units in series than the
+       master's five, and units of the 0.42 um to 0.55 um width bin, were.
+       The kept cell has three 1.6/20 units beside three 0.54/17 units.
+     - iclk_typical at tt and clock_tempco at the three corners. Met:
+       ICLK 5.075 nA at tt, and a box coefficient of t of 59, 94 and
+       43 ppm/C at tt, ss_cold and ff_hot, against 514, 478 and 527 ppm/C for
+       the plain copy on its schematic, four extracted cells, clock run.
