@@ -525,9 +525,9 @@ the enable and the second output.
      - startup_pg_current and line_sensitivity at every crossing, on each
        variant of the core for margin. Not run yet. On this circuit the
        start-up cell draws at most 3.16 pA from PG (sf, 70 C, clock run,
-       crossed) and 1.71 pA at the locked corners, and the clock source
-       draws nothing from PG or PCAS at its ports (clock_cell bench, clock
-       run).
+       crossed) and 1.71 pA at the locked corners. The clock source's
+       ports PG and PCAS read 0 pA (clock_cell bench, clock run), because
+       the kit's model gives its gates no current.
    * - Q4
      - Rows on the 300-sample sweeps and the 20-sample temperature runs would
        bring CI to about 246 CPU-minutes.
