@@ -207,25 +207,25 @@ lassign [clock_point 9.0 7.0] pcas_pin_x pcas_pin_y
 set clock_pg_x 8.2
 set clock_pcas_x 9.4
 
+# from a riser at x west along y to the column, down it to the pin's height
+# and east onto the pin
+proc to_clock {x y column pin_x pin_y} {
+    via via2 $x $y
+    across $column-0.2 $x+0.2 $y 0.4
+    via via2 $column $y
+    down $column $pin_y $y 0.4
+    via via2 $column $pin_y
+    across $column $pin_x+0.5 $pin_y 0.3
+    via via2 $pin_x+0.3 $pin_y
+}
+
 set branch_x [expr {$start_east + 0.9}]
 via via2 $branch_x $start_y+6.9
 down $branch_x $clock_pg_y $start_y+6.9 0.3
-via via2 $branch_x $clock_pg_y
-across $clock_pg_x-0.2 $branch_x+0.2 $clock_pg_y 0.4
-via via2 $clock_pg_x $clock_pg_y
-down $clock_pg_x $pg_pin_y $clock_pg_y 0.4
-via via2 $clock_pg_x $pg_pin_y
-across $clock_pg_x $pg_pin_x+0.5 $pg_pin_y 0.3
-via via2 $pg_pin_x+0.3 $pg_pin_y
+to_clock $branch_x $clock_pg_y $clock_pg_x $pg_pin_x $pg_pin_y
 
 down $pcas_x $clock_pcas_y $pcas_y 0.4
-via via2 $pcas_x $clock_pcas_y
-across $clock_pcas_x-0.2 $pcas_x+0.2 $clock_pcas_y 0.4
-via via2 $clock_pcas_x $clock_pcas_y
-down $clock_pcas_x $pcas_pin_y $clock_pcas_y 0.4
-via via2 $clock_pcas_x $pcas_pin_y
-across $clock_pcas_x $pcas_pin_x+0.5 $pcas_pin_y 0.3
-via via2 $pcas_pin_x+0.3 $pcas_pin_y
+to_clock $pcas_x $clock_pcas_y $clock_pcas_x $pcas_pin_x $pcas_pin_y
 
 foreach y [list [expr {$clock_pg_y + 0.8}] [expr {$clock_pcas_y - 0.8}]] {
     across 3.2 $branch_x-0.6 $y 0.4

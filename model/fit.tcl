@@ -179,66 +179,60 @@ proc model::headroom {supply knee softness} {
     return [expr {0.5 * (1.0 + tanh(($supply - $knee) / (2.0 * $softness)))}]
 }
 
-# knee and softness of the logistic, as a straight line through the logit of
-# the share of the fitted line that each low plateau reaches; shares near 0 or
-# 1 only carry noise in the logit and are left out
-proc model::headroom_fit {supplies currents nominal_current line_slope} {
-    variable nominal_supply
+# knee and softness of a logistic, as a straight line through the logit of
+# each share against its abscissa; shares near 0 or 1 only carry noise in the
+# logit and are left out, and fewer than two left or a fall with rising
+# abscissa is the named failure
+proc model::logistic_fit {xs shares few falling} {
     variable headroom_range
     lassign $headroom_range lowest highest
-    set xs {}
-    set ys {}
+    set kept_x {}
+    set kept_y {}
+    foreach x $xs share $shares {
+        if {$share > $lowest && $share < $highest} {
+            lappend kept_x $x
+            lappend kept_y [expr {log($share / (1.0 - $share))}]
+        }
+    }
+    if {[llength $kept_x] < 2} {
+        error $few
+    }
+    lassign [least_squares $kept_x $kept_y] intercept slope
+    if {$slope <= 0} {
+        error $falling
+    }
+    return [list [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+}
+
+# the supply's knee: the share of the fitted line that each low plateau reaches
+proc model::headroom_fit {supplies currents nominal_current line_slope} {
+    variable nominal_supply
+    set shares {}
     foreach supply $supplies current $currents {
         set line [expr {$nominal_current * (1.0 + $line_slope * ($supply - $nominal_supply))}]
         if {$line <= 0} {
             error "the fitted line gives no current at $supply V"
         }
-        set share [expr {$current / $line}]
-        if {$share > $lowest && $share < $highest} {
-            lappend xs $supply
-            lappend ys [expr {log($share / (1.0 - $share))}]
-        }
+        lappend shares [expr {$current / $line}]
     }
-    if {[llength $xs] < 2} {
-        error "fewer than two plateaus on the headroom knee among $supplies V"
-    }
-    lassign [least_squares $xs $ys] intercept slope
-    if {$slope <= 0} {
-        error "the current does not fall with the supply below the knee"
-    }
-    return [list [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+    return [logistic_fit $supplies $shares \
+        "fewer than two plateaus on the headroom knee among $supplies V" \
+        "the current does not fall with the supply below the knee"]
 }
 
 # headroom (VDD - V(ICLK)) at which ICLK falls to half its value with the pin
-# low, and the softness of that fall, as a straight line through the logit of
-# the share of that value at every sample; shares near 0 or 1 are left out as
-# in the supply's knee
+# low, and the softness of that fall
 proc model::dropout_fit {headrooms currents reference} {
-    variable headroom_range
-    lassign $headroom_range lowest highest
     if {$reference <= 0} {
         error "no ICLK with the pin low: $reference"
     }
     if {[llength $headrooms] != [llength $currents]} {
         error "expected one current a headroom, got [llength $currents] and [llength $headrooms]"
     }
-    set xs {}
-    set ys {}
-    foreach headroom $headrooms current $currents {
-        set share [expr {$current / $reference}]
-        if {$share > $lowest && $share < $highest} {
-            lappend xs $headroom
-            lappend ys [expr {log($share / (1.0 - $share))}]
-        }
-    }
-    if {[llength $xs] < 2} {
-        error "fewer than two samples on the ICLK dropout knee"
-    }
-    lassign [least_squares $xs $ys] intercept slope
-    if {$slope <= 0} {
-        error "ICLK does not fall as its pin nears VDD"
-    }
-    return [list [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+    set shares [lmap current $currents {expr {$current / $reference}}]
+    return [logistic_fit $headrooms $shares \
+        "fewer than two samples on the ICLK dropout knee" \
+        "ICLK does not fall as its pin nears VDD"]
 }
 
 # time at which a rising signal first reaches level, between samples

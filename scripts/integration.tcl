@@ -1,22 +1,14 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval integration {
     variable directions {INPUT input OUTPUT output INOUT inout}
-}
-
-proc integration::read_text {path} {
-    if {![file readable $path]} {
-        error "no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # the one MACRO of a LEF file, as its name and a dict of pin -> direction
 # (input, output or inout); PORT and OBS blocks close with a bare END
 proc integration::lef_pins {path} {
     variable directions
-    set text [regsub -all -line {#.*$} [read_text $path] ""]
+    set text [regsub -all -line {#.*$} [measure::read_text $path] ""]
     set tokens [regexp -all -inline {\S+} $text]
     set name ""
     set macro ""
@@ -108,7 +100,7 @@ proc integration::lef_pins {path} {
 # and a dict of port -> direction in the order of the list; a port without a
 # direction takes the one before it, as in the language
 proc integration::module_ports {path} {
-    set text [read_text $path]
+    set text [measure::read_text $path]
     set text [regsub -all {/\*.*?\*/} $text " "]
     set text [regsub -all -line {//.*$} $text " "]
     set text [regsub -all {\(\*.*?\*\)} $text " "]
@@ -174,7 +166,7 @@ proc integration::compare {lef module} {
 
 # the ports of a subcircuit in a SPICE netlist, in order, continuation lines joined
 proc integration::subckt_ports {path name} {
-    set text [regsub -all {\n\+} [read_text $path] " "]
+    set text [regsub -all {\n\+} [measure::read_text $path] " "]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $name} {

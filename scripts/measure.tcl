@@ -353,6 +353,19 @@ proc measure::box_tempco_ppm {values span} {
     return [expr {1e6 * $spread / ($mean * $span)}]
 }
 
+# a clock bench's table at one temperature (columns: time, reset drive,
+# capacitor, VREF, ICLK, temperature), held to the temperature it should have
+# run at; returns the first five columns
+proc measure::clock_table {path celsius} {
+    set rows [read_table $path 6]
+    lassign [lmap index {0 1 2 3 4 5} {column $rows $index}] time drive capacitor vref iclk temp
+    set ran [window_mean $time $temp [lindex $time 0] [lindex $time end]]
+    if {abs($ran - $celsius) > 0.01} {
+        error "[file tail $path] was simulated at [format %.2f $ran] C"
+    }
+    return [list $time $drive $capacitor $vref $iclk]
+}
+
 # value of a sampled signal at a time, interpolated
 proc measure::value_at {times values t} {
     set count [llength $times]

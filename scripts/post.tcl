@@ -375,13 +375,7 @@ proc post::clock_temperature {} {
     }
     foreach celsius $clock_temperatures {
         set path [data clock_temperature_$celsius.dat]
-        set rows [measure::read_table $path 6]
-        lassign [lmap index {0 1 2 3 4 5} {measure::column $rows $index}] \
-            time drive capacitor vref iclk temp
-        set ran [measure::window_mean $time $temp [lindex $time 0] [lindex $time end]]
-        if {abs($ran - $celsius) > 0.01} {
-            error "[file tail $path] was simulated at [format %.2f $ran] C"
-        }
+        lassign [measure::clock_table $path $celsius] time drive capacitor vref iclk
         set phases [clock_phases $time $drive $capacitor $vref]
         set length [measure::phase_mean $phases]
         set current [measure::phase_signal_mean $time $iclk $phases]

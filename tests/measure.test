@@ -424,5 +424,19 @@ test level_window-short {a level held too briefly fails} -body {
     measure::level_window {0 1 2 3} {0.05 0.05 0.1 0.1} 0.05 2
 } -returnCodes error -result {drive sits at 0.05 V for less than 2 s}
 
+test clock_table-known {the five columns of a clock table at its temperature} -body {
+    set path [write_table clock_23.dat "0 1.5 0 0.077 5e-9 23\n1e-6 0 0.005 0.077 5e-9 23\n2e-6 0 0.01 0.078 5.1e-9 23\n"]
+    lassign [measure::clock_table $path 23] time drive capacitor vref iclk
+    list $time $drive [lindex $capacitor end] [lindex $vref 2] [lindex $iclk 2]
+} -result {{0 1e-6 2e-6} {1.5 0 0} 0.01 0.078 5.1e-9}
+
+test clock_table-temperature {a table simulated at another temperature fails} -body {
+    measure::clock_table [write_table clock_70.dat "0 1.5 0 0.077 5e-9 47\n1e-6 0 0.005 0.077 5e-9 47\n"] 70
+} -returnCodes error -match glob -result {clock_70.dat was simulated at 47.00 C}
+
+test clock_table-short {a row without its temperature column fails} -body {
+    measure::clock_table [write_table clock_0.dat "0 1.5 0 0.077 5e-9\n1e-6 0 0.005 0.077 5e-9\n"] 0
+} -returnCodes error -match glob -result {expected 6 columns in *}
+
 file delete -force $scratch
 cleanupTests
