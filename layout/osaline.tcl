@@ -197,9 +197,9 @@ foreach x {10.0 100.0 190.0} {
 }
 
 # PG and PCAS for the clock source leave their steps in the gap, run west
-# under the start-up cell and down the corner's west side, each between VSS
-# guards. They cross G4, ENB, ENI, VDDC and the TRIM lines once each, at
-# right angles.
+# under the start-up cell and down the corner's west side, side by side
+# between two VSS guards. They cross G4, ENB, ENI, VDDC and the TRIM lines
+# once each, at right angles.
 set clock_pg_y 137.2
 set clock_pcas_y 136.4
 lassign [clock_point 11.0 7.0] pg_pin_x pg_pin_y
@@ -259,13 +259,22 @@ via via2 $ring_x $ring_y
 across 3.2 $ring_x $ring_y 0.4
 via via2 3.2 $ring_y
 
-# ICLK down to the bottom of the corner and east to the edge, beside the VSS ring
+# ICLK down to the bottom of the corner and east to the edge, between the
+# VSS ring and a VSS guard under the trim mirror. Without the guard its
+# sawtooth reaches the ICOPY track of the trim mirror's lowest channel
+# through 1.4 fF.
 lassign [clock_point 87.51 3.95] iclk_x iclk_end
 set iclk_y 5.0
 down $iclk_x $iclk_y $iclk_end 0.3
 via via2 $iclk_x $iclk_y
 across $iclk_x-0.2 $width $iclk_y 0.3
 pin ICLK metal3 $width-0.5 $iclk_y-0.15 $width $iclk_y+0.15
+set guard_y [expr {$iclk_y + 0.7}]
+across $trim_x-1.0 $width-3.0 $guard_y 0.3
+foreach x {10.0 100.0 190.0} {
+    via via2 $trim_x+$x $guard_y
+}
+via via2 $width-3.2 $guard_y
 
 # pin kinds for the abstract
 foreach {net class use} {
