@@ -1000,8 +1000,8 @@ its capacitor in reset after EN rises and start timing only once ICLK has
 settled. The runs give ICLK's t90 of at most 5.5 us, not its settling to a
 finer tolerance.
 
-Mismatch
-~~~~~~~~
+Spread over mismatch
+~~~~~~~~~~~~~~~~~~~~
 
 At ss, 1.2 V, 0 C all 20 fixed-seed mismatch samples of the start-up run
 source an ICLK within 25 % of the mismatch-free 3.87 nA (run S), from -12.3 %
@@ -1010,8 +1010,8 @@ of 20 outside 25 %. The coefficient of t spreads with mismatch as well.
 Four fixed-seed mismatch samples at tt gave 125 ppm/C to 261 ppm/C, one of
 them above 250 ppm/C, and t of 14.7 us to 17.1 us (``signoff sim
 signoff/osaline.toml clock_temperature --corner tt --samples 4`` at commit
-677a20e, on the schematic of the same clock source with the other cells
-extracted). Mismatch between the stacks and the master moves the coefficient
+677a20e, on the clock source's schematic with the same devices and a 5 fF
+wire estimate, the other cells extracted). Mismatch between the stacks and the master moves the coefficient
 by more than the compensation's spread over the corners. The row on the
 coefficient of t is judged without mismatch.
 
