@@ -179,7 +179,7 @@ timing element.
      - each drawn cell alone
    * - P
      - ``make netlist layout macro`` and ``signoff run signoff/macro.toml``
-       at commit ae0e581
+       at commit 752c31f
      - extracted macro, the four cells with their straps and rings
    * - C
      - ``make characterise``, which runs ``signoff sim signoff/osaline.toml
@@ -1166,7 +1166,7 @@ cells at commit e84799e.
 .. figure:: plots/osaline_layout.png
 
    The macro as placed and strapped in Magic, 281 um by 175 um (49175 um2,
-   with 2818 fF of extracted wiring capacitance, run P). Trim mirror below,
+   with 2830 fF of extracted wiring capacitance, run P). Trim mirror below,
    core above it, start-up cell beside the core's west end, clock source
    upright in the south-west corner, VDD and VSS rings around.
 
@@ -1238,10 +1238,10 @@ where each has zero DRC errors and an LVS match:
    * - osaline macro (run P)
      - 281 um by 175 um
      - 49175
-     - 2818
+     - 2830
      - 280
 
-The macro's straps and rings add 304 fF of wiring capacitance to the four
+The macro's straps and rings add 316 fF of wiring capacitance to the four
 cells. The macro has zero DRC errors and an LVS match of 280 devices and
 11 ports in run P.
 
@@ -1354,7 +1354,7 @@ under it too. The abstract leaves metal4 open there and metal5 open
 everywhere, so a router that only honours the abstract needs a routing
 blockage. A switching signal over a gate line couples into the loop, and a
 supply over it brings its ripple. Inside the macro the straps add 27.5 fF
-to PG, 29.7 fF to PCAS, 12.4 fF to NCAS, 12.8 fF to ICOPY and 4.6 fF to G4
+to PG, 29.7 fF to PCAS, 12.4 fF to NCAS, 13.1 fF to ICOPY and 4.6 fF to G4
 (the extraction of run P, against the four cells extracted alone). Most of
 the growth on PG and PCAS comes from their run to the clock source, and
 11.7 fF of it lies between PG and PCAS themselves, which run side by side
@@ -1385,11 +1385,11 @@ Wire the pins as follows.
   it, and its node must stay between 0 V and 0.8 V. The comparator that
   ends each phase compares the capacitor with VREF and hangs only its input
   gate on VREF, within VREF's 1 pF. Inside the macro the ICLK line adds
-  33 fF to the node, 31 fF of it to VSS, in parallel with the clock's
-  capacitor, and couples 1.4 fF to ICOPY, the gate line of the trim
-  mirror, and 0.30 fF to VDD. No run drives the extracted macro's ICLK with the running timing
-  element, so the effect of the capacitor's swing on ICOPY through that
-  coupling is not shown.
+  42 fF to the node, nearly all of it to VSS, in parallel with the clock's
+  capacitor. It runs between the VSS ring and a VSS guard under the trim
+  mirror, so it couples 0.02 fF to ICOPY, the gate line of the trim mirror,
+  and 0.30 fF to VDD. No run drives the extracted macro's ICLK with the
+  running timing element.
 
 verilog/osaline.sv is the macro's integration view for a digital top level,
 a SystemVerilog module osaline marked as a black box, with no body. Its

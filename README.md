@@ -255,7 +255,7 @@ generator and pass DRC and LVS in their own configurations. `layout/osaline.tcl`
 places them into the macro osaline, joins them with straps on metal2 and
 metal3, adds a VDD and a VSS ring and labels the eleven pins at the macro's
 edge. It writes the macro's GDS and its LEF abstract, lef/osaline.lef.
-`signoff run signoff/macro.toml` at commit ae0e581, after `make netlist
+`signoff run signoff/macro.toml` at commit 752c31f, after `make netlist
 layout macro` (run P), extracts the whole macro, straps and rings included,
 and finds zero DRC errors, an LVS match of 280 devices and 11 ports, and a
 LEF of 11 pins that is true of the layout and equal to the one just built.
@@ -266,11 +266,11 @@ LEF of 11 pins that is true of the layout and equal to the one just built.
 | startup | 64.4 um by 14.4 um | 928 um2 | 162 fF | 25 devices, 9 ports |
 | trim_mirror | 202 um by 102 um | 20569 um2 | 1355 fF | 171 devices, 11 ports |
 | clock_source | 87.8 um by 7.0 um | 615 um2 | 131 fF | 11 devices, 6 ports |
-| osaline macro | 281 um by 175 um | 49175 um2 | 2818 fF | 280 devices, 11 ports |
+| osaline macro | 281 um by 175 um | 49175 um2 | 2830 fF | 280 devices, 11 ports |
 
 The cells' figures come from `signoff run` on core.toml, startup.toml,
 trim_mirror.toml and clock_source.toml at commit ae0e581, each drawn cell
-alone, and the macro's from run P. The straps and rings add 304 fF to the
+alone, and the macro's from run P. The straps and rings add 316 fF to the
 2514 fF of the four cells. The macro's line sensitivity at code 0111 is
 0.80 %/V at tt, 0.96 %/V at ss_cold and 0.63 %/V at ff_hot before trim
 (run P), within 4e-5 %/V of the figures on the four cells extracted alone in
@@ -305,7 +305,8 @@ ENB, ENI, VDDC and the TRIM lines once each, at right angles, and PCAS
 crosses PG once in the gap. VDDC drops from the core's VDDC strap, ENI
 continues down past the trim mirror's ENI pin, and the cell's substrate ring
 joins the west VSS ring. ICLK runs down to y = 5 um and east along the bottom
-of the macro, beside the VSS ring, to its pin on the east edge.
+of the macro to its pin on the east edge, between the VSS ring and a VSS
+guard that keeps its swing off the trim mirror's lowest channel.
 
 | Pin | Side | Layer | Position, um |
 |---|---|---|---|
