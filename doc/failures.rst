@@ -648,3 +648,19 @@ plain copy, apart from t90 at ss_cold (0.037 ms against 0.043 ms). Four
 fixed-seed mismatch samples at tt gave a coefficient of t of 125 ppm/C to
 261 ppm/C (`--samples 4`), so mismatch between the stacks and the master
 moves it by more than the compensation's spread over the corners.
+
+ICLK beside the trim mirror's ICOPY track
+----------------------------------------
+
+ICLK first ran from the clock source along the bottom of the macro with only
+the VSS ring beside it. The extracted macro (`signoff run
+signoff/macro.toml` at commit ae0e581) coupled it by 1.4 fF to ICOPY, the
+gate line of the trim mirror, whose lowest routing channel lies 1.85 um
+above it, and by 0.48 fF to the trim mirror's uf and uf2 lines. The
+capacitor's sawtooth of about 0.19 V would then kick the trim diode's gate
+at every reset. A VSS guard on metal3 now runs between ICLK and the trim
+mirror, tied to the trim mirror's three VSS drops and to the east ring. The
+first guard sat 0.6 um above ICLK, where its via pads came 0.25 um from ICLK
+and Magic counted eight metal3 spacing errors, so it moved to 0.7 um. ICLK
+now couples 0.02 fF to ICOPY and 0.11 fF to uf2 (run at commit 752c31f), and
+the macro has no DRC error.
