@@ -236,27 +236,13 @@ namespace eval characterise {
     variable minimum_phases 5
 }
 
-# phase length, ICLK and VREF over the phases that lie inside a window, of
-# which there must be minimum_phases or more
-proc characterise::clock_point {time vref iclk phases from to} {
-    variable minimum_phases
-    set kept [measure::phases_within $phases $from $to]
-    if {[llength $kept] < $minimum_phases} {
-        error "[llength $kept] clock phases from $from s to $to s, fewer than $minimum_phases"
-    }
-    return [dict create \
-        length [measure::phase_mean $kept] \
-        current [measure::phase_signal_mean $time $iclk $kept] \
-        reference [measure::phase_signal_mean $time $vref $kept] \
-        spread [measure::phase_spread_pct $kept]]
-}
-
 # clock phases on each supply plateau from 1.2 V up to 1.8 V (columns: time,
 # supply, reset drive, capacitor, VREF, ICLK), read from the phases in the
 # last clock_window of the plateau
 proc characterise::clock_supply {} {
     variable clock_levels
     variable clock_window
+    variable minimum_phases
     set rows [measure::read_table [data clock_supply_run.dat] 6]
     lassign [lmap index {0 1 2 3 4 5} {measure::column $rows $index}] \
         time supply drive capacitor vref iclk
@@ -267,7 +253,7 @@ proc characterise::clock_supply {} {
     set spreads {}
     foreach level $clock_levels {
         lassign [measure::plateau_window $time $supply $level $clock_window] from to
-        set point [clock_point $time $vref $iclk $phases $from $to]
+        set point [measure::clock_point $time $vref $iclk $phases $from $to $minimum_phases]
         set held [measure::window_mean $time $supply $from $to]
         lappend lengths [dict get $point length]
         lappend spreads [dict get $point spread]
@@ -290,6 +276,7 @@ proc characterise::clock_supply {} {
 # reset drive, capacitor, VREF, ICLK, temperature)
 proc characterise::clock_curve {} {
     variable clock_temperatures
+    variable minimum_phases
     set table {}
     foreach name {lengths currents references spreads} {
         set $name {}
@@ -298,7 +285,7 @@ proc characterise::clock_curve {} {
         set path [data clock_curve_$celsius.dat]
         lassign [measure::clock_table $path $celsius] time drive capacitor vref iclk
         set phases [measure::clock_phases $time $drive $capacitor $vref]
-        set point [clock_point $time $vref $iclk $phases [lindex $time 0] [lindex $time end]]
+        set point [measure::clock_point $time $vref $iclk $phases [lindex $time 0] [lindex $time end] $minimum_phases]
         lappend lengths [dict get $point length]
         lappend currents [dict get $point current]
         lappend references [dict get $point reference]

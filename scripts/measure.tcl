@@ -542,6 +542,20 @@ proc measure::phases_within {phases from to} {
     return $kept
 }
 
+# phase length, ICLK and VREF over the phases that lie inside a window, of
+# which there must be minimum or more
+proc measure::clock_point {time vref iclk phases from to minimum} {
+    set kept [phases_within $phases $from $to]
+    if {[llength $kept] < $minimum} {
+        error "[llength $kept] clock phases from $from s to $to s, fewer than $minimum"
+    }
+    return [dict create \
+        length [phase_mean $kept] \
+        current [phase_signal_mean $time $iclk $kept] \
+        reference [phase_signal_mean $time $vref $kept] \
+        spread [phase_spread_pct $kept]]
+}
+
 # mean phase length, and the mean of a signal over the phases, weighted by length
 proc measure::phase_mean {phases} {
     if {[llength $phases] == 0} {

@@ -370,23 +370,22 @@ namespace eval post {
 # VREF, ICLK, temperature)
 proc post::clock_temperature {} {
     variable clock_temperatures
+    variable minimum_phases
     foreach name {lengths currents references spreads} {
         set $name {}
     }
     foreach celsius $clock_temperatures {
         set path [data clock_temperature_$celsius.dat]
         lassign [measure::clock_table $path $celsius] time drive capacitor vref iclk
-        set phases [clock_phases $time $drive $capacitor $vref]
-        set length [measure::phase_mean $phases]
-        set current [measure::phase_signal_mean $time $iclk $phases]
-        set reference [measure::phase_signal_mean $time $vref $phases]
-        measure::figure t_${celsius}c_us [expr {1e6 * $length}]
-        measure::figure iclk_${celsius}c_na [expr {1e9 * $current}]
-        measure::figure vref_${celsius}c_mv [expr {1e3 * $reference}]
-        lappend lengths $length
-        lappend currents $current
-        lappend references $reference
-        lappend spreads [measure::phase_spread_pct $phases]
+        set phases [measure::clock_phases $time $drive $capacitor $vref]
+        set point [measure::clock_point $time $vref $iclk $phases [lindex $time 0] [lindex $time end] $minimum_phases]
+        foreach {key name scale unit} {length t 1e6 us current iclk 1e9 na reference vref 1e3 mv} {
+            measure::figure ${name}_${celsius}c_$unit [expr {$scale * [dict get $point $key]}]
+        }
+        lappend lengths [dict get $point length]
+        lappend currents [dict get $point current]
+        lappend references [dict get $point reference]
+        lappend spreads [dict get $point spread]
     }
 
     set span [expr {[lindex $clock_temperatures end] - [lindex $clock_temperatures 0]}]
@@ -396,16 +395,6 @@ proc post::clock_temperature {} {
     measure::figure t_tc_ppm_per_c [measure::box_tempco_ppm $lengths $span]
     measure::figure iclk_tc_ppm_per_c [measure::box_tempco_ppm $currents $span]
     measure::figure vref_tc_ppm_per_c [measure::box_tempco_ppm $references $span]
-}
-
-# phases of one run, of which there must be enough to average
-proc post::clock_phases {time drive capacitor vref} {
-    variable minimum_phases
-    set phases [measure::clock_phases $time $drive $capacitor $vref]
-    if {[llength $phases] < $minimum_phases} {
-        error "[llength $phases] clock phases, fewer than $minimum_phases"
-    }
-    return $phases
 }
 
 # the supply held at 1.2 V and then at 1.8 V with the clock running (columns:
@@ -421,16 +410,15 @@ proc post::clock_line {} {
 
     foreach level {1.2 1.8} end {1v2 1v8} {
         lassign [measure::plateau_window $time $supply $level $clock_window] from to
-        set kept [measure::phases_within $phases $from $to]
-        if {[llength $kept] < $minimum_phases} {
-            error "[llength $kept] clock phases at $level V, fewer than $minimum_phases"
+        if {[catch {measure::clock_point $time $vref $iclk $phases $from $to $minimum_phases} point]} {
+            error "at $level V: $point"
         }
         set vdd($end) [measure::window_mean $time $supply $from $to]
-        set length($end) [measure::phase_mean $kept]
-        set current($end) [measure::phase_signal_mean $time $iclk $kept]
+        set length($end) [dict get $point length]
+        set current($end) [dict get $point current]
         measure::figure t_${end}_us [expr {1e6 * $length($end)}]
         measure::figure iclk_${end}_na [expr {1e9 * $current($end)}]
-        measure::figure vref_${end}_mv [expr {1e3 * [measure::phase_signal_mean $time $vref $kept]}]
+        measure::figure vref_${end}_mv [expr {1e3 * [dict get $point reference]}]
     }
     set slope [measure::line_slope_pct_per_v $vdd(1v2) $length(1v2) $vdd(1v8) $length(1v8)]
     measure::figure slope_pct_per_v $slope

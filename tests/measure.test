@@ -438,5 +438,18 @@ test clock_table-short {a row without its temperature column fails} -body {
     measure::clock_table [write_table clock_0.dat "0 1.5 0 0.077 5e-9\n1e-6 0 0.005 0.077 5e-9\n"] 0
 } -returnCodes error -match glob -result {expected 6 columns in *}
 
+
+test clock_point-known {length, ICLK and VREF over the phases inside the window only} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    set iclk {5 5 5 5 5 5 6 6 6 6 6}
+    set vref {1 1 1 1 1 1 1 1 1 1 1}
+    set point [measure::clock_point $times $vref $iclk {{0 2} {4 5} {6 9}} 3.5 10 2]
+    list [dict get $point length] [dict get $point current] [dict get $point reference]
+} -result {2.0 5.75 1.0}
+
+test clock_point-few {a window with fewer phases than asked for fails} -body {
+    measure::clock_point {0 1 2 3} {1 1 1 1} {5 5 5 5} {{0 1} {2 3}} 1.5 3 2
+} -returnCodes error -result {1 clock phases from 1.5 s to 3 s, fewer than 2}
+
 file delete -force $scratch
 cleanupTests

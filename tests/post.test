@@ -693,7 +693,7 @@ test post-clock-temperature-wrong {a run at the wrong temperature fails} -body {
 test post-clock-temperature-few {a run with two phases fails} -body {
     set path [clock_temperature_folder clock_few {23 {16.2e-6 16.2e-6}}]
     lassign [run_post clock_temperature $path] status output
-    list $status [string match {*2 clock phases, fewer than 3*} $output]
+    list $status [string match {*2 clock phases from * fewer than 3*} $output]
 } -result {1 1}
 
 test post-clock-temperature-missing {a folder without one temperature fails} -body {
@@ -724,7 +724,7 @@ test post-clock-line-few {a plateau whose window holds two phases fails} -body {
     write_rows [file join $path clock_line.dat] \
         [clock_rows [concat [lrepeat 2 16e-6] [lrepeat 2 15.8e-6]] 0.08 5e-9 {} 1]
     lassign [run_post clock_line $path] status output
-    list $status [string match {*clock phases at 1.2 V, fewer than 3*} $output]
+    list $status [string match {*at 1.2 V: 2 clock phases from * fewer than 3*} $output]
 } -result {1 1}
 
 test post-clock-line-columns {a table without the supply fails} -body {
